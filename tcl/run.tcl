@@ -1,0 +1,85 @@
+# Deck assembly and ngspice runs for the hand-run targets and the bench commands
+
+namespace eval run {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+}
+
+proc run::fail {who message} {
+    puts stderr "$who: $message"
+    exit 1
+}
+
+# Include lines for the leaf cells, the controller and the kit's standard cells (hand runs)
+proc run::netlist_includes {} {
+    variable root
+    set leaves [lsort [glob -nocomplain -directory [file join $root build netlist] *.spice]]
+    if {[llength $leaves] == 0} { error "no netlists in build/netlist: run make netlist first" }
+    set lines {}
+    foreach path $leaves { lappend lines ".include $path" }
+    lappend lines ".include [file join $root spice ctrl.spice]"
+    lappend lines ".include $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    return [join $lines \n]
+}
+
+# Deck text: title, header, netlists, the bench body without its .end, parameter lines last
+proc run::compose {benchPath header includes params} {
+    variable root
+    if {[catch {open $benchPath} handle]} { error "no bench deck $benchPath" }
+    set lines [split [read $handle] \n]
+    close $handle
+    set body {}
+    foreach line [lrange $lines 1 end] {
+        if {[string tolower [string trim $line]] ne ".end"} { lappend body $line }
+    }
+    set text [list [lindex $lines 0] $header $includes [string map [list \$ROOT $root] [join $body \n]]]
+    dict for {name value} $params { lappend text ".param $name=$value" }
+    lappend text ".end"
+    return [join $text \n]
+}
+
+# Run one deck in its own folder; returns the log text, raises an error when ngspice fails
+proc run::ngspice {dir deckText} {
+    file mkdir $dir
+    set spiceinit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+    if {![file exists [file join $dir .spiceinit]]} {
+        file copy -force $spiceinit [file join $dir .spiceinit]
+        set handle [open [file join $dir .spiceinit] a]
+        puts $handle "set num_threads=1"
+        close $handle
+    }
+    set handle [open [file join $dir run.sp] w]
+    puts $handle $deckText
+    close $handle
+    set ::env(PDK) ihp-sg13g2
+    set status [catch {exec -ignorestderr sh -c "cd '$dir' && ngspice -b run.sp > run.log 2>&1"} message]
+    set handle [open [file join $dir run.log]]
+    set log [read $handle]
+    close $handle
+    if {$status} { error "ngspice failed in $dir (see run.log)" }
+    foreach pattern {{^\s*Error[: ]} {simulation\(s\) aborted} {failed!}} {
+        if {[regexp -line -nocase $pattern $log match]} { error "ngspice reported '$match' in $dir/run.log" }
+    }
+    return $log
+}
+
+# name = number lines of a log
+proc run::figures {log} {
+    set figures [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value]} {
+            if {[string is double -strict $value]} { dict set figures $name $value }
+        }
+    }
+    return $figures
+}
+
+# Argument checks shared by the make targets
+proc run::check_number {who name value} {
+    if {![string is double -strict $value]} { fail $who "$name must be a number, not '$value'" }
+}
+
+proc run::check_code {who value} {
+    if {![string is integer -strict $value] || $value < 0 || $value > 7} {
+        fail $who "CODE must be a whole number from 0 to 7, not '$value'"
+    }
+}

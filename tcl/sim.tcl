@@ -1,0 +1,27 @@
+#!/usr/bin/env tclsh
+# Hand run of one bench deck at one corner: tclsh tcl/sim.tcl BENCH CORNER ?name=value ...?
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tcl corner.tcl]
+source [file join $root tcl run.tcl]
+
+if {[llength $argv] < 2} { run::fail sim "usage: tclsh tcl/sim.tcl BENCH CORNER ?name=value ...?" }
+lassign $argv bench cornerName
+set deck [file join $root benches $bench.sp]
+if {![file exists $deck]} { run::fail sim "no bench deck benches/$bench.sp" }
+if {[catch {corner::header $cornerName} header]} { run::fail sim $header }
+
+set params [dict create]
+foreach item [lrange $argv 2 end] {
+    if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(.+)$} $item -> name value]} { run::fail sim "'$item' is not name=value" }
+    run::check_number sim $name $value
+    dict set params $name $value
+}
+if {[catch {run::netlist_includes} includes]} { run::fail sim $includes }
+
+set tag [join [concat $cornerName [lmap item [lrange $argv 2 end] {string map {= _} $item}]] _]
+set dir [file join $root build sim $bench $tag]
+file delete -force $dir
+if {[catch {run::ngspice $dir [run::compose $deck $header $includes $params]} log]} { run::fail sim $log }
+dict for {name value} [run::figures $log] { puts "$name = $value" }
+puts "log: $dir/run.log"
