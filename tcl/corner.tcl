@@ -35,7 +35,11 @@ proc corner::header {name} {
     lappend lines ".lib $models/cornerDIO.lib dio_[dict get $c dio]"
     lappend lines ".option seed=1"
     lappend lines ".temp [dict get $c temp]"
-    lappend lines ".param vdd=[dict get $c vdd]"
-    lappend lines ".param vstore=[dict get $c vstore]"
     return [join $lines \n]
+}
+
+# Corner parameters; they go after the deck so that they win over its defaults, as in sign-off
+proc corner::params {name} {
+    set c [get $name]
+    return [dict create vdd [dict get $c vdd] vstore [dict get $c vstore]]
 }

@@ -75,7 +75,9 @@ proc run::figures {log} {
 
 # Argument checks shared by the make targets
 proc run::check_number {who name value} {
-    if {![string is double -strict $value]} { fail $who "$name must be a number, not '$value'" }
+    if {![regexp -nocase {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)(e[-+]?[0-9]+)?(f|p|n|u|m|k|meg|g|t)?$} $value]} {
+        fail $who "$name must be a number, not '$value'"
+    }
 }
 
 proc run::check_code {who value} {

@@ -11,7 +11,7 @@ set deck [file join $root benches $bench.sp]
 if {![file exists $deck]} { run::fail sim "no bench deck benches/$bench.sp" }
 if {[catch {corner::header $cornerName} header]} { run::fail sim $header }
 
-set params [dict create]
+set params [corner::params $cornerName]
 foreach item [lrange $argv 2 end] {
     if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(.+)$} $item -> name value]} { run::fail sim "'$item' is not name=value" }
     run::check_number sim $name $value

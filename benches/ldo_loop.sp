@@ -1,0 +1,72 @@
+gustharvest LDO loop gain by a large-C break at the OTA feedback input
+.param vstore=2.5 iload=0
+
+Vsrc src 0 {vstore}
+Rsrc src vs 10
+
+Xref vs 0 vref ibl ibz gh_reference
+Xldo vs vdd 0 vref ibl rdy gh_ldo
+
+Vzcd vz 0 {vstore}
+Xzcd pz pz vz vz sg13_hv_pmos w=2u l=4u ng=1
+Vibz pz ibz 0
+
+Cdd vdd 0 100n
+* the load as a resistor drawing iload at 1.2 V, which the operating point finds more easily than a current source
+Rload vdd 0 {1.2 / max(iload, 1e-12)}
+Crdy rdy 0 5f
+
+* At DC the 1 F is open and the divider closes the loop, so the operating point is the real one.
+* Above a few mHz it ties the pair's FB gate to the test source, which breaks the loop there.
+Vinj inj 0 dc 0 ac 1
+Cbreak inj xldo.fb 1
+
+* The reference has a zero-current state and the Rdy comparator holds either state between 1.4 and 1.6 V,
+* so every internal node is steered to the running state (ready above 1.5 V) taken from a settled transient.
+.param ready={vstore > 1.5 ? 1 : 0}
+.nodeset v(vref)=0.6 v(xref.a)=0.514 v(xref.b)=0.514 v(xref.c)=0.46 v(xref.ng)=1.09
+.nodeset v(xref.pg)={vstore-0.555} v(xref.nb)=0.59 v(xref.su)=0 v(vdd)=1.2 v(xldo.fb)=0.6
+.nodeset v(xldo.pgate)={vstore-0.5-5e4*iload} v(xldo.dg)={vstore-0.41} v(xldo.tail)=0.15 v(xldo.nbl)=0.51
+.nodeset v(ibl)={vstore-0.64} v(xldo.cdg)={vstore-0.58} v(xldo.ctail)=0.15 v(xldo.kick)=0
+.nodeset v(xldo.ok)={vstore} v(xldo.nok)=0 v(xldo.jn)=0.54
+.nodeset v(xldo.cx)={ready ? 0.15 : vstore-0.1} v(xldo.y)={ready*vstore} v(xldo.yb)={(1-ready)*vstore}
+.nodeset v(xldo.tap)={ready ? vstore*3/7 : vstore*3/8} v(xldo.topx)={ready ? vstore : vstore*7/8}
+.nodeset v(rdy)={ready*1.2} v(xldo.rdyb)={(1-ready)*1.2}
+
+.option method=gear reltol=1e-4 itl1=2000 gminsteps=100 srcsteps=100
+.control
+save all
+op
+let vref_op = v(vref)
+let vdd_op = v(vdd)
+let beta = v(xldo.fb) / v(vdd)
+if vref_op < 0.5
+  echo "ldo_loop: the reference sits in its zero-current state, VREF = $&vref_op"
+  quit 1
+end
+if abs(vdd_op - 1.2) > 0.1
+  echo "ldo_loop: VDD is $&vdd_op V at the operating point, the loop is not regulating"
+  quit 1
+end
+
+set beta_value = "$&beta"
+set vdd_value = "$&vdd_op"
+ac dec 40 1m 100meg
+let loop = -$beta_value * v(vdd) / v(xldo.fb)
+let loop_db = db(loop)
+let loop_deg = 180 / pi * cph(loop)
+let ugf_hz = -1
+meas ac ugf_hz when loop_db=0 fall=1
+if ugf_hz < 0
+  echo "ldo_loop: the loop gain never crosses 0 dB"
+  quit 1
+end
+meas ac phase_at_ugf find loop_deg at=ugf_hz
+meas ac dc_gain_db find loop_db at=1m
+let pm_deg = 180 + phase_at_ugf
+echo "pm_deg = $&pm_deg"
+echo "ugf_hz = $&ugf_hz"
+echo "dc_gain_db = $&dc_gain_db"
+echo "vdd_op_v = $vdd_value"
+.endc
+.end

@@ -1,0 +1,254 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -600 -600 0 0 {name=p1 lab=VS}
+C {iopin.sym} -600 -570 0 0 {name=p2 lab=VDD}
+C {iopin.sym} -600 -540 0 0 {name=p3 lab=GND}
+C {ipin.sym} -600 -510 0 0 {name=p4 lab=VREF}
+C {iopin.sym} -600 -480 0 0 {name=p5 lab=IBIAS}
+C {opin.sym} -600 -450 0 0 {name=p6 lab=RDY}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MPB l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VS}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IBIAS}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=IBIAS}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VS}
+T {takes the 20 nA from the reference} 60 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=MPC l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=VS}
+C {lab_pin.sym} 280 0 0 0 {name=l6 lab=IBIAS}
+C {lab_pin.sym} 320 30 0 1 {name=l7 lab=NBL}
+C {lab_pin.sym} 320 0 0 1 {name=l8 lab=VS}
+T {20 nA into the NMOS bias line} 360 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MNB l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=NBL}
+C {lab_pin.sym} 580 0 0 0 {name=l10 lab=NBL}
+C {lab_pin.sym} 620 30 0 1 {name=l11 lab=GND}
+C {lab_pin.sym} 620 0 0 1 {name=l12 lab=GND}
+T {NMOS bias line} 660 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=MNT l=8u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=TAIL}
+C {lab_pin.sym} 880 0 0 0 {name=l14 lab=NBL}
+C {lab_pin.sym} 920 30 0 1 {name=l15 lab=GND}
+C {lab_pin.sym} 920 0 0 1 {name=l16 lab=GND}
+T {OTA tail, 40 nA} 960 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=MNF l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=DG}
+C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=FB}
+C {lab_pin.sym} 1220 30 0 1 {name=l19 lab=TAIL}
+C {lab_pin.sym} 1220 0 0 1 {name=l20 lab=GND}
+T {input pair, 40 um2 each for offset, short L keeps the gate node pole above the crossover} 1260 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 0 0 0 {name=MNR l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -30 0 1 {name=l21 lab=PGATE}
+C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=VREF}
+C {lab_pin.sym} 1520 30 0 1 {name=l23 lab=TAIL}
+C {lab_pin.sym} 1520 0 0 1 {name=l24 lab=GND}
+T {same as MNF} 1560 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 260 0 0 {name=MPF l=0.5u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 230 0 1 {name=l25 lab=VS}
+C {lab_pin.sym} -20 260 0 0 {name=l26 lab=DG}
+C {lab_pin.sym} 20 290 0 1 {name=l27 lab=DG}
+C {lab_pin.sym} 20 260 0 1 {name=l28 lab=VS}
+T {mirror load on the FB side, so FB up pulls PGATE up, L 0.5 um sets the OTA output resistance} 60 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 260 0 0 {name=MPR l=0.5u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 230 0 1 {name=l29 lab=VS}
+C {lab_pin.sym} 280 260 0 0 {name=l30 lab=DG}
+C {lab_pin.sym} 320 290 0 1 {name=l31 lab=PGATE}
+C {lab_pin.sym} 320 260 0 1 {name=l32 lab=VS}
+T {same as MPF} 360 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 260 0 0 {name=MPASS l=1u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 230 0 1 {name=l33 lab=VS}
+C {lab_pin.sym} 580 260 0 0 {name=l34 lab=PGATE}
+C {lab_pin.sym} 620 290 0 1 {name=l35 lab=VDD}
+C {lab_pin.sym} 620 260 0 1 {name=l36 lab=VS}
+T {pass device, W/L 6 keeps gm and gate C small for the loop, dropout about 0.2 V at 10 uA, slow} 660 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 900 260 0 0 {name=RF1 w=0.5e-6 l=50e-6 model=rhigh body=GND spiceprefix=X b=199 m=1}
+C {lab_pin.sym} 900 230 0 1 {name=l37 lab=VDD}
+C {lab_pin.sym} 900 290 0 1 {name=l38 lab=FB}
+T {feedback divider, VDD/2 = VREF} 960 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1200 260 0 0 {name=RF2 w=0.5e-6 l=50e-6 model=rhigh body=GND spiceprefix=X b=199 m=1}
+C {lab_pin.sym} 1200 230 0 1 {name=l39 lab=FB}
+C {lab_pin.sym} 1200 290 0 1 {name=l40 lab=GND}
+T {same as RF1} 1260 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 260 0 0 {name=MKU l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 230 0 1 {name=l41 lab=VS}
+C {lab_pin.sym} 1480 260 0 0 {name=l42 lab=VS}
+C {lab_pin.sym} 1520 290 0 1 {name=l43 lab=KICK}
+C {lab_pin.sym} 1520 260 0 1 {name=l44 lab=VS}
+T {off, its leakage holds KICK up while unbiased} 1560 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 520 0 0 {name=CK model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 490 0 1 {name=l45 lab=VS}
+C {lab_pin.sym} 0 550 0 1 {name=l46 lab=KICK}
+T {KICK follows VS on a ramp} 60 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 520 0 0 {name=MKD l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 490 0 1 {name=l47 lab=KICK}
+C {lab_pin.sym} 280 520 0 0 {name=l48 lab=NBL}
+C {lab_pin.sym} 320 550 0 1 {name=l49 lab=GND}
+C {lab_pin.sym} 320 520 0 1 {name=l50 lab=GND}
+T {clears KICK once the bias is up} 360 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 520 0 0 {name=MPD l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 490 0 1 {name=l51 lab=PGATE}
+C {lab_pin.sym} 580 520 0 0 {name=l52 lab=KICK}
+C {lab_pin.sym} 620 550 0 1 {name=l53 lab=GND}
+C {lab_pin.sym} 620 520 0 1 {name=l54 lab=GND}
+T {pass device on while the OTA has no bias, so VDD tracks VS} 660 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 900 520 0 0 {name=RT1 w=0.5e-6 l=50e-6 model=rhigh body=GND spiceprefix=X b=66 m=1}
+C {lab_pin.sym} 900 490 0 1 {name=l55 lab=VS}
+C {lab_pin.sym} 900 550 0 1 {name=l56 lab=TOPX}
+T {one unit, shorted while ready} 960 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1200 520 0 0 {name=RT2 w=0.5e-6 l=50e-6 model=rhigh body=GND spiceprefix=X b=267 m=1}
+C {lab_pin.sym} 1200 490 0 1 {name=l57 lab=TOPX}
+C {lab_pin.sym} 1200 550 0 1 {name=l58 lab=TAP}
+T {four units} 1260 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1500 520 0 0 {name=RB w=0.5e-6 l=50e-6 model=rhigh body=GND spiceprefix=X b=200 m=1}
+C {lab_pin.sym} 1500 490 0 1 {name=l59 lab=TAP}
+C {lab_pin.sym} 1500 550 0 1 {name=l60 lab=GND}
+T {three units: 8/3 VREF rising, 7/3 VREF falling} 1560 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 780 0 0 {name=MSW l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 750 0 1 {name=l61 lab=VS}
+C {lab_pin.sym} -20 780 0 0 {name=l62 lab=YB}
+C {lab_pin.sym} 20 810 0 1 {name=l63 lab=TOPX}
+C {lab_pin.sym} 20 780 0 1 {name=l64 lab=VS}
+T {hysteresis switch} 60 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 780 0 0 {name=MCR l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 750 0 1 {name=l65 lab=CDG}
+C {lab_pin.sym} 280 780 0 0 {name=l66 lab=VREF}
+C {lab_pin.sym} 320 810 0 1 {name=l67 lab=CTAIL}
+C {lab_pin.sym} 320 780 0 1 {name=l68 lab=GND}
+T {comparator pair} 360 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 780 0 0 {name=MCT l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 750 0 1 {name=l69 lab=CX}
+C {lab_pin.sym} 580 780 0 0 {name=l70 lab=TAP}
+C {lab_pin.sym} 620 810 0 1 {name=l71 lab=CTAIL}
+C {lab_pin.sym} 620 780 0 1 {name=l72 lab=GND}
+T {same as MCR} 660 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 780 0 0 {name=MCPR l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 750 0 1 {name=l73 lab=VS}
+C {lab_pin.sym} 880 780 0 0 {name=l74 lab=CDG}
+C {lab_pin.sym} 920 810 0 1 {name=l75 lab=CDG}
+C {lab_pin.sym} 920 780 0 1 {name=l76 lab=VS}
+T {comparator load} 960 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 780 0 0 {name=MCPT l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 750 0 1 {name=l77 lab=VS}
+C {lab_pin.sym} 1180 780 0 0 {name=l78 lab=CDG}
+C {lab_pin.sym} 1220 810 0 1 {name=l79 lab=CX}
+C {lab_pin.sym} 1220 780 0 1 {name=l80 lab=VS}
+T {same as MCPR} 1260 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 780 0 0 {name=MCTL l=8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 750 0 1 {name=l81 lab=CTAIL}
+C {lab_pin.sym} 1480 780 0 0 {name=l82 lab=NBL}
+C {lab_pin.sym} 1520 810 0 1 {name=l83 lab=GND}
+C {lab_pin.sym} 1520 780 0 1 {name=l84 lab=GND}
+T {comparator tail, 10 nA} 1560 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1040 0 0 {name=MYN l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1010 0 1 {name=l85 lab=Y}
+C {lab_pin.sym} -20 1040 0 0 {name=l86 lab=CX}
+C {lab_pin.sym} 20 1070 0 1 {name=l87 lab=GND}
+C {lab_pin.sym} 20 1040 0 1 {name=l88 lab=GND}
+T {second stage} 60 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1040 0 0 {name=MYP l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 1010 0 1 {name=l89 lab=VS}
+C {lab_pin.sym} 280 1040 0 0 {name=l90 lab=IBIAS}
+C {lab_pin.sym} 320 1070 0 1 {name=l91 lab=Y}
+C {lab_pin.sym} 320 1040 0 1 {name=l92 lab=VS}
+T {10 nA pull-up} 360 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1040 0 0 {name=MYD l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1010 0 1 {name=l93 lab=Y}
+C {lab_pin.sym} 580 1040 0 0 {name=l94 lab=KICK}
+C {lab_pin.sym} 620 1070 0 1 {name=l95 lab=GND}
+C {lab_pin.sym} 620 1040 0 1 {name=l96 lab=GND}
+T {holds Y low while unbiased} 660 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 1040 0 0 {name=MYBP l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 1010 0 1 {name=l97 lab=VS}
+C {lab_pin.sym} 880 1040 0 0 {name=l98 lab=Y}
+C {lab_pin.sym} 920 1070 0 1 {name=l99 lab=YB}
+C {lab_pin.sym} 920 1040 0 1 {name=l100 lab=VS}
+T {YB at VS level for the switch} 960 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1040 0 0 {name=MYBN l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1010 0 1 {name=l101 lab=YB}
+C {lab_pin.sym} 1180 1040 0 0 {name=l102 lab=Y}
+C {lab_pin.sym} 1220 1070 0 1 {name=l103 lab=GND}
+C {lab_pin.sym} 1220 1040 0 1 {name=l104 lab=GND}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1040 0 0 {name=MR1P l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 1010 0 1 {name=l105 lab=VDD}
+C {lab_pin.sym} 1480 1040 0 0 {name=l106 lab=Y}
+C {lab_pin.sym} 1520 1070 0 1 {name=l107 lab=RDYB}
+C {lab_pin.sym} 1520 1040 0 1 {name=l108 lab=VDD}
+T {VS-level Y into a VDD inverter, hv gates} 1560 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1300 0 0 {name=MR1N l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1270 0 1 {name=l109 lab=RDYB}
+C {lab_pin.sym} -20 1300 0 0 {name=l110 lab=Y}
+C {lab_pin.sym} 20 1330 0 1 {name=l111 lab=GND}
+C {lab_pin.sym} 20 1300 0 1 {name=l112 lab=GND}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1300 0 0 {name=MR2P l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 1270 0 1 {name=l113 lab=VDD}
+C {lab_pin.sym} 280 1300 0 0 {name=l114 lab=RDYB}
+C {lab_pin.sym} 320 1330 0 1 {name=l115 lab=RDY}
+C {lab_pin.sym} 320 1300 0 1 {name=l116 lab=VDD}
+T {output buffer} 360 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1300 0 0 {name=MR2N l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1270 0 1 {name=l117 lab=RDY}
+C {lab_pin.sym} 580 1300 0 0 {name=l118 lab=RDYB}
+C {lab_pin.sym} 620 1330 0 1 {name=l119 lab=GND}
+C {lab_pin.sym} 620 1300 0 1 {name=l120 lab=GND}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 1300 0 0 {name=MPJ l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 1270 0 1 {name=l121 lab=VS}
+C {lab_pin.sym} 880 1300 0 0 {name=l122 lab=IBIAS}
+C {lab_pin.sym} 920 1330 0 1 {name=l123 lab=JN}
+C {lab_pin.sym} 920 1300 0 1 {name=l124 lab=VS}
+T {10 nA into DJ} 960 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/dpantenna.sym} 1200 1300 0 0 {name=DJ model=dpantenna l=10u w=10u spiceprefix=X}
+C {lab_pin.sym} 1200 1270 0 1 {name=l125 lab=GND}
+C {lab_pin.sym} 1200 1330 0 1 {name=l126 lab=JN}
+T {junction for the supply check} 1260 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1300 0 0 {name=MV l=40u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 1270 0 1 {name=l127 lab=VS}
+C {lab_pin.sym} 1480 1300 0 0 {name=l128 lab=JN}
+C {lab_pin.sym} 1520 1330 0 1 {name=l129 lab=OK}
+C {lab_pin.sym} 1520 1300 0 1 {name=l130 lab=VS}
+T {OK rises once VS clears VBE plus a PMOS VSG, where the reference core has headroom} 1560 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1560 0 0 {name=MVD l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1530 0 1 {name=l131 lab=OK}
+C {lab_pin.sym} -20 1560 0 0 {name=l132 lab=NBL}
+C {lab_pin.sym} 20 1590 0 1 {name=l133 lab=GND}
+C {lab_pin.sym} 20 1560 0 1 {name=l134 lab=GND}
+T {5 nA against MV} 60 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1560 0 0 {name=MOKN l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1530 0 1 {name=l135 lab=NOK}
+C {lab_pin.sym} 280 1560 0 0 {name=l136 lab=OK}
+C {lab_pin.sym} 320 1590 0 1 {name=l137 lab=GND}
+C {lab_pin.sym} 320 1560 0 1 {name=l138 lab=GND}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1560 0 0 {name=MOKP l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1530 0 1 {name=l139 lab=VS}
+C {lab_pin.sym} 580 1560 0 0 {name=l140 lab=IBIAS}
+C {lab_pin.sym} 620 1590 0 1 {name=l141 lab=NOK}
+C {lab_pin.sym} 620 1560 0 1 {name=l142 lab=VS}
+T {5 nA pull-up} 660 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1560 0 0 {name=MYV l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1530 0 1 {name=l143 lab=Y}
+C {lab_pin.sym} 880 1560 0 0 {name=l144 lab=NOK}
+C {lab_pin.sym} 920 1590 0 1 {name=l145 lab=GND}
+C {lab_pin.sym} 920 1560 0 1 {name=l146 lab=GND}
+T {holds Y low until the supply check passes} 960 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 1560 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1200 1530 0 1 {name=l147 lab=VREF}
+C {lab_pin.sym} 1200 1590 0 1 {name=l148 lab=GND}
+T {VREF route inside the block} 1260 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1500 1560 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1500 1530 0 1 {name=l149 lab=PGATE}
+C {lab_pin.sym} 1500 1590 0 1 {name=l150 lab=GND}
+T {gate line to the pass device} 1560 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1820 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 0 1790 0 1 {name=l151 lab=FB}
+C {lab_pin.sym} 0 1850 0 1 {name=l152 lab=GND}
+T {divider tap} 60 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 300 1820 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 300 1790 0 1 {name=l153 lab=TAP}
+C {lab_pin.sym} 300 1850 0 1 {name=l154 lab=GND}
+T {comparator tap} 360 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 600 1820 0 0 {name=CW5 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 600 1790 0 1 {name=l155 lab=RDY}
+C {lab_pin.sym} 600 1850 0 1 {name=l156 lab=GND}
+T {RDY route} 660 1750 0 0 0.2 0.2 {}
