@@ -12,37 +12,37 @@ rpiezo VP VN 100meg
 ca VP X 100n
 cb X YB 100n
 cc M VS 100n
-cd R GND 100n
-cstore VS GND 470n
-cvdd VDD GND 100n
+cd R 0 100n
+cstore VS 0 470n
+cvdd VDD 0 100n
 linductor VP lxl 1m
 rinductor lxl LX 15.8
-vground GND 0 0
 
 * trim code, strapped on the board
 .param bit2={floor(code/4)} bit1={floor(code/2) - 2*floor(code/4)} bit0={code - 2*floor(code/2)}
 rcode2_hi CODE2 VDD {bit2 > 0.5 ? 10k : 1e12}
-rcode2_lo CODE2 GND {bit2 > 0.5 ? 1e12 : 10k}
+rcode2_lo CODE2 0 {bit2 > 0.5 ? 1e12 : 10k}
 rcode1_hi CODE1 VDD {bit1 > 0.5 ? 10k : 1e12}
-rcode1_lo CODE1 GND {bit1 > 0.5 ? 1e12 : 10k}
+rcode1_lo CODE1 0 {bit1 > 0.5 ? 1e12 : 10k}
 rcode0_hi CODE0 VDD {bit0 > 0.5 ? 10k : 1e12}
-rcode0_lo CODE0 GND {bit0 > 0.5 ? 1e12 : 10k}
+rcode0_lo CODE0 0 {bit0 > 0.5 ? 1e12 : 10k}
 
 * system load: 1.2 MOhm on VDD, switched on by RDY as a power-good output is used
 rload VDD loadsw 1.2meg
-xloadsw loadsw RDY GND GND sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xloadsw loadsw RDY 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 
-xip VP VN LX X YB M R VS VDD GND CODE2 CODE1 CODE0 RDY gh_top
+xip VP VN LX X YB M R VS VDD 0 CODE2 CODE1 CODE0 RDY gh_top
 .include $ROOT/spice/gh_top.spice
 
-.option method=gear
+.option method=gear reltol=1e-4 klu
 .control
 save v(vs) v(vdd) v(rdy) v(vp) v(vn) v(lx) v(x) v(yb) v(m) v(r)
 stop when v(rdy) > 0.6
 tran 20u 1.2 0 20u uic
 let tnow = time[length(time) - 1]
 if tnow >= 1.199
-  echo "coldstart: no Rdy within 1.2 s, VS reached $&v(vs)[length(time) - 1] V"
+  let vs_last = v(vs)[length(time) - 1]
+  echo "coldstart: no Rdy within 1.2 s, VS reached $&vs_last V"
   quit 1
 end
 meas tran t_rdy_s when v(rdy)=0.6 rise=1

@@ -12,25 +12,24 @@ rpiezo VP VN 100meg
 ca VP X 100n
 cb X YB 100n
 cc M VS 100n
-cd R GND 100n
-vhold vsrc GND {vstore}
+cd R 0 100n
+vhold vsrc 0 {vstore}
 rhold VS vsrc 10
-cstore VS GND 470n
-cvdd VDD GND 100n
+cstore VS 0 470n
+cvdd VDD 0 100n
 linductor VP lxl 1m
 rinductor lxl LX 15.8
-vground GND 0 0
 
 * trim code, strapped on the board
 .param bit2={floor(code/4)} bit1={floor(code/2) - 2*floor(code/4)} bit0={code - 2*floor(code/2)}
 rcode2_hi CODE2 VDD {bit2 > 0.5 ? 10k : 1e12}
-rcode2_lo CODE2 GND {bit2 > 0.5 ? 1e12 : 10k}
+rcode2_lo CODE2 0 {bit2 > 0.5 ? 1e12 : 10k}
 rcode1_hi CODE1 VDD {bit1 > 0.5 ? 10k : 1e12}
-rcode1_lo CODE1 GND {bit1 > 0.5 ? 1e12 : 10k}
+rcode1_lo CODE1 0 {bit1 > 0.5 ? 1e12 : 10k}
 rcode0_hi CODE0 VDD {bit0 > 0.5 ? 10k : 1e12}
-rcode0_lo CODE0 GND {bit0 > 0.5 ? 1e12 : 10k}
+rcode0_lo CODE0 0 {bit0 > 0.5 ? 1e12 : 10k}
 
-xip VP VN LX X YB M R VS VDD GND CODE2 CODE1 CODE0 RDY gh_top
+xip VP VN LX X YB M R VS VDD 0 CODE2 CODE1 CODE0 RDY gh_top
 .include $ROOT/spice/gh_top.spice
 
 .ic v(VS)={vstore} v(VDD)=0

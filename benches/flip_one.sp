@@ -1,5 +1,5 @@
 gustharvest one flip from rest, mode 2, VS held
-.param vstore=2.5 code=4 tstart=100u vdiode=0.5
+.param vstore=2.5 code=4 tstart=200u vdiode=0.5
 
 * transducer at rest with its capacitance charged to the conduction level, no source current
 cpiezo VP VN 40n
@@ -11,38 +11,45 @@ rinductor lxl LX 15.8
 ca VP X 100n
 cb X YB 100n
 cc M VS 100n
-cd R GND 100n
-vhold vsrc GND {vstore}
+cd R 0 100n
+vhold vsrc 0 {vstore}
 rhold vsrc VS 10
-cstore VS GND 470n
-cvdd VDD GND 100n
-vground GND 0 0
+cstore VS 0 470n
+cvdd VDD 0 100n
 
 * supply and mode 2 from bench levels
-xreference VS GND vref ibias_ldo ibias_zcd gh_reference
-xldo VS VDD GND vref ibias_ldo rdy gh_ldo
-vlogic logic GND 1.2
+xreference VS 0 vref ibias_ldo ibias_zcd gh_reference
+xldo VS VDD 0 vref ibias_ldo rdy gh_ldo
+vlogic logic 0 1.2
 rmode logic mode2 1k
 rlink logic linkoff 1k
-xshift_mode mode2 VDD VS GND mode2_vs mode2_vs_b gh_levelshift
-xshift_link linkoff VDD VS GND linkoff_vs linkoff_vs_b gh_levelshift
-xbridge VP VN X YB M R VS GND mode2_vs mode2_vs_b linkoff_vs linkoff_vs_b gh_bridge
+xshift_mode mode2 VDD VS 0 mode2_vs mode2_vs_b gh_levelshift
+xshift_link linkoff VDD VS 0 linkoff_vs linkoff_vs_b gh_levelshift
+xbridge VP VN X YB M R VS 0 mode2_vs mode2_vs_b linkoff_vs linkoff_vs_b gh_bridge
 
 * the flip path, started by a bench edge
 .param bit2={floor(code/4)} bit1={floor(code/2) - 2*floor(code/4)} bit0={code - 2*floor(code/2)}
-vcode2 code2 GND {1.2*bit2}
-vcode1 code1 GND {1.2*bit1}
-vcode0 code0 GND {1.2*bit0}
-vstart startsrc GND pulse(0 1.2 {tstart} 1n 1n 1u 1)
+vcode2 code2 0 {1.2*bit2}
+vcode1 code1 0 {1.2*bit1}
+vcode0 code0 0 {1.2*bit0}
+vstart startsrc 0 pulse(0 1.2 {tstart} 1n 1n 1u 1)
 rstart startsrc start 1k
-xpulsegen start code2 code1 code0 VDD GND vref pulse done gh_pulsegen
-xsshi LX VN pulse VDD VS GND gh_sshi
+xpulsegen start code2 code1 code0 VDD 0 vref pulse done gh_pulsegen
+xsshi LX VN pulse VDD VS 0 gh_sshi
 
-.ic v(VP)={vstore + vdiode} v(VN)={-vdiode} v(VS)={vstore} v(VDD)=1.2 v(X)={vstore + vdiode} v(YB)={vstore + vdiode} v(M)={vstore} v(R)=0
+* rest state of the pins, the switch driver and the one-shot; the supply blocks settle before the flip
+.ic v(VP)={vstore + vdiode} v(VN)={-vdiode} v(LX)={vstore + vdiode} v(VS)={vstore} v(VDD)=1.2
+.ic v(X)={vstore + vdiode} v(YB)={vstore + vdiode} v(M)={vstore} v(R)=0
+.ic v(xsshi.cs)={0.1 - vdiode} v(xsshi.g)={0.1 - vdiode} v(xsshi.ab)={0.1 - vdiode}
+.ic v(xsshi.bst)={vstore - vdiode} v(xsshi.a)={vstore - vdiode}
+.ic v(xpulsegen.q)=0 v(xpulsegen.qb)=1.2 v(xpulsegen.arm)=1.2 v(xpulsegen.armb)=0
+
+* the one-shot's fast edges want a tight step and loose absolute tolerances
+.option method=gear reltol=1e-3 vntol=1e-5 abstol=1e-10 chgtol=1e-15 klu
 .control
 set filetype=ascii
 save v(vp) v(vn)
-tran 10n 270u
+tran 5n 250u 0 50n uic
 let vpn = v(vp) - v(vn)
 write flip.raw vpn
 .endc

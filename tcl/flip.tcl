@@ -9,8 +9,8 @@ source [file join $root tcl run.tcl]
 source [file join $root tcl measure.tcl]
 
 set nominalCode 4
-set startTime 100e-6
-set settleTime 160e-6
+set startTime 200e-6
+set settleTime 46e-6
 set averagedPeriods 2
 
 # where the run comes from
@@ -51,7 +51,7 @@ foreach code $codes {
     if {[catch {
         set wave [measure::read_raw [file join $dir flip.raw]]
         set value [measure::flip_efficiency [measure::column $wave time] [measure::column $wave vpn] \
-            $startTime [expr {$startTime + $settleTime - 10e-6}]]
+            [expr {$startTime - 0.1e-6}] [expr {$startTime + $settleTime}]]
     } message]} { run::fail flip "code $code: $message" }
     dict set efficiency $code $value
     puts [format "code %d: flip %.1f %%" $code $value]

@@ -199,10 +199,11 @@ C {lab_pin.sym} 880 1300 0 0 {name=l122 lab=IBIAS}
 C {lab_pin.sym} 920 1330 0 1 {name=l123 lab=JN}
 C {lab_pin.sym} 920 1300 0 1 {name=l124 lab=VS}
 T {10 nA into DJ} 960 1230 0 0 0.2 0.2 {}
-C {sg13g2_pr/dpantenna.sym} 1200 1300 0 0 {name=DJ model=dpantenna l=10u w=10u spiceprefix=X}
-C {lab_pin.sym} 1200 1270 0 1 {name=l125 lab=GND}
-C {lab_pin.sym} 1200 1330 0 1 {name=l126 lab=JN}
-T {junction for the supply check} 1260 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/pnpMPA.sym} 1200 1300 0 0 {name=QJ model=pnpMPA spiceprefix=X w=5u l=5u m=1}
+C {lab_pin.sym} 1220 1270 0 1 {name=l126 lab=JN}
+C {lab_pin.sym} 1180 1300 0 0 {name=l125 lab=GND}
+C {lab_pin.sym} 1220 1330 0 1 {name=l125c lab=GND}
+T {emitter junction for the supply check} 1260 1230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1300 0 0 {name=MV l=40u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 1270 0 1 {name=l127 lab=VS}
 C {lab_pin.sym} 1480 1300 0 0 {name=l128 lab=JN}

@@ -45,35 +45,44 @@ C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=NG}
 C {lab_pin.sym} 1520 30 0 1 {name=l23 lab=B}
 C {lab_pin.sym} 1520 0 0 1 {name=l24 lab=GND}
 T {same as MN1} 1560 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/dpantenna.sym} 0 260 0 0 {name=D1 model=dpantenna l=20u w=20u spiceprefix=X}
-C {lab_pin.sym} 0 230 0 1 {name=l25 lab=GND}
-C {lab_pin.sym} 0 290 0 1 {name=l26 lab=A}
-T {unit junction, 400 um2} 60 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/dpantenna.sym} 300 260 0 0 {name=D2a model=dpantenna l=20u w=20u spiceprefix=X}
-C {lab_pin.sym} 300 230 0 1 {name=l27 lab=GND}
-C {lab_pin.sym} 300 290 0 1 {name=l28 lab=C}
+C {sg13g2_pr/pnpMPA.sym} 0 260 0 0 {name=Q1 model=pnpMPA spiceprefix=X w=10u l=10u m=1}
+C {lab_pin.sym} 20 230 0 1 {name=l26 lab=A}
+C {lab_pin.sym} -20 260 0 0 {name=l25 lab=GND}
+C {lab_pin.sym} 20 290 0 1 {name=l25c lab=GND}
+T {unit emitter, 100 um2} 60 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/pnpMPA.sym} 300 260 0 0 {name=Q2a model=pnpMPA spiceprefix=X w=10u l=10u m=1}
+C {lab_pin.sym} 320 230 0 1 {name=l28 lab=C}
+C {lab_pin.sym} 280 260 0 0 {name=l27 lab=GND}
+C {lab_pin.sym} 320 290 0 1 {name=l27c lab=GND}
 T {one of eight units, ratio 8} 360 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/dpantenna.sym} 600 260 0 0 {name=D2b model=dpantenna l=20u w=20u spiceprefix=X}
-C {lab_pin.sym} 600 230 0 1 {name=l29 lab=GND}
-C {lab_pin.sym} 600 290 0 1 {name=l30 lab=C}
-C {sg13g2_pr/dpantenna.sym} 900 260 0 0 {name=D2c model=dpantenna l=20u w=20u spiceprefix=X}
-C {lab_pin.sym} 900 230 0 1 {name=l31 lab=GND}
-C {lab_pin.sym} 900 290 0 1 {name=l32 lab=C}
-C {sg13g2_pr/dpantenna.sym} 1200 260 0 0 {name=D2d model=dpantenna l=20u w=20u spiceprefix=X}
-C {lab_pin.sym} 1200 230 0 1 {name=l33 lab=GND}
-C {lab_pin.sym} 1200 290 0 1 {name=l34 lab=C}
-C {sg13g2_pr/dpantenna.sym} 1500 260 0 0 {name=D2e model=dpantenna l=20u w=20u spiceprefix=X}
-C {lab_pin.sym} 1500 230 0 1 {name=l35 lab=GND}
-C {lab_pin.sym} 1500 290 0 1 {name=l36 lab=C}
-C {sg13g2_pr/dpantenna.sym} 0 520 0 0 {name=D2f model=dpantenna l=20u w=20u spiceprefix=X}
-C {lab_pin.sym} 0 490 0 1 {name=l37 lab=GND}
-C {lab_pin.sym} 0 550 0 1 {name=l38 lab=C}
-C {sg13g2_pr/dpantenna.sym} 300 520 0 0 {name=D2g model=dpantenna l=20u w=20u spiceprefix=X}
-C {lab_pin.sym} 300 490 0 1 {name=l39 lab=GND}
-C {lab_pin.sym} 300 550 0 1 {name=l40 lab=C}
-C {sg13g2_pr/dpantenna.sym} 600 520 0 0 {name=D2h model=dpantenna l=20u w=20u spiceprefix=X}
-C {lab_pin.sym} 600 490 0 1 {name=l41 lab=GND}
-C {lab_pin.sym} 600 550 0 1 {name=l42 lab=C}
+C {sg13g2_pr/pnpMPA.sym} 600 260 0 0 {name=Q2b model=pnpMPA spiceprefix=X w=10u l=10u m=1}
+C {lab_pin.sym} 620 230 0 1 {name=l30 lab=C}
+C {lab_pin.sym} 580 260 0 0 {name=l29 lab=GND}
+C {lab_pin.sym} 620 290 0 1 {name=l29c lab=GND}
+C {sg13g2_pr/pnpMPA.sym} 900 260 0 0 {name=Q2c model=pnpMPA spiceprefix=X w=10u l=10u m=1}
+C {lab_pin.sym} 920 230 0 1 {name=l32 lab=C}
+C {lab_pin.sym} 880 260 0 0 {name=l31 lab=GND}
+C {lab_pin.sym} 920 290 0 1 {name=l31c lab=GND}
+C {sg13g2_pr/pnpMPA.sym} 1200 260 0 0 {name=Q2d model=pnpMPA spiceprefix=X w=10u l=10u m=1}
+C {lab_pin.sym} 1220 230 0 1 {name=l34 lab=C}
+C {lab_pin.sym} 1180 260 0 0 {name=l33 lab=GND}
+C {lab_pin.sym} 1220 290 0 1 {name=l33c lab=GND}
+C {sg13g2_pr/pnpMPA.sym} 1500 260 0 0 {name=Q2e model=pnpMPA spiceprefix=X w=10u l=10u m=1}
+C {lab_pin.sym} 1520 230 0 1 {name=l36 lab=C}
+C {lab_pin.sym} 1480 260 0 0 {name=l35 lab=GND}
+C {lab_pin.sym} 1520 290 0 1 {name=l35c lab=GND}
+C {sg13g2_pr/pnpMPA.sym} 0 520 0 0 {name=Q2f model=pnpMPA spiceprefix=X w=10u l=10u m=1}
+C {lab_pin.sym} 20 490 0 1 {name=l38 lab=C}
+C {lab_pin.sym} -20 520 0 0 {name=l37 lab=GND}
+C {lab_pin.sym} 20 550 0 1 {name=l37c lab=GND}
+C {sg13g2_pr/pnpMPA.sym} 300 520 0 0 {name=Q2g model=pnpMPA spiceprefix=X w=10u l=10u m=1}
+C {lab_pin.sym} 320 490 0 1 {name=l40 lab=C}
+C {lab_pin.sym} 280 520 0 0 {name=l39 lab=GND}
+C {lab_pin.sym} 320 550 0 1 {name=l39c lab=GND}
+C {sg13g2_pr/pnpMPA.sym} 600 520 0 0 {name=Q2h model=pnpMPA spiceprefix=X w=10u l=10u m=1}
+C {lab_pin.sym} 620 490 0 1 {name=l42 lab=C}
+C {lab_pin.sym} 580 520 0 0 {name=l41 lab=GND}
+C {lab_pin.sym} 620 550 0 1 {name=l41c lab=GND}
 C {sg13g2_pr/rhigh.sym} 900 520 0 0 {name=R1 w=0.5e-6 l=50e-6 model=rhigh body=GND spiceprefix=X b=23 m=1}
 C {lab_pin.sym} 900 490 0 1 {name=l43 lab=B}
 C {lab_pin.sym} 900 550 0 1 {name=l44 lab=C}
