@@ -8,12 +8,13 @@ itransducer VN VP sin(0 {ipeak} {freq})
 cpiezo VP VN {cp}
 rpiezo VP VN 100meg
 
-* off-chip parts, storage held through a real source impedance
+* off-chip parts, storage held through a real source impedance and brought up from zero
+* so that every latch takes its power-up state
 ca VP X 100n
 cb X YB 100n
 cc M VS 100n
 cd R 0 100n
-vhold vsrc 0 {vstore}
+vhold vsrc 0 pwl(0 0 100u {vstore})
 rhold VS vsrc 10
 cstore VS 0 470n
 cvdd VDD 0 100n
@@ -32,11 +33,10 @@ rcode0_lo CODE0 0 {bit0 > 0.5 ? 1e12 : 10k}
 xip VP VN LX X YB M R VS VDD 0 CODE2 CODE1 CODE0 RDY gh_top
 .include $ROOT/spice/gh_top.spice
 
-.ic v(VS)={vstore} v(VDD)=0
 .control
 set filetype=ascii
 save v(vs) i(vhold) v(vp) v(vn) v(lx) v(x) v(yb) v(m) v(r)
-tran 20u 30m 0 20u
+tran 20u 30m 0 20u uic
 write cycle.raw v(vs) i(vhold)
 
 * largest voltage across the power devices, pin to pin

@@ -1,5 +1,5 @@
 gustharvest one flip from rest, mode 2, VS held
-.param vstore=2.5 code=4 tstart=200u vdiode=0.5
+.param vstore=2.5 code=4 tstart=20u vdiode=0.5
 
 * transducer at rest with its capacitance charged to the conduction level, no source current
 cpiezo VP VN 40n
@@ -17,9 +17,11 @@ rhold vsrc VS 10
 cstore VS 0 470n
 cvdd VDD 0 100n
 
-* supply and mode 2 from bench levels
-xreference VS 0 vref ibias_ldo ibias_zcd gh_reference
-xldo VS VDD 0 vref ibias_ldo rdy gh_ldo
+* VDD, VREF and mode 2 from bench levels; the whole-IP cycle uses the IP's own
+vsupply vddsrc 0 1.2
+rsupply vddsrc VDD 10
+vreference vrefsrc 0 0.6
+rreference vrefsrc vref 10k
 vlogic logic 0 1.2
 rmode logic mode2 1k
 rlink logic linkoff 1k
@@ -37,7 +39,7 @@ rstart startsrc start 1k
 xpulsegen start code2 code1 code0 VDD 0 vref pulse done gh_pulsegen
 xsshi LX VN pulse VDD VS 0 gh_sshi
 
-* rest state of the pins, the switch driver and the one-shot; the supply blocks settle before the flip
+* rest state of the pins, the switch driver and the one-shot; everything else starts from zero and settles
 .ic v(VP)={vstore + vdiode} v(VN)={-vdiode} v(LX)={vstore + vdiode} v(VS)={vstore} v(VDD)=1.2
 .ic v(X)={vstore + vdiode} v(YB)={vstore + vdiode} v(M)={vstore} v(R)=0
 .ic v(xsshi.cs)={0.1 - vdiode} v(xsshi.g)={0.1 - vdiode} v(xsshi.ab)={0.1 - vdiode}
@@ -49,7 +51,7 @@ xsshi LX VN pulse VDD VS 0 gh_sshi
 .control
 set filetype=ascii
 save v(vp) v(vn)
-tran 5n 250u 0 50n uic
+tran 5n 70u 0 5n uic
 let vpn = v(vp) - v(vn)
 write flip.raw vpn
 .endc

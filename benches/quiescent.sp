@@ -8,12 +8,12 @@ btransducer VN VP i={ipeak * sin(2 * 3.14159265 * freq * time) * (time < 2 / fre
 cpiezo VP VN {cp}
 rpiezo VP VN 100meg
 
-* off-chip parts, storage held through a real source impedance
+* off-chip parts, storage held through a real source impedance and brought up from zero
 ca VP X 100n
 cb X YB 100n
 cc M VS 100n
 cd R 0 100n
-vhold vsrc 0 {vstore}
+vhold vsrc 0 pwl(0 0 100u {vstore})
 rhold vsrc VS 10
 cstore VS 0 470n
 cvdd VDD 0 100n
@@ -32,10 +32,9 @@ rcode0_lo CODE0 0 {bit0 > 0.5 ? 1e12 : 10k}
 xip VP VN LX X YB M R VS VDD 0 CODE2 CODE1 CODE0 RDY gh_top
 .include $ROOT/spice/gh_top.spice
 
-.ic v(VS)={vstore} v(VDD)=0
 .control
 save v(vs) i(vhold) v(rdy) v(xip.mode2_vs)
-tran 20u 60m 0 20u
+tran 20u 60m 0 20u uic
 
 * the idle window must be in mode 2
 meas tran mode2_v find v(xip.mode2_vs) at=50m
