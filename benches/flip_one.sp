@@ -1,5 +1,5 @@
 gustharvest one flip from rest, mode 2, VS held
-.param vstore=2.5 code=4 tstart=20u vdiode=0.5
+.param vstore=2.5 code=4 tstart=2u vdiode=0.5
 
 * transducer at rest with its capacitance charged to the conduction level, no source current
 cpiezo VP VN 40n
@@ -39,7 +39,7 @@ rstart startsrc start 1k
 xpulsegen start code2 code1 code0 VDD 0 vref pulse done gh_pulsegen
 xsshi LX VN pulse VDD VS 0 gh_sshi
 
-* rest state of the pins, the switch driver and the one-shot; everything else starts from zero and settles
+* rest state of the pins, the switch driver and the one-shot
 .ic v(VP)={vstore + vdiode} v(VN)={-vdiode} v(LX)={vstore + vdiode} v(VS)={vstore} v(VDD)=1.2
 .ic v(X)={vstore + vdiode} v(YB)={vstore + vdiode} v(M)={vstore} v(R)=0
 .ic v(xsshi.cs)={0.1 - vdiode} v(xsshi.g)={0.1 - vdiode} v(xsshi.ab)={0.1 - vdiode}
@@ -51,7 +51,7 @@ xsshi LX VN pulse VDD VS 0 gh_sshi
 .control
 set filetype=ascii
 save v(vp) v(vn)
-tran 5n 70u 0 5n uic
+tran 5n 50u 0 5n
 let vpn = v(vp) - v(vn)
 write flip.raw vpn
 .endc

@@ -9,7 +9,7 @@ source [file join $root tcl run.tcl]
 source [file join $root tcl measure.tcl]
 
 set nominalCode 4
-set startTime 20e-6
+set startTime 2e-6
 set settleTime 46e-6
 set averagedPeriods 2
 
