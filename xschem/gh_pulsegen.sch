@@ -438,3 +438,19 @@ T {wire load} 440 1080 0 0 0.2 0.2 {}
 T {wire load} 700 1080 0 0 0.2 0.2 {}
 T {wire load} 960 1300 0 0 0.2 0.2 {}
 T {wire load} 1220 1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1500 0 0 {name=MZ1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1470 0 1 {name=lz1 lab=VDD}
+C {lab_pin.sym} 380 1500 0 0 {name=lz2 lab=run}
+C {lab_pin.sym} 420 1530 0 1 {name=lz3 lab=en1}
+C {lab_pin.sym} 420 1500 0 1 {name=lz4 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 1500 0 0 {name=MZ2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 1470 0 1 {name=lz5 lab=VDD}
+C {lab_pin.sym} 640 1500 0 0 {name=lz6 lab=run}
+C {lab_pin.sym} 680 1530 0 1 {name=lz7 lab=en2}
+C {lab_pin.sym} 680 1500 0 1 {name=lz8 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 1500 0 0 {name=MZ3 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 940 1470 0 1 {name=lz9 lab=en3}
+C {lab_pin.sym} 900 1500 0 0 {name=lz10 lab=qn}
+C {lab_pin.sym} 940 1530 0 1 {name=lz11 lab=GND}
+C {lab_pin.sym} 940 1500 0 1 {name=lz12 lab=GND}
+T {idle clamps: while no pulse runs the stopped comparators' tails sit on a rail, so no node floats and no current flows} 400 1400 0 0 0.2 0.2 {}

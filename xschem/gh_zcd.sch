@@ -12,6 +12,7 @@ C {iopin.sym} 0 -320 0 0 {name=p5 lab=GND}
 C {iopin.sym} 0 -300 0 0 {name=p6 lab=IBIAS}
 C {opin.sym} 0 -280 0 0 {name=p7 lab=ZP}
 C {opin.sym} 0 -260 0 0 {name=p8 lab=ZN}
+C {ipin.sym} 0 -240 0 0 {name=p9 lab=EN}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -400 0 0 {name=MB0 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -430 0 1 {name=l1 lab=VS}
 C {lab_pin.sym} 380 -400 0 0 {name=l2 lab=IBIAS}
@@ -240,6 +241,16 @@ C {lab_pin.sym} 400 730 0 1 {name=l174 lab=GND}
 C {sg13g2_pr/cap_cpara.sym} 660 700 0 0 {name=CWLN4 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 660 670 0 1 {name=l175 lab=o5_n}
 C {lab_pin.sym} 660 730 0 1 {name=l176 lab=GND}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 960 0 0 {name=MHP l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 930 0 1 {name=l177 lab=VS}
+C {lab_pin.sym} 380 960 0 0 {name=l178 lab=EN}
+C {lab_pin.sym} 420 990 0 1 {name=l179 lab=d_p}
+C {lab_pin.sym} 420 960 0 1 {name=l180 lab=VS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 660 960 0 0 {name=MHN l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 930 0 1 {name=l181 lab=VS}
+C {lab_pin.sym} 640 960 0 0 {name=l182 lab=EN}
+C {lab_pin.sym} 680 990 0 1 {name=l183 lab=d_n}
+C {lab_pin.sym} 680 960 0 1 {name=l184 lab=VS}
 T {20 nA from the reference} 440 -460 0 0 0.2 0.2 {}
 T {10 nA to the sink mirror} 700 -460 0 0 0.2 0.2 {}
 T {sink mirror reference} 960 -460 0 0 0.2 0.2 {}
@@ -276,3 +287,5 @@ T {lv output stage} 1220 420 0 0 0.2 0.2 {}
 T {wire load} 1740 420 0 0 0.2 0.2 {}
 T {wire load} 2000 420 0 0 0.2 0.2 {}
 T {wire load} 2260 420 0 0 0.2 0.2 {}
+T {holds the second stage off until Rdy, so no edge reaches an unpowered VDD domain} 440 900 0 0 0.2 0.2 {}
+T {same for the VN side} 700 900 0 0 0.2 0.2 {}
