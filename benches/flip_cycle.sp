@@ -33,6 +33,7 @@ rcode0_lo CODE0 0 {bit0 > 0.5 ? 1e12 : 10k}
 xip VP VN LX X YB M R VS VDD 0 CODE2 CODE1 CODE0 RDY gh_top
 .include $ROOT/spice/gh_top.spice
 
+.option method=gear
 .control
 set filetype=ascii
 save v(vs) i(vhold) v(vp) v(vn) v(lx) v(x) v(yb) v(m) v(r)

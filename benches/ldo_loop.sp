@@ -24,8 +24,8 @@ Cbreak inj xldo.fb 1
 * The reference has a zero-current state and the Rdy comparator holds either state between 1.4 and 1.6 V,
 * so every internal node is steered to the running state (ready above 1.5 V) taken from a settled transient.
 .param ready={vstore > 1.5 ? 1 : 0}
-.nodeset v(vref)=0.6 v(xref.a)=0.514 v(xref.b)=0.514 v(xref.c)=0.46 v(xref.ng)=1.09
-.nodeset v(xref.pg)={vstore-0.555} v(xref.nb)=0.59 v(xref.su)=0 v(vdd)=1.2 v(xldo.fb)=0.6
+.nodeset v(vref)=0.6 v(xref.a)=0.57 v(xref.b)=0.57 v(xref.c)=0.52 v(xref.ng)=1.2
+.nodeset v(xref.pg)={vstore-0.62} v(xref.nb)=0.63 v(xref.su)=0 v(vdd)=1.2 v(xldo.fb)=0.6
 .nodeset v(xldo.pgate)={vstore-0.5-5e4*iload} v(xldo.dg)={vstore-0.41} v(xldo.tail)=0.15 v(xldo.nbl)=0.51
 .nodeset v(ibl)={vstore-0.64} v(xldo.cdg)={vstore-0.58} v(xldo.ctail)=0.15 v(xldo.kick)=0
 .nodeset v(xldo.ok)={vstore} v(xldo.nok)=0 v(xldo.jn)=0.54

@@ -3,8 +3,8 @@ gustharvest mode-2 quiescent power, VS held, vibration stopped
 .param freq=200 cp=40n
 .param ipeak={voc*2*3.14159265*freq*cp}
 
-* two periods of vibration take the IP into mode 2, then the transducer is left alone
-btransducer VN VP i={ipeak * sin(2 * 3.14159265 * freq * time) * (time < 2 / freq ? 1 : 0)}
+* four periods of vibration take the IP into mode 2, then the transducer is left alone
+btransducer VN VP i={ipeak * sin(2 * 3.14159265 * freq * time) * (time < 4 / freq ? 1 : 0)}
 cpiezo VP VN {cp}
 rpiezo VP VN 100meg
 
@@ -32,6 +32,7 @@ rcode0_lo CODE0 0 {bit0 > 0.5 ? 1e12 : 10k}
 xip VP VN LX X YB M R VS VDD 0 CODE2 CODE1 CODE0 RDY gh_top
 .include $ROOT/spice/gh_top.spice
 
+.option method=gear
 .control
 save v(vs) i(vhold) v(rdy) v(xip.mode2_vs)
 tran 20u 60m 0 20u uic
