@@ -1,0 +1,76 @@
+# gustharvest
+
+gustharvest is a cold-start rectifier IP for a piezoelectric transducer on IHP SG13G2. From a transducer whose open-circuit amplitude V_OC is 1.2 V it builds its own 1.2 V supply, which a passive full bridge cannot do below about 2.4 V. It does this with a two-mode reconfigurable rectifier. With every mode switch open, as it is while unpowered, the four bridge diodes and four off-chip 100 nF capacitors form a two-stage voltage multiplier (mode 1). When the storage reaches 1.6 V the LDO raises RDY, the mode-1 links open, and level-shifted switches turn the same diodes into a full bridge (mode 2). A synchronized switch on an off-chip inductor (SSHI) then flips the transducer voltage at every zero crossing of its current.
+
+The transducer is modelled as a 200 Hz current source with C_P = 40 nF. The inductor is 1 mH with a Q of 10, storage runs from 1.4 to 3.0 V on 470 nF, and the IP works from 0 to 70 C.
+
+## Block diagram
+
+```
+              CA         CB                        CC
+   VP ---+---||--- X ---||--- YB          M ---||--- VS ----+----> storage 470 nF
+         |         |          |           |                 |
+  piezo  L 1 mH    |   bridge: D1..D4, mode switches S_P S_N S_O S_G S_B,
+  C_P    |         |   links K_G K_M K_C, VBOOT and VNEG micro-pumps       R ---||--- GND
+         LX        |                                                        CD
+         |   sshi: back-to-back hv NMOS, bootstrap driver, catch diodes
+   VN ---+---------+
+         |
+         +--> zcd (ZP, ZN) --> ctrl --START--> pulsegen --PULSE--> sshi
+                                 |  MODE2, LINKOFF --> levelshift x2 --> bridge
+   VS --> reference (VREF, bias) --> ldo --> VDD 1.2 V, RDY --> ctrl, system
+```
+
+| block | file | what it is |
+|---|---|---|
+| bridge | xschem/gh_bridge.sch | D1 (hv NMOS diode) and D2 to D4 (hv PMOS diodes) of W/L = 3000, the five mode switches, the three mode-1 links and the two micro-pumps that power them |
+| reference | xschem/gh_reference.sch | self-biased beta multiplier with start-up, vertical PNPs for the CTAT term, VREF = 0.6 V and two 18 nA bias sinks |
+| ldo | xschem/gh_ldo.sch | single-stage OTA, hv PMOS pass device, hysteretic Rdy comparator (1.6 V rising, 1.4 V falling) |
+| zcd | xschem/gh_zcd.sch | two slope comparators that trip at the peak of each pin, whether the bridge conducts or not |
+| pulsegen | xschem/gh_pulsegen.sch | one-shot timed by VREF across rppd into a 3-bit cap_cmim array (CODE) |
+| levelshift | xschem/gh_levelshift.sch | VDD to VS shifter, output low while VDD is absent |
+| sshi | xschem/gh_sshi.sch | two 1 mm hv NMOS with a common source, floating latch and driver on a 60 pF bootstrap capacitor |
+| ctrl | rtl/ctrl.sv | event-driven mode sequencer and flip trigger, synthesised to sg13g2 standard cells (spice/ctrl.spice, generated) |
+| top | spice/gh_top.spice | the blocks wired together with estimated wire loads |
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VP, VN | analog | transducer |
+| LX | analog | inductor, which sits between VP and LX |
+| X, YB, M, R | analog | pump capacitors CA (VP-X), CB (X-YB), CC (M-VS), CD (R-GND) |
+| VS | supply | storage, 1.4 to 3.0 V in operation |
+| VDD | supply out | 1.2 V from the LDO, with C_DD = 100 nF off chip |
+| GND | supply | ground |
+| CODE2..CODE0 | static input | flip pulse trim, 8 codes over plus and minus 35% of the half period |
+| RDY | output | power good, VDD level |
+
+## Results
+
+The table is filled from the sign-off run of the CI, once it has run on this tree; until then see `signoff/pending` for what is not met.
+
+## Set-up and test
+
+Two commands set up a fresh machine of the project's kind and run every test:
+
+```
+bash scripts/setup.sh
+make test
+```
+
+`make test` runs the tcltest cases of the measurement procedures and then `signoff run signoff/gustharvest.toml`, the project's sign-off. `signoff` is a tool the project needs; it comes with the machine image and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which the test run prints first. That list is the one place where what is not met or not built yet is written down.
+
+## Make targets
+
+| target | what it does |
+|---|---|
+| `make netlist` | exports the xschem leaf cells to build/netlist, checks that the committed controller netlist is what the RTL synthesises to, and assembles build/gustharvest.spice |
+| `make coldstart CORNER=slow VOC=1.2` | whole IP from zero charge; prints t_rdy_s, vdd_err_pct, mode2_rise_v and max_vds_v |
+| `make flip CORNER=fast VOC=2 CODE=4` | one flip from rest (all eight codes when CODE is left out), then a steady-state harvest at the best code into VS held at 2.5 V |
+| `make sim BENCH=ldo CORNER=tt` | any bench deck under benches/ at one corner |
+| `make ctrl` | synthesises rtl/ctrl.sv with Yosys and rewrites spice/ctrl.spice |
+| `make tcltest` | tcltest cases of tcl/measure.tcl |
+| `make layout`, `make model`, `make datasheet` | not built yet; they fail and say so |
+
+Corners are tt (27 C), slow (ss, 0 C, resistors, capacitors and bipolars at their worst case) and fast (ff, 70 C, best case). A wrong corner name, a VOC that is not a number or a CODE outside 0 to 7 stops the target before anything is written.
