@@ -51,7 +51,7 @@ First review
      - fatal
      - Bootstrap cap_cmim refreshed to VS between flips holds V_GS at VS through the flip.
      - ``flip`` (flip_efficiency), ``coldstart`` (function_tt)
-     - ``flip`` one-flip runs: 81.7 % at code 4 with VS = 2.5 V; the block designer's deck with a stand-in bridge gave 79.2 % at VS = 1.6 V.
+     - ``flip`` one-flip run: 81.4 % at code 4 with VS = 2.5 V; the block designer's deck with a stand-in bridge gave 79.2 % at VS = 1.6 V.
    * - 6
      - Mode switches driven from 0 to VS cannot pass nodes at VS as NMOS, and short the multiplier in mode 1 as PMOS with the gate at ground.
      - fatal

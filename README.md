@@ -7,18 +7,17 @@ The transducer is modelled as a 200 Hz current source with C_P = 40 nF. The indu
 ## Block diagram
 
 ```
-              CA         CB                        CC
-   VP ---+---||--- X ---||--- YB          M ---||--- VS ----+----> storage 470 nF
-         |         |          |           |                 |
-  piezo  L 1 mH    |   bridge: D1..D4, mode switches S_P S_N S_O S_G S_B,
-  C_P    |         |   links K_G K_M K_C, VBOOT and VNEG micro-pumps       R ---||--- GND
-         LX        |                                                        CD
-         |   sshi: back-to-back hv NMOS, bootstrap driver, catch diodes
-   VN ---+---------+
-         |
-         +--> zcd (ZP, ZN) --> ctrl --START--> pulsegen --PULSE--> sshi
-                                 |  MODE2, LINKOFF --> levelshift x2 --> bridge
-   VS --> reference (VREF, bias) --> ldo --> VDD 1.2 V, RDY --> ctrl, system
+ transducer           off chip                      gustharvest
+ (I source, C_P)      CA, CB, CC, CD 100 nF
+   VP, VN  ---------> X, YB, M, R ------------> bridge (D1..D4, S_P S_N S_O S_G S_B,
+   VP -- L 1 mH -- LX ------------------------> sshi    K_G K_M K_C, VBOOT, VNEG)
+                                                  |           |
+   VS (470 nF) <--------------------------------+-+           |  MODE2, LINKOFF
+   VS --> reference --VREF, bias--> ldo --> VDD (100 nF), RDY |  (levelshift x2)
+                        |                           |         |
+                        +--> pulsegen <--START-- ctrl --------+
+                               |  PULSE             ^
+                               +--> sshi            +-- ZP, ZN -- zcd (VP, VN, EN = RDY)
 ```
 
 | block | file | what it is |
@@ -26,7 +25,7 @@ The transducer is modelled as a 200 Hz current source with C_P = 40 nF. The indu
 | bridge | xschem/gh_bridge.sch | D1 (hv NMOS diode) and D2 to D4 (hv PMOS diodes) of W/L = 3000, the five mode switches, the three mode-1 links and the two micro-pumps that power them |
 | reference | xschem/gh_reference.sch | self-biased beta multiplier with start-up, vertical PNPs for the CTAT term, VREF = 0.6 V and two 18 nA bias sinks |
 | ldo | xschem/gh_ldo.sch | single-stage OTA, hv PMOS pass device, hysteretic Rdy comparator (1.6 V rising, 1.4 V falling) |
-| zcd | xschem/gh_zcd.sch | two slope comparators that trip at the peak of each pin, whether the bridge conducts or not |
+| zcd | xschem/gh_zcd.sch | two slope comparators that trip at the peak of each pin, whether the bridge conducts or not, held off until Rdy by a third level shifter |
 | pulsegen | xschem/gh_pulsegen.sch | one-shot timed by VREF across rppd into a 3-bit cap_cmim array (CODE) |
 | levelshift | xschem/gh_levelshift.sch | VDD to VS shifter, output low while VDD is absent |
 | sshi | xschem/gh_sshi.sch | two 1 mm hv NMOS with a common source, floating latch and driver on a 60 pF bootstrap capacitor |
@@ -48,7 +47,29 @@ The transducer is modelled as a 200 Hz current source with C_P = 40 nF. The indu
 
 ## Results
 
-The table is filled from the sign-off run of the CI, once it has run on this tree; until then see `signoff/pending` for what is not met.
+The figures below are from the sign-off run of the CI on a clean clone of commit 8e23a52 (`make test`, 2026-12-20, 643 s on 8 cores), read from build/signoff/gustharvest/report.json. Every figure is from the schematic: no block is drawn yet, and there is no model. The verdict of that run was `SIGNOFF OPEN`, with 4 of the 18 rows met.
+
+| row | limit | figure | worst case | view |
+|---|---|---|---|---|
+| cold_start_time | at most 1 s | not measured | the whole-IP transient stops at the Rdy decision (247 ms at tt) | schematic |
+| cold_start_vdd | at most 5 % | not measured | same stop | schematic |
+| function_tt | at least 0.3 V | not measured | same stop | schematic |
+| function | at least 0.3 V | not measured | same stop | schematic |
+| cold_start_1v0 (stretch) | at most 1 s | not measured | same stop | schematic |
+| vdd_regulation | at most 5 % | 1.70 % | fast, VS = 3.0 V, no load | schematic |
+| vdd_regulation_mismatch | at most 5 % | 2.41 % | tt, VS = 3.0 V, no load, sample 14 of 20 | schematic |
+| ldo_stability | at least 45 deg | 52.0 deg | slow, VS = 3.0 V, 10 uA | schematic |
+| reference_startup | at most 1.4 V | 1.30 V | slow | schematic |
+| flip_efficiency | at least 70 % | not measured | the trim search's whole-IP cycle stops; one-flip runs alone give 81.4, 81.8 and 80.7 % at tt (code 4), slow (code 2) and fast (code 6) | schematic, extracted core needed |
+| harvested_power | at least 60 uW | not measured | the whole-IP cycle stops | schematic, extracted core needed |
+| flip_efficiency_fixed_code (stretch) | at least 70 % | not measured | one flip at code 4 alone gives 81.4, 47.7 and 71.1 % at tt, slow and fast | schematic |
+| quiescent_power | at most 3.5 uW | not measured | the whole-IP deck stops at 60 us | schematic |
+| power_gain | at least 3x | not built | | model |
+| model_agreement | at most 3 pp | not built | | model |
+| logic_bench, logic_reset | 0 | not built | | |
+| logic_slack_slow, logic_slack_fast, logic_route | 0 or better | not built | | |
+
+The one-flip figures in the table come from the same run's command logs (build/signoff/gustharvest/spec/flip/CORNER/command.log), except the tt figure of 81.4 % at code 4, which is from a hand run of this tree (`make flip CORNER=tt VOC=2 CODE=4`), because the tt run stopped at code 1 in ngspice (the trim search now reruns such a code once at a tighter tolerance). Every block works in its own bench. The whole IP, however, does not yet run through a transient: every whole-IP deck stops with "timestep too small" at the first regenerative decision after a run of long steps, and the cause is not found. doc/failures keeps what was tried.
 
 ## Set-up and test
 
