@@ -1,10 +1,10 @@
 Design review findings
 ======================
 
-The plan was reviewed twice before and while the first cut was built. The table keeps every finding with its failing case, its severity, what was done about it, and the run that covers it. Figures in the last column are from the schematic at the typical corner unless the row says otherwise, and name the run that made them. Runs not yet built are named as such and are on the pending list.
+These are the faults that two readings of the plan found, each worked through as a concrete failing case, the first before any design work and the second while the first cut was built. The table keeps every finding with its severity, what was done about it and the run that covers it. Figures in the last column are from the schematic at the typical corner unless the row says otherwise, and name the run that made them. Runs not yet built are named as such and are on the pending list.
 
-First review
-------------
+First round
+-----------
 
 .. list-table::
    :header-rows: 1
@@ -101,8 +101,8 @@ First review
      - ``coldstart`` at slow
 
      - ``coldstart`` switches the 1.2 MOhm load on RDY; the run stops at the Rdy decision (pending).
-Second review
--------------
+Second round
+------------
 
 .. list-table::
    :header-rows: 1
