@@ -47,7 +47,7 @@ The transducer is modelled as a 200 Hz current source with C_P = 40 nF. The indu
 
 ## Results
 
-The figures below are from the sign-off run of the CI on a clean clone of commit 8e23a52 (`make test`, 2026-12-20, 643 s on 8 cores), read from build/signoff/gustharvest/report.json. Every figure is from the schematic: no block is drawn yet, and there is no model. The verdict of that run was `SIGNOFF OPEN`, with 4 of the 18 rows met.
+The figures below are from the sign-off run of the CI on a clean clone of commit 363b941 (`make test`, 2026-12-20, 714 s on 8 cores), read from build/signoff/gustharvest/report.json. Every figure is from the schematic: no block is drawn yet, and there is no model. The verdict of that run was `SIGNOFF OPEN`, with 4 of the 18 rows met.
 
 | row | limit | figure | worst case | view |
 |---|---|---|---|---|
@@ -69,7 +69,7 @@ The figures below are from the sign-off run of the CI on a clean clone of commit
 | logic_bench, logic_reset | 0 | not built | | |
 | logic_slack_slow, logic_slack_fast, logic_route | 0 or better | not built | | |
 
-The one-flip figures in the table come from the same run's command logs (build/signoff/gustharvest/spec/flip/CORNER/command.log), except the tt figure of 81.4 % at code 4, which is from a hand run of this tree (`make flip CORNER=tt VOC=2 CODE=4`), because the tt run stopped at code 1 in ngspice (the trim search now reruns such a code once at a tighter tolerance). Every block works in its own bench. The whole IP, however, does not yet run through a transient: every whole-IP deck stops with "timestep too small" at the first regenerative decision after a run of long steps, and the cause is not found. doc/failures keeps what was tried.
+The one-flip figures in the table come from the same run's command logs (build/signoff/gustharvest/spec/flip/CORNER/command.log). At tt, code 1 stopped in ngspice once and ran at the tighter tolerance of its rerun. Every block works in its own bench. The whole IP, however, does not yet run through a transient: every whole-IP deck stops with "timestep too small" at the first regenerative decision after a run of long steps, and the cause is not found. doc/failures keeps what was tried.
 
 ## Set-up and test
 
