@@ -37,7 +37,9 @@ xip VP VN LX X YB M R VS VDD 0 CODE2 CODE1 CODE0 RDY gh_top
 save v(vs) i(vhold) v(rdy) v(xip.mode2_vs)
 tran 20u 60m 0 20u uic
 
-* the idle window must be in mode 2
+* the idle window must be in mode 2; a measure that fails leaves these at their flags and stops the run
+let mode2_v = -1
+let vs_idle = 1e9
 meas tran mode2_v find v(xip.mode2_vs) at=50m
 meas tran vs_idle avg v(vs) from=50m to=60m
 if mode2_v < vs_idle / 2
