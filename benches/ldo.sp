@@ -6,7 +6,9 @@ Vsrc src 0 PWL(0 0 10m {vstore})
 Rsrc src vs 10
 
 Xref vs 0 vref ibl ibz gh_reference
-Xldo vs vdd 0 vref ibl rdy gh_ldo
+Xldo vs vdd 0 vref ibl rdy rdyvs hold gh_ldo
+Crdyvs rdyvs 0 10f
+Chold hold 0 10f
 
 * zero-crossing detector input stands in for the IBZ load, on its own source so iq_ua leaves it out
 Vzcd vz 0 {vstore}

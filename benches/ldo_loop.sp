@@ -5,7 +5,9 @@ Vsrc src 0 {vstore}
 Rsrc src vs 10
 
 Xref vs 0 vref ibl ibz gh_reference
-Xldo vs vdd 0 vref ibl rdy gh_ldo
+Xldo vs vdd 0 vref ibl rdy rdyvs hold gh_ldo
+Crdyvs rdyvs 0 10f
+Chold hold 0 10f
 
 Vzcd vz 0 {vstore}
 Xzcd pz pz vz vz sg13_hv_pmos w=2u l=4u ng=1

@@ -3,7 +3,7 @@
 
 * supply
 xreference VS GND vref ibias_ldo ibias_zcd gh_reference
-xldo VS VDD GND vref ibias_ldo RDY gh_ldo
+xldo VS VDD GND vref ibias_ldo RDY rdy_vs hold gh_ldo
 
 * flip timing
 xzcd VP VN VS VDD GND ibias_zcd zp zn rdy_vs gh_zcd
@@ -11,11 +11,8 @@ xctrl RDY zp zn done start mode2 linkoff VDD GND ctrl
 xpulsegen start CODE2 CODE1 CODE0 VDD GND vref pulse done gh_pulsegen
 
 * mode control into the storage domain
-xshift_mode mode2 VDD VS GND mode2_vs mode2_vs_b gh_levelshift
-xshift_link linkoff VDD VS GND linkoff_vs linkoff_vs_b gh_levelshift
-
-* Rdy into the storage domain, holds the zero-crossing detector off during the cold start
-xshift_rdy RDY VDD VS GND rdy_vs rdy_vs_b gh_levelshift
+xshift_mode mode2 VDD VS GND mode2_vs mode2_vs_b hold gh_levelshift
+xshift_link linkoff VDD VS GND linkoff_vs linkoff_vs_b hold gh_levelshift
 
 * power path
 xbridge VP VN X YB M R VS GND mode2_vs mode2_vs_b linkoff_vs linkoff_vs_b gh_bridge
@@ -37,4 +34,5 @@ xwire_mode2_vs_b mode2_vs_b GND cparasitic c=20f
 xwire_linkoff_vs linkoff_vs GND cparasitic c=20f
 xwire_linkoff_vs_b linkoff_vs_b GND cparasitic c=20f
 xwire_rdy_vs rdy_vs GND cparasitic c=20f
+xwire_hold hold GND cparasitic c=20f
 .ends gh_top

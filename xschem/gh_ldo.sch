@@ -10,6 +10,8 @@ C {iopin.sym} -600 -540 0 0 {name=p3 lab=GND}
 C {ipin.sym} -600 -510 0 0 {name=p4 lab=VREF}
 C {iopin.sym} -600 -480 0 0 {name=p5 lab=IBIAS}
 C {opin.sym} -600 -450 0 0 {name=p6 lab=RDY}
+C {opin.sym} -600 -420 0 0 {name=p7 lab=RDYVS}
+C {opin.sym} -600 -390 0 0 {name=p8 lab=HOLD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MPB l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VS}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IBIAS}
@@ -64,10 +66,10 @@ C {lab_pin.sym} 580 260 0 0 {name=l34 lab=PGATE}
 C {lab_pin.sym} 620 290 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} 620 260 0 1 {name=l36 lab=VS}
 T {pass device, W/L 6 keeps gm and gate C small for the loop, dropout about 0.2 V at 10 uA, slow} 660 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 900 260 0 0 {name=RF1 w=0.5e-6 l=50e-6 model=rhigh body=GND spiceprefix=X b=199 m=1}
+C {sg13g2_pr/rhigh.sym} 900 260 0 0 {name=RF1A w=0.5e-6 l=50e-6 model=rhigh body=GND spiceprefix=X b=189 m=1}
 C {lab_pin.sym} 900 230 0 1 {name=l37 lab=VDD}
-C {lab_pin.sym} 900 290 0 1 {name=l38 lab=FB}
-T {feedback divider, VDD/2 = VREF} 960 190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 290 0 1 {name=l38 lab=FBH}
+T {feedback divider, 190 of the 200 units above FB} 960 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1200 260 0 0 {name=RF2 w=0.5e-6 l=50e-6 model=rhigh body=GND spiceprefix=X b=199 m=1}
 C {lab_pin.sym} 1200 230 0 1 {name=l39 lab=FB}
 C {lab_pin.sym} 1200 290 0 1 {name=l40 lab=GND}
@@ -253,3 +255,111 @@ C {sg13g2_pr/cap_cpara.sym} 600 1820 0 0 {name=CW5 model=cparasitic C=20f spicep
 C {lab_pin.sym} 600 1790 0 1 {name=l155 lab=RDY}
 C {lab_pin.sym} 600 1850 0 1 {name=l156 lab=GND}
 T {RDY route} 660 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 2100 0 0 {name=RF1B w=0.5e-6 l=50e-6 model=rhigh body=GND spiceprefix=X b=9 m=1}
+C {lab_pin.sym} 0 2070 0 1 {name=l9001 lab=FBH}
+C {lab_pin.sym} 0 2130 0 1 {name=l9002 lab=FB}
+T {10 units, FBH = 0.525 VDD, window at 1.143 V} 60 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 2100 0 0 {name=MVR l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 2070 0 1 {name=l9003 lab=VDG}
+C {lab_pin.sym} 280 2100 0 0 {name=l9004 lab=VREF}
+C {lab_pin.sym} 320 2130 0 1 {name=l9005 lab=VTAIL}
+C {lab_pin.sym} 320 2100 0 1 {name=l9006 lab=GND}
+T {VDD window pair, as MCR} 360 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 2100 0 0 {name=MVT l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 2070 0 1 {name=l9007 lab=VX}
+C {lab_pin.sym} 580 2100 0 0 {name=l9008 lab=FBH}
+C {lab_pin.sym} 620 2130 0 1 {name=l9009 lab=VTAIL}
+C {lab_pin.sym} 620 2100 0 1 {name=l9010 lab=GND}
+T {as MCT} 660 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 2100 0 0 {name=MVPR l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 2070 0 1 {name=l9011 lab=VDG}
+C {lab_pin.sym} 880 2100 0 0 {name=l9012 lab=VDG}
+C {lab_pin.sym} 920 2130 0 1 {name=l9013 lab=VS}
+C {lab_pin.sym} 920 2100 0 1 {name=l9014 lab=VS}
+T {mirror load, as MCPR} 960 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2100 0 0 {name=MVPT l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2070 0 1 {name=l9015 lab=VX}
+C {lab_pin.sym} 1180 2100 0 0 {name=l9016 lab=VDG}
+C {lab_pin.sym} 1220 2130 0 1 {name=l9017 lab=VS}
+C {lab_pin.sym} 1220 2100 0 1 {name=l9018 lab=VS}
+T {VX low once VDD is in its window} 1260 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 2100 0 0 {name=MVTL l=8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 2070 0 1 {name=l9019 lab=VTAIL}
+C {lab_pin.sym} 1480 2100 0 0 {name=l9020 lab=NBL}
+C {lab_pin.sym} 1520 2130 0 1 {name=l9021 lab=GND}
+C {lab_pin.sym} 1520 2100 0 1 {name=l9022 lab=GND}
+T {tail, as MCTL} 1560 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2360 0 0 {name=MZP l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2330 0 1 {name=l9023 lab=Z}
+C {lab_pin.sym} -20 2360 0 0 {name=l9024 lab=IBIAS}
+C {lab_pin.sym} 20 2390 0 1 {name=l9025 lab=VS}
+C {lab_pin.sym} 20 2360 0 1 {name=l9026 lab=VS}
+T {5 nA pull-up} 60 2290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 2360 0 0 {name=MZN l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 2330 0 1 {name=l9027 lab=Z}
+C {lab_pin.sym} 280 2360 0 0 {name=l9028 lab=VX}
+C {lab_pin.sym} 320 2390 0 1 {name=l9029 lab=GND}
+C {lab_pin.sym} 320 2360 0 1 {name=l9030 lab=GND}
+T {VDD below its window} 360 2290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 2360 0 0 {name=MZD l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 2330 0 1 {name=l9031 lab=Z}
+C {lab_pin.sym} 580 2360 0 0 {name=l9032 lab=KICK}
+C {lab_pin.sym} 620 2390 0 1 {name=l9033 lab=GND}
+C {lab_pin.sym} 620 2360 0 1 {name=l9034 lab=GND}
+T {low during the start-up kick} 660 2290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 2360 0 0 {name=MZV l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 2330 0 1 {name=l9035 lab=Z}
+C {lab_pin.sym} 880 2360 0 0 {name=l9036 lab=NOK}
+C {lab_pin.sym} 920 2390 0 1 {name=l9037 lab=GND}
+C {lab_pin.sym} 920 2360 0 1 {name=l9038 lab=GND}
+T {low until the supply check passes} 960 2290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 2360 0 0 {name=CZ model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 2330 0 1 {name=l9039 lab=Z}
+C {lab_pin.sym} 1200 2390 0 1 {name=l9040 lab=GND}
+T {1 pF, Z slews at 5 mV/us} 1260 2290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 2360 0 0 {name=MZBP l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 2330 0 1 {name=l9041 lab=HOLD}
+C {lab_pin.sym} 1480 2360 0 0 {name=l9042 lab=Z}
+C {lab_pin.sym} 1520 2390 0 1 {name=l9043 lab=VS}
+C {lab_pin.sym} 1520 2360 0 1 {name=l9044 lab=VS}
+T {HOLD high while VDD is not good} 1560 2290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2620 0 0 {name=MZBN l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2590 0 1 {name=l9045 lab=HOLD}
+C {lab_pin.sym} -20 2620 0 0 {name=l9046 lab=Z}
+C {lab_pin.sym} 20 2650 0 1 {name=l9047 lab=GND}
+C {lab_pin.sym} 20 2620 0 1 {name=l9048 lab=GND}
+T {same size as MZBP} 60 2550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 2620 0 0 {name=MYZ l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 2590 0 1 {name=l9049 lab=Y}
+C {lab_pin.sym} 280 2620 0 0 {name=l9050 lab=HOLD}
+C {lab_pin.sym} 320 2650 0 1 {name=l9051 lab=GND}
+C {lab_pin.sym} 320 2620 0 1 {name=l9052 lab=GND}
+T {Y also waits for VDD} 360 2550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 2620 0 0 {name=CY model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 2590 0 1 {name=l9053 lab=Y}
+C {lab_pin.sym} 600 2650 0 1 {name=l9054 lab=GND}
+T {1 pF, Y slews at 5 mV/us} 660 2550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 2620 0 0 {name=CCX model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 2590 0 1 {name=l9055 lab=CX}
+C {lab_pin.sym} 900 2650 0 1 {name=l9056 lab=GND}
+T {1 pF on the comparator output} 960 2550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2620 0 0 {name=MQP l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2590 0 1 {name=l9057 lab=RDYVS}
+C {lab_pin.sym} 1180 2620 0 0 {name=l9058 lab=YB}
+C {lab_pin.sym} 1220 2650 0 1 {name=l9059 lab=VS}
+C {lab_pin.sym} 1220 2620 0 1 {name=l9060 lab=VS}
+T {Rdy in the VS domain} 1260 2550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 2620 0 0 {name=MQN l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 2590 0 1 {name=l9061 lab=RDYVS}
+C {lab_pin.sym} 1480 2620 0 0 {name=l9062 lab=YB}
+C {lab_pin.sym} 1520 2650 0 1 {name=l9063 lab=GND}
+C {lab_pin.sym} 1520 2620 0 1 {name=l9064 lab=GND}
+T {same as the level shifter inverters} 1560 2550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 2880 0 0 {name=CW6 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 0 2850 0 1 {name=l9065 lab=RDYVS}
+C {lab_pin.sym} 0 2910 0 1 {name=l9066 lab=GND}
+T {RDYVS route} 60 2810 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 300 2880 0 0 {name=CW7 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 300 2850 0 1 {name=l9067 lab=HOLD}
+C {lab_pin.sym} 300 2910 0 1 {name=l9068 lab=GND}
+T {HOLD route to the shifters} 360 2810 0 0 0.2 0.2 {}

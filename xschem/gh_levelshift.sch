@@ -10,6 +10,7 @@ C {iopin.sym} 0 -360 0 0 {name=p3 lab=VS}
 C {iopin.sym} 0 -340 0 0 {name=p4 lab=GND}
 C {opin.sym} 0 -320 0 0 {name=p5 lab=OUT}
 C {opin.sym} 0 -300 0 0 {name=p6 lab=OUT_B}
+C {ipin.sym} 0 -280 0 0 {name=p7 lab=HOLD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -400 0 0 {name=MIIP l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -430 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 380 -400 0 0 {name=l2 lab=IN}
@@ -82,3 +83,9 @@ T {drives the bridge switch gates} 2520 -460 0 0 0.2 0.2 {}
 T {drives the bridge switch gates} 440 -240 0 0 0.2 0.2 {}
 T {wire load} 960 -240 0 0 0.2 0.2 {}
 T {wire load} 1220 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=MHY l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -130 0 1 {name=l9001 lab=y}
+C {lab_pin.sym} -20 -100 0 0 {name=l9002 lab=HOLD}
+C {lab_pin.sym} 20 -70 0 1 {name=l9003 lab=GND}
+C {lab_pin.sym} 20 -100 0 1 {name=l9004 lab=GND}
+T {holds OUT low while VDD is not good, stronger than MPY} 60 -170 0 0 0.2 0.2 {}

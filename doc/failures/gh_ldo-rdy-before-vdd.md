@@ -1,0 +1,15 @@
+# LDO: RDY rose before VDD was good
+
+## What failed
+
+With VS brought up from zero in 100 us, RDY followed VDD up from about 0.2 ms, so the controller and the level shifters ran from a VDD of 0.33 to 1.1 V. The Rdy comparator looked at VS alone, and the RDY buffer is powered from VDD, so RDY was high whenever VS was past its threshold and VDD was anywhere above a threshold voltage.
+
+## Cause
+
+Nothing in the decision knew whether VDD was in regulation. On a slow cold start VDD tracks VS in dropout and the fault stays hidden, but a fast VS edge (a charged storage plugged in, or a quick recovery) shows it.
+
+## Fix
+
+The feedback divider is split 190 and 10 units above FB, so the extra tap FBH sits at 0.525 VDD. A second comparator, a copy of the Rdy comparator, compares FBH with VREF, so VDD is in its window above 1.143 V. Its result Z is formed in the VS domain like Y, pulled up by a 5 nA mirror and pulled down by the start-up kick, the supply check and the window comparator, and Y now also waits for Z. Z and Y each carry 1 pF, so a decision slews at about 5 mV/us. The LDO gives three outputs: RDY (VDD level), RDYVS (VS level, for the detector enable) and HOLD (VS level, high while VDD is not good, for the level shifters).
+
+`benches/rdy_ramp.sp` ramps VS to 2.5 V in 100 us. RDY rose with VDD at 1.260, 1.270 and 1.246 V at tt, slow and fast (run by `tclsh tcl/sim.tcl rdy_ramp CORNER` on the schematic). VDD above 1.2 V in that run comes from the reference's start-up overshoot, which is fixed in the reference. `benches/rdy.sp` on the 40 V/s triangle gives thresholds of 1.655 and 1.381 V at tt, 40 and 20 mV past the static thresholds because of the 1 pF deglitch.
