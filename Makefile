@@ -44,7 +44,11 @@ signoff: netlist
 
 test: tcltest signoff
 
-layout model datasheet:
+# draws the core, then DRC, LVS and extraction of each drawn block
+layout: netlist
+	tclsh tcl/layout.tcl
+
+model datasheet:
 	tclsh tcl/not_built.tcl $@
 
 clean:

@@ -99,7 +99,6 @@ First round
      - fatal
      - The 1 uA system load is connected by RDY, as a power-good output is used.
      - ``coldstart`` at slow
-
      - ``coldstart`` switches the 1.2 MOhm load on RDY; the run stops at the Rdy decision (pending).
 Second round
 ------------
@@ -132,3 +131,91 @@ Second round
      - Not fixed in the first cut. The budget and the run are on the pending list.
      - a vibrating mode-2 run at VS = 3.0 V is not built yet
      - open (pending, stress_3v0 and overstress).
+
+Review of the first cut
+-----------------------
+
+The first cut was read again as exported, with the whole-IP decks rerun by hand under the Newton probe, which is how findings 14 to 19 were seen. Findings 20 to 25 come from reading the netlists, benches and failure notes against the kit's model cards. Block figures below are from ``signoff sim`` or ``tclsh tcl/sim.tcl`` on the schematic. Whole-IP decks are run by the sign-off and, at the time of writing, still stop at the Rdy decision, so every row that needs one is on the pending list with a reason that starts with 'tool:'.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 24 16 21
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - 14
+     - Every whole-IP deck stops with "timestep too small" at its first decision. ngspice applies no Newton limiting to the kit's PSP103, so a decision taken inside one long step sends the iterates to NaN, and every retry starts from the NaN.
+     - fatal
+     - The decisions were made well posed where they were not (findings 15 to 19 and 23). At the Rdy site three circuit changes were tried and recorded, each moving the first wild iterate one stage further down the same event.
+     - ``coldstart``, ``quiescent``, ``flip`` (cycle), ``stress``; failure note on the Rdy fan-out
+     - not met: the cold start at tt still stops at the Rdy fan-out (pending, 'tool:').
+   * - 15
+     - The detector fires on common-mode motion of the pins, and each spurious edge starts a flip.
+     - fatal
+     - Two comparators on the slope of VP - VN, one for each sign, so a common move of both pins is rejected. No positive feedback.
+     - ``zcd`` bench, rows zcd_common_mode_p and zcd_common_mode_n (20 mismatch samples), zcd_edges_p and zcd_edges_n
+     - ``zcd``: no edge during a 1 V common move in 200 us and a 10 V/s drift, at tt, slow and fast and in 20 samples; 5 of 5 edges on the 200 Hz waveform.
+   * - 16
+     - START and DONE lock: the one-shot waits for a START edge while the controller waits for DONE to fall.
+     - fatal
+     - The one-shot fires on the level of START when idle, with a short hold-off after each pulse, and the controller clears its trigger when the pulse starts.
+     - ``ctrl`` and ``pulsegen`` benches (a START that arrives while DONE recovers)
+     - ``ctrl``: the START that arrives during the recovery gets its pulse, 250 to 660 ns later, as long as the first within 0.2 %.
+   * - 17
+     - RDY rises before VDD is good on a fast storage ramp.
+     - serious
+     - RDY needs VS past its threshold and VDD in its window (above 1.143 V, a second comparator on a tap of the feedback divider), decided in the VS domain.
+     - ``rdy_ramp`` bench, row rdy_waits_for_vdd
+     - ``rdy_ramp`` (VS to 2.5 V in 100 us): RDY rose with VDD at 1.260, 1.270 and 1.246 V at tt, slow and fast, before the reference fix.
+   * - 18
+     - Outputs of the VDD domain float while VDD is absent, and the level shifters' inputs with them.
+     - serious
+     - Each shifter has a HOLD input from the LDO (VS domain, high until VDD is good) that forces OUT low and OUT_B high. RDYVS, the VS-level Rdy, comes from the LDO, so the third shifter is gone.
+     - ``rdy_ramp`` (HOLD), the cold start below Rdy
+     - ``rdy_ramp``: HOLD high until VDD is in its window, then low (below 10 nV at 2.9 ms). No whole-IP run below Rdy reaches Rdy (pending).
+   * - 19
+     - VREF overshoots to 1.5 V at start-up, and the LDO would drive VDD toward 3 V for that time.
+     - serious
+     - The start-up kick is released by the loop's own current sensed on PG, so it cannot carry the mirror past its operating point.
+     - ``ref_start`` (vref_peak_fast_v, vref_peak_slow_v), rows reference_no_overshoot and reference_no_overshoot_slow_ramp
+     - ``ref_start``: VREF peaks at 0.6025, 0.6019 and 0.6033 V on the 100 us ramp at tt, slow and fast (2.0, 2.1 and 1.8 V before).
+   * - 20
+     - The trim search's one-flip deck feeds VDD and VREF from bench sources.
+     - serious
+     - Not done in this round.
+     - ``flip``
+     - open (pending, flip_bench_supplies).
+   * - 21
+     - The pulse width does not track the LC half period over corners, so code 4 gives 47.7 % at slow.
+     - improvement
+     - Not done in this round.
+     - ``flip`` (eff_fixed_pct, stretch)
+     - open; the stretch row is printed.
+   * - 22
+     - The detector rests high on a fair share of dice, because its mirrors mismatch by more than the keeper that holds it low.
+     - fatal
+     - An intended offset of 2.4 nA against a 19 nA tail (about 9 mV at the pair), with pair and mirrors sized so one sigma is about a sixth of it.
+     - ``zcd`` row zcd_rest (20 mismatch samples)
+     - ``zcd``: no sample rests high; a DC sweep with 40 seeds put the trip at 1.03 nA of differential current, sigma 0.17 nA.
+   * - 23
+     - The one-shot's latch and the controller's MODE2 flip-flop have no power-up reset, and PULSE can reach the switch in mode 1.
+     - fatal
+     - Both are reset while RDY is low, MODE2 is cleared by RDY alone, and PULSE is the latch output gated by MODE2.
+     - ``pulsegen`` and ``ctrl`` benches starting with every latch forced set and RDY low
+     - ``ctrl``: MODE2, START and PULSE fall at once and stay low until RDY. A whole-IP cold start with the latch forced set does not reach Rdy (pending).
+   * - 24
+     - Gate oxides over 3.3 V at VS = 3.0 V that no bench looks at (the S_N and S_B gate pull-downs, MCP).
+     - serious
+     - Not done in this round.
+     - ``stress``
+     - open (pending, overstress).
+   * - 25
+     - The pulse generator's forcing loop has about 13 degrees of phase margin.
+     - serious
+     - A 10 kOhm rppd in series with CC1 (now 3.4 pF) puts a zero on the rs pole.
+     - ``pulsegen_loop`` (pm_deg), row pulsegen_stability
+     - ``pulsegen_loop``: 64.2, 66.3 and 62.7 degrees at tt, slow and fast (12.5 to 13.7 before).

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# The whole sign-off run, then the pending list; the exit status is signoff's own
+# The pending list, then every sign-off configuration of the project, each whole
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
@@ -11,8 +11,24 @@ puts "signoff/pending, what is not met yet:"
 set handle [open [file join $root signoff pending]]
 puts [read $handle]
 close $handle
-set status [catch {exec signoff run signoff/gustharvest.toml >@stdout 2>@stderr} message]
-if {$status} {
-    puts stderr "signoff run failed: $message"
+
+# the drawn blocks' GDS first, then every configuration in signoff/, each whole
+if {[catch {exec tclsh [file join $root tcl layout.tcl] -draw >@stdout 2>@stderr} message]} {
+    puts stderr "signoff: drawing the core failed: $message"
+    exit 1
+}
+set configurations [lsort [glob -directory [file join $root signoff] *.toml]]
+set configurations [lsearch -all -inline -not -glob $configurations *.limits.toml]
+set failed {}
+foreach path $configurations {
+    set config [file join signoff [file tail $path]]
+    puts "signoff run $config"
+    if {[catch {exec signoff run $config >@stdout 2>@stderr} message]} {
+        puts stderr "signoff run $config failed: $message"
+        lappend failed $config
+    }
+}
+if {[llength $failed] > 0} {
+    puts stderr "signoff: failed: [join $failed {, }]"
     exit 1
 }

@@ -278,37 +278,3 @@ C {lab_pin.sym} 4780 1300 0 0 {name=l164 lab=LINKOFF_B}
 C {lab_pin.sym} 4820 1330 0 1 {name=l165 lab=VNEG}
 C {lab_pin.sym} 4820 1300 0 1 {name=l166 lab=VS}
 T {clear, gate load only} 4860 1340 0 0 0.2 0.2 {}
-T {wire loads} -100 1500 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1600 0 0 {name=CWvp model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 0 1570 0 1 {name=l167 lab=VP}
-C {lab_pin.sym} 0 1630 0 1 {name=l168 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 600 1600 0 0 {name=CWvn model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 600 1570 0 1 {name=l169 lab=VN}
-C {lab_pin.sym} 600 1630 0 1 {name=l170 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 1200 1600 0 0 {name=CWx model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 1200 1570 0 1 {name=l171 lab=X}
-C {lab_pin.sym} 1200 1630 0 1 {name=l172 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 1800 1600 0 0 {name=CWyb model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1800 1570 0 1 {name=l173 lab=YB}
-C {lab_pin.sym} 1800 1630 0 1 {name=l174 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 2400 1600 0 0 {name=CWy model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 2400 1570 0 1 {name=l175 lab=y}
-C {lab_pin.sym} 2400 1630 0 1 {name=l176 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 3000 1600 0 0 {name=CWm model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 3000 1570 0 1 {name=l177 lab=M}
-C {lab_pin.sym} 3000 1630 0 1 {name=l178 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 3600 1600 0 0 {name=CWr model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 3600 1570 0 1 {name=l179 lab=R}
-C {lab_pin.sym} 3600 1630 0 1 {name=l180 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 4200 1600 0 0 {name=CWvs model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 4200 1570 0 1 {name=l181 lab=VS}
-C {lab_pin.sym} 4200 1630 0 1 {name=l182 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 4800 1600 0 0 {name=CWcs model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 4800 1570 0 1 {name=l183 lab=cs}
-C {lab_pin.sym} 4800 1630 0 1 {name=l184 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 5400 1600 0 0 {name=CWvboot model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 5400 1570 0 1 {name=l185 lab=VBOOT}
-C {lab_pin.sym} 5400 1630 0 1 {name=l186 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 6000 1600 0 0 {name=CWvneg model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 6000 1570 0 1 {name=l187 lab=VNEG}
-C {lab_pin.sym} 6000 1630 0 1 {name=l188 lab=GND}

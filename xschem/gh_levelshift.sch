@@ -67,12 +67,6 @@ C {lab_pin.sym} 680 -210 0 1 {name=l41 lab=OUT_B}
 C {lab_pin.sym} 640 -180 0 0 {name=l42 lab=y}
 C {lab_pin.sym} 680 -150 0 1 {name=l43 lab=GND}
 C {lab_pin.sym} 680 -180 0 1 {name=l44 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 920 -180 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 920 -210 0 1 {name=l45 lab=OUT}
-C {lab_pin.sym} 920 -150 0 1 {name=l46 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 1180 -180 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1180 -210 0 1 {name=l47 lab=OUT_B}
-C {lab_pin.sym} 1180 -150 0 1 {name=l48 lab=GND}
 T {hv, input inverse} 440 -460 0 0 0.2 0.2 {}
 T {pulls x down against the weak PMOS} 960 -460 0 0 0.2 0.2 {}
 T {matched to M1} 1220 -460 0 0 0.2 0.2 {}
@@ -81,8 +75,6 @@ T {x follows VS up while VDD is absent} 2000 -460 0 0 0.2 0.2 {}
 T {y stays at ground while VDD is absent} 2260 -460 0 0 0.2 0.2 {}
 T {drives the bridge switch gates} 2520 -460 0 0 0.2 0.2 {}
 T {drives the bridge switch gates} 440 -240 0 0 0.2 0.2 {}
-T {wire load} 960 -240 0 0 0.2 0.2 {}
-T {wire load} 1220 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=MHY l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 1 {name=l9001 lab=y}
 C {lab_pin.sym} -20 -100 0 0 {name=l9002 lab=HOLD}

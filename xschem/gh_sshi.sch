@@ -130,45 +130,6 @@ C {lab_pin.sym} 1720 10 0 1 {name=l91 lab=LX}
 C {lab_pin.sym} 1680 40 0 0 {name=l92 lab=VS}
 C {lab_pin.sym} 1720 70 0 1 {name=l93 lab=VS}
 C {lab_pin.sym} 1720 40 0 1 {name=l94 lab=VS}
-C {sg13g2_pr/cap_cpara.sym} 1960 40 0 0 {name=CW1 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 1960 10 0 1 {name=l95 lab=LX}
-C {lab_pin.sym} 1960 70 0 1 {name=l96 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 2220 40 0 0 {name=CW2 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 2220 10 0 1 {name=l97 lab=VN}
-C {lab_pin.sym} 2220 70 0 1 {name=l98 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 2480 40 0 0 {name=CW3 model=cparasitic C=100f spiceprefix=X}
-C {lab_pin.sym} 2480 10 0 1 {name=l99 lab=cs}
-C {lab_pin.sym} 2480 70 0 1 {name=l100 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 2740 40 0 0 {name=CW4 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 2740 10 0 1 {name=l101 lab=g}
-C {lab_pin.sym} 2740 70 0 1 {name=l102 lab=cs}
-C {sg13g2_pr/cap_cpara.sym} 400 260 0 0 {name=CW5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 400 230 0 1 {name=l103 lab=PULSE}
-C {lab_pin.sym} 400 290 0 1 {name=l104 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 660 260 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 660 230 0 1 {name=l105 lab=pulse_b}
-C {lab_pin.sym} 660 290 0 1 {name=l106 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 920 260 0 0 {name=CW9 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 920 230 0 1 {name=l107 lab=na}
-C {lab_pin.sym} 920 290 0 1 {name=l108 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 1180 260 0 0 {name=CW10 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1180 230 0 1 {name=l109 lab=nb}
-C {lab_pin.sym} 1180 290 0 1 {name=l110 lab=GND}
-C {sg13g2_pr/cap_cpara.sym} 1440 260 0 0 {name=CW11 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1440 230 0 1 {name=l111 lab=a}
-C {lab_pin.sym} 1440 290 0 1 {name=l112 lab=cs}
-C {sg13g2_pr/cap_cpara.sym} 1700 260 0 0 {name=CW12 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1700 230 0 1 {name=l113 lab=ab}
-C {lab_pin.sym} 1700 290 0 1 {name=l114 lab=cs}
-C {sg13g2_pr/cap_cpara.sym} 1960 260 0 0 {name=CW13 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1960 230 0 1 {name=l115 lab=x}
-C {lab_pin.sym} 1960 290 0 1 {name=l116 lab=cs}
-C {sg13g2_pr/cap_cpara.sym} 2220 260 0 0 {name=CW14 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2220 230 0 1 {name=l117 lab=y}
-C {lab_pin.sym} 2220 290 0 1 {name=l118 lab=cs}
-C {sg13g2_pr/cap_cpara.sym} 2480 260 0 0 {name=CW15 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2480 230 0 1 {name=l119 lab=bst}
-C {lab_pin.sym} 2480 290 0 1 {name=l120 lab=GND}
 T {1 mm, the switch share of the 10 ohm loop budget with margin} 440 -460 0 0 0.2 0.2 {}
 T {matched to MA} 700 -460 0 0 0.2 0.2 {}
 T {60 pF, 17 times the switch gate} 960 -460 0 0 0.2 0.2 {}
@@ -192,4 +153,3 @@ T {charges the 3.5 pF switch gate from CB} 960 -20 0 0 0.2 0.2 {}
 T {shorts the gate to cs when off} 1220 -20 0 0 0.2 0.2 {}
 T {catch diode, LX below ground after an early end} 1480 -20 0 0 0.2 0.2 {}
 T {catch diode, LX above VS} 1740 -20 0 0 0.2 0.2 {}
-T {wire loads} 2000 -20 0 0 0.2 0.2 {}

@@ -1,0 +1,30 @@
+gustharvest SSHI switch on resistance with its own bootstrap drive
+.param vstore=2.5
+
+Vs vs 0 {vstore}
+Vd vdd 0 {vdd}
+
+* pulse generator output through a gate's output resistance
+Vp src 0 PULSE(0 {vdd} 20u 2n 2n 20u 100u)
+Rp src pulse 2k
+
+* inductor side forced with 1 mA, transducer pin held at ground
+Ilx 0 lx DC 0 PULSE(0 1m 25u 100n 100n 20u 100u)
+Vvn vn 0 0
+
+Xdut lx vn pulse vdd vs 0 gh_sshi
+
+.control
+save v(lx) v(vn) v(pulse) i(vvn)
+tran 10n 45u
+
+meas tran v_lx find v(lx) at=40u
+meas tran i_vn find i(vvn) at=40u
+if abs(i_vn) < 0.5m
+  echo "sshi: the switch carried no current"
+  quit 1
+end
+let ron_ohm = v_lx / abs(i_vn)
+echo "ron_ohm = $&ron_ohm"
+.endc
+.end
