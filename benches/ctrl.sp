@@ -1,55 +1,221 @@
-gustharvest controller sequence on its standard-cell transistors
-vsupply VDD 0 pwl(0 0 10u 1.2)
-vrdy rdysrc 0 pwl(0 0 20u 0 20.001u 1.2 200u 1.2 200.001u 0 300u 0 300.001u 1.2 500u 1.2 500.001u 0)
-vzp zpsrc 0 pwl(0 0 40u 0 40.001u 1.2 60u 1.2 60.001u 0 340u 0 340.001u 1.2 360u 1.2 360.001u 0)
-vzn znsrc 0 pwl(0 0 90u 0 90.001u 1.2 110u 1.2 110.001u 0 190u 0 190.001u 1.2 210u 1.2 210.001u 0)
-vdone donesrc 0 pwl(0 1.2 90.5u 1.2 90.501u 0 110u 0 110.001u 1.2 190.5u 1.2 190.501u 0 230u 0 230.001u 1.2)
+gustharvest controller and pulse generator hand-shake on transistors
+vsupply VDD 0 dc {vdd}
+vref vref_src 0 dc 0.6
+rref vref_src vref 10k
+
+* RDY, ZP and ZN with 1 ns edges through 1 kOhm
+vrdy rdysrc 0 pwl(0 0 20u 0 20.001u {vdd} 200u {vdd} 200.001u 0 300u 0 300.001u {vdd} 500u {vdd} 500.001u 0)
+vzp zpsrc 0 pwl(0 0 40u 0 40.001u {vdd} 60u {vdd} 60.001u 0 95u 0 95.001u {vdd} 97u {vdd} 97.001u 0
++ 150u 0 150.001u {vdd} 170u {vdd} 170.001u 0 195u 0 195.001u {vdd} 197u {vdd} 197.001u 0
++ 340u 0 340.001u {vdd} 360u {vdd} 360.001u 0)
+vzn znsrc 0 pwl(0 0 90u 0 90.001u {vdd} 110u {vdd} 110.001u 0)
 rrdy rdysrc RDY 1k
 rzp zpsrc ZP 1k
-rzn znsrc ZN 1k
-rdone donesrc DONE 1k
+rzn znsrc zn_sched 1k
+
+* A detector edge that follows the end of the second pulse by about 10 ns, so that START rises while
+* the pulse generator is still recovering. The window keeps it to that one pulse at every corner.
+vwin winsrc 0 pwl(0 0 155u 0 155.001u {vdd} 168u {vdd} 168.001u 0)
+rwin winsrc window 1k
+rlag DONE done_late 100k
+clag done_late 0 100f
+xzn ZN done_late window zn_sched VDD 0 sg13g2_a21o_1
+
+* ngspice accepts a latch flip inside one long step without rejecting it, and after such a step a
+* flip-flop once came out set. Breakpoints every 2 ns keep the steps short where the pulses start and end,
+* the ends over their corner spread at code 0 (10.6 to 15.5 us).
+.param fine=8n
+vfine1 fine1 0 pulse(0 1 90u 2n 2n 2n {fine} 13)
+vfine2 fine2 0 pulse(0 1 99.5u 2n 2n 2n {fine} {floor(6.5u/fine)})
+vfine3 fine3 0 pulse(0 1 150u 2n 2n 2n {fine} 13)
+vfine4 fine4 0 pulse(0 1 159.5u 2n 2n 2n {fine} {floor(7.5u/fine)})
+vfine5 fine5 0 pulse(0 1 170u 2n 2n 2n {fine} {floor(13u/fine)})
+vfine6 fine6 0 pulse(0 1 195u 2n 2n 2n {fine} 13)
+vfine7 fine7 0 pulse(0 1 200u 2n 2n 2n {fine} 13)
+rfine1 fine1 0 1meg
+rfine2 fine2 0 1meg
+rfine3 fine3 0 1meg
+rfine4 fine4 0 1meg
+rfine5 fine5 0 1meg
+rfine6 fine6 0 1meg
+rfine7 fine7 0 1meg
+
 xctrl RDY ZP ZN DONE START MODE2 LINKOFF VDD 0 ctrl
+xpg START 0 0 0 VDD 0 vref RDY MODE2 PULSE DONE gh_pulsegen
+
+* wire loads and the next stages' inputs
 cstart START 0 10f
-cmode MODE2 0 10f
-clink LINKOFF 0 10f
-.option method=gear
+cdone DONE 0 10f
+cmode MODE2 0 20f
+clink LINKOFF 0 20f
+cpulse PULSE 0 20f
+
+* wake with every flip-flop and the one-shot's latch set, as a cold start may leave them; the flip-flops
+* are named as in spice/ctrl.spice, and the first check below stops the deck if the names move
+.ic v(xctrl.x7.net5)={vdd} v(xctrl.x7.net1)=0 v(xctrl.x6.net5)={vdd} v(xctrl.x6.net1)=0
+.ic v(xctrl.x5.net5)={vdd} v(xctrl.x5.net1)=0 v(xpg.q)={vdd} v(xpg.qb)=0
+.option method=gear reltol=1e-4
+.csparam vdd={vdd}
+.save v(RDY) v(ZP) v(ZN) v(DONE) v(START) v(MODE2) v(LINKOFF) v(PULSE)
+
 .control
 tran 10n 600u 0 100n
-meas tran t_linkoff_us when v(linkoff)=0.6 rise=1
-meas tran t_mode2_us when v(mode2)=0.6 rise=1
-meas tran t_start_us when v(start)=0.6 rise=1
-meas tran t_start_clear_us when v(start)=0.6 fall=1
-meas tran t_mode2_fall_us when v(mode2)=0.6 fall=1
-meas tran t_linkoff_fall_us when v(linkoff)=0.6 fall=1
-meas tran t_mode2_idle_fall_us when v(mode2)=0.6 fall=2
+let t_last = time[length(time)-1]
+if t_last < 599.9u
+  echo "ctrl: transient stopped early at $&t_last"
+  quit 1
+end
 
-* LINKOFF at Rdy, MODE2 at the next ZP edge, START at the ZN edge and cleared by DONE, MODE2 held
-* through the pulse running when Rdy falls at 200 us until DONE returns at 230 us; after the second Rdy
-* and its ZP edge no zero crossing comes, and MODE2 must drop as soon as Rdy falls at 500 us
-* a check whose measure failed is never counted as passed
-let passed = 0
-if abs(t_linkoff_us - 20e-6) < 0.5e-6
-  let passed = passed + 1
+* wake: forced set, cleared while RDY is low
+meas tran mode2_wake_v find v(mode2) at=0
+meas tran start_wake_v find v(start) at=0
+if mode2_wake_v < 0.9*vdd or start_wake_v < 0.9*vdd
+  echo "ctrl: the wake state was not forced (MODE2 $&mode2_wake_v V, START $&start_wake_v V)"
+  quit 1
 end
-if abs(t_mode2_us - 40e-6) < 0.5e-6
-  let passed = passed + 1
+let mode2_before_v = -1
+let start_before_v = -1
+let pulse_before_v = -1
+meas tran mode2_before_v max v(mode2) from=0.1u to=19.9u
+meas tran start_before_v max v(start) from=0.1u to=19.9u
+meas tran pulse_before_v max v(pulse) from=0.1u to=19.9u
+if mode2_before_v < 0 or start_before_v < 0 or pulse_before_v < 0
+  echo "ctrl: no levels before RDY"
+  quit 1
 end
-if abs(t_start_us - 90e-6) < 0.5e-6
-  let passed = passed + 1
+
+* edges of the sequence
+let t_linkoff = -1
+let t_mode2 = -1
+let t_start1 = -1
+let t_start_clear1 = -1
+let t_pulse1 = -1
+let t_end1 = -1
+let t_pulse2 = -1
+let t_end2 = -1
+let t_start3 = -1
+let t_pulse3 = -1
+let t_end3 = -1
+let t_pulse4 = -1
+let t_end4 = -1
+let t_mode2_fall = -1
+let t_linkoff_fall = -1
+let t_linkoff2 = -1
+let t_mode2_second = -1
+let t_mode2_fall2 = -1
+meas tran t_linkoff when v(linkoff)=0.6 rise=1 td=1u
+meas tran t_mode2 when v(mode2)=0.6 rise=1 td=1u
+meas tran t_start1 when v(start)=0.6 rise=1 td=1u
+meas tran t_start_clear1 when v(start)=0.6 fall=1 td=21u
+meas tran t_pulse1 when v(pulse)=0.6 rise=1 td=1u
+meas tran t_end1 when v(pulse)=0.6 fall=1 td=1u
+meas tran t_pulse2 when v(pulse)=0.6 rise=2 td=1u
+meas tran t_end2 when v(pulse)=0.6 fall=2 td=1u
+meas tran t_start3 when v(start)=0.6 rise=3 td=1u
+meas tran t_pulse3 when v(pulse)=0.6 rise=3 td=1u
+meas tran t_end3 when v(pulse)=0.6 fall=3 td=1u
+meas tran t_pulse4 when v(pulse)=0.6 rise=4 td=1u
+meas tran t_end4 when v(pulse)=0.6 fall=4 td=1u
+meas tran t_mode2_fall when v(mode2)=0.6 fall=1 td=1u
+meas tran t_linkoff_fall when v(linkoff)=0.6 fall=1 td=1u
+meas tran t_linkoff2 when v(linkoff)=0.6 rise=2 td=1u
+meas tran t_mode2_second when v(mode2)=0.6 rise=2 td=1u
+meas tran t_mode2_fall2 when v(mode2)=0.6 fall=2 td=1u
+if t_linkoff < 0 or t_mode2 < 0 or t_start1 < 0 or t_start_clear1 < 0 or t_pulse1 < 0 or t_end1 < 0
+  echo "ctrl: an edge of the first pulse is missing"
+  quit 1
 end
-if abs(t_start_clear_us - 90.5e-6) < 0.5e-6
-  let passed = passed + 1
+if t_pulse2 < 0 or t_end2 < 0 or t_start3 < 0 or t_pulse3 < 0 or t_end3 < 0 or t_pulse4 < 0 or t_end4 < 0
+  echo "ctrl: an edge of the later pulses is missing"
+  quit 1
 end
-if abs(t_mode2_fall_us - 230e-6) < 0.5e-6
-  let passed = passed + 1
+if t_mode2_fall < 0 or t_linkoff_fall < 0 or t_linkoff2 < 0 or t_mode2_second < 0 or t_mode2_fall2 < 0
+  echo "ctrl: an edge of the mode sequence is missing"
+  quit 1
 end
-if t_linkoff_fall_us >= t_mode2_fall_us
-  let passed = passed + 1
+let pulse_after_v = -1
+meas tran pulse_after_v max v(pulse) from=200.1u to=600u
+if pulse_after_v < 0
+  echo "ctrl: no PULSE level after the cut"
+  quit 1
 end
-if abs(t_mode2_idle_fall_us - 500e-6) < 0.5e-6
-  let passed = passed + 1
+
+* the fine-step windows must hold every pulse end
+if t_end1 < 99.5u or t_end1 > 106u or t_end2 < 159.5u or t_pulse3 > 167u or t_end3 < 170u or t_end3 > 183u
+  echo "ctrl: a pulse ended outside its fine-step window"
+  quit 1
 end
-let errors = 7 - passed
+
+* checks; a missing edge has already stopped the deck
+let errors = 0
+if mode2_before_v > 0.1*vdd or start_before_v > 0.1*vdd or pulse_before_v > 0.1*vdd
+  echo "ctrl: MODE2, START or PULSE high while RDY was low"
+  let errors = errors + 1
+end
+if abs(t_linkoff - 20u) > 0.1u
+  echo "ctrl: LINKOFF did not follow RDY"
+  let errors = errors + 1
+end
+if abs(t_mode2 - 40u) > 0.1u
+  echo "ctrl: MODE2 did not rise on the first ZP edge"
+  let errors = errors + 1
+end
+if abs(t_start1 - 90u) > 0.1u or abs(t_pulse1 - 90u) > 0.2u
+  echo "ctrl: no START and pulse on the ZN edge"
+  let errors = errors + 1
+end
+if t_start_clear1 - t_start1 > 0.1u
+  echo "ctrl: START was not cleared by the start of the pulse"
+  let errors = errors + 1
+end
+if abs(t_pulse2 - 150u) > 0.2u
+  echo "ctrl: the ZP edge during the first pulse was not blanked, or the next edge gave no pulse"
+  let errors = errors + 1
+end
+let start3_lag_ns = (t_start3 - t_end2)*1e9
+let refire_ns = (t_pulse3 - t_end2)*1e9
+let width1_us = (t_end1 - t_pulse1)*1e6
+let width3_us = (t_end3 - t_pulse3)*1e6
+let width3_err_pct = 100*(width3_us - width1_us)/width1_us
+if start3_lag_ns < 0 or start3_lag_ns > 100
+  echo "ctrl: START did not arrive while DONE recovered ($&start3_lag_ns ns after the end)"
+  let errors = errors + 1
+end
+if refire_ns > 1000 or abs(width3_err_pct) > 1
+  echo "ctrl: the START that arrived during the recovery got no full pulse"
+  let errors = errors + 1
+end
+if abs(t_pulse4 - 195u) > 0.2u
+  echo "ctrl: no pulse on the ZP edge before the RDY cut"
+  let errors = errors + 1
+end
+if t_end4 - 200u > 50n or t_mode2_fall - 200u > 50n
+  echo "ctrl: the pulse or MODE2 did not end with RDY"
+  let errors = errors + 1
+end
+if t_linkoff_fall < t_mode2_fall
+  echo "ctrl: LINKOFF fell before MODE2"
+  let errors = errors + 1
+end
+if pulse_after_v > 0.1*vdd
+  echo "ctrl: a pulse came after the RDY cut"
+  let errors = errors + 1
+end
+if abs(t_linkoff2 - 300u) > 0.1u or abs(t_mode2_second - 340u) > 0.1u or abs(t_mode2_fall2 - 500u) > 0.1u
+  echo "ctrl: the second mode sequence is wrong"
+  let errors = errors + 1
+end
+
+let mode2_cut_ns = (t_mode2_fall - 200u)*1e9
+let pulse_cut_ns = (t_end4 - 200u)*1e9
+let linkoff_lag_ps = (t_linkoff_fall - t_mode2_fall)*1e12
 echo "sequence_errors = $&errors"
+echo "mode2_cut_ns = $&mode2_cut_ns"
+echo "pulse_cut_ns = $&pulse_cut_ns"
+echo "linkoff_lag_ps = $&linkoff_lag_ps"
+echo "start3_lag_ns = $&start3_lag_ns"
+echo "refire_ns = $&refire_ns"
+echo "width1_us = $&width1_us"
+echo "width3_err_pct = $&width3_err_pct"
 .endc
 .end

@@ -61,7 +61,7 @@ First round
    * - 7
      - A pulse that ends early cuts up to 11 mA in the inductor and LX flies until a junction breaks down.
      - serious
-     - Catch diodes from GND to LX and from LX to VS. The controller holds START off while a pulse runs and drops MODE2 only when no pulse is running.
+     - Catch diodes from GND to LX and from LX to VS. The controller holds START off while a pulse runs. Since the review of the first cut MODE2 falls on RDY alone, and the one-shot is reset by the same RDY, so a running pulse ends within a few nanoseconds of it.
      - ``flip`` trim search at code 0 (the shortest pulse); the logic bench is not built yet
      - ``flip`` one-flip run at code 0, the shortest pulse, reads 30.1 % and completes (junction breakdown is not modelled); ``ctrl`` shows START cleared by DONE. The logic bench is pending.
    * - 8
@@ -122,9 +122,9 @@ Second round
    * - R2
      - If DONE is only an end-of-pulse strobe, MODE2 waits forever when Rdy falls without vibration, the links stay open, and the multiplier cannot restart the chip.
      - serious
-     - DONE is a level, high whenever no pulse runs, and MODE2 falls at once in that state.
+     - DONE is a level, high whenever no pulse runs. Since the review of the first cut MODE2 falls on RDY alone and the one-shot is reset by RDY, so nothing waits on DONE.
      - a transistor-level check of the controller; the logic bench is not built yet
-     - ``ctrl`` on the standard-cell transistors: with DONE high and no zero crossing, MODE2 falls within 1 ns of RDY; with a pulse running it waits for DONE (sequence_errors = 0).
+     - ``ctrl`` on the standard-cell transistors with the one-shot: MODE2 falls 0.8 to 1.1 ns after RDY, also during a pulse, which ends 1.4 to 2.5 ns after RDY (sequence_errors = 0 at tt, slow and fast).
    * - R3
      - The bootstrap node of the SSHI driver reaches about 2 VS + V_D (6.5 V at VS = 3.0 V) while the budget stops at 3.8 V, and no bench vibrates at VS = 3.0 V.
      - serious
@@ -164,7 +164,7 @@ The first cut was read again as exported, with the whole-IP decks rerun by hand 
      - fatal
      - The one-shot fires on the level of START when idle, with a short hold-off after each pulse, and the controller clears its trigger when the pulse starts.
      - ``ctrl`` and ``pulsegen`` benches (a START that arrives while DONE recovers)
-     - ``ctrl``: the START that arrives during the recovery gets its pulse, 250 to 660 ns later, as long as the first within 0.2 %.
+     - ``ctrl``: the START that arrives during the recovery gets its pulse, 247 to 665 ns later, as long as the first within 0.03 %.
    * - 17
      - RDY rises before VDD is good on a fast storage ramp.
      - serious

@@ -8,7 +8,7 @@ xldo VS VDD GND vref ibias_ldo RDY rdy_vs hold gh_ldo
 * flip timing
 xzcd VP VN VS VDD GND ibias_zcd zp zn rdy_vs gh_zcd
 xctrl RDY zp zn done start mode2 linkoff VDD GND ctrl
-xpulsegen start CODE2 CODE1 CODE0 VDD GND vref pulse done gh_pulsegen
+xpulsegen start CODE2 CODE1 CODE0 VDD GND vref RDY mode2 pulse done gh_pulsegen
 
 * mode control into the storage domain
 xshift_mode mode2 VDD VS GND mode2_vs mode2_vs_b hold gh_levelshift

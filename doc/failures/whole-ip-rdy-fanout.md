@@ -1,0 +1,17 @@
+# Whole-IP cold start: the stop at the Rdy decision, site by site
+
+## What failed
+
+The cold start at tt stops with "timestep too small" at 0.24706 s, at the Rdy decision. To try fixes in seconds rather than minutes we took the node voltages of a cold-start run at 0.240 s (all nodes saved at the last point) and started a hand-run deck from them with `.ic`, so that Rdy comes about 7 ms into the run. That deck stops at the same place as the full run. The sites below were named by `newton-probe` in those hand runs; no bench or figure uses the probe.
+
+## Attempts
+
+1. The probe's first wild iterate was in the Rdy comparator: `xldo.xmcpt` with its gate at -22.9 V after `xldo.xmct` drew 51 mA at a drain of -1.44 V (t = 0.247079 s). The comparator output CX and the decision node Y swung rail to rail within one 20 us step. We put 1 pF on CX and on Y (kept in the design as a deglitch, each slewing at about 5 mV/us). The comparator then decided over several steps, and the stop moved to the fan-out of RDY: the RDY shifter's input inverter (`xshift_rdy.xmiin`, drain at -11.2 V) and the controller's MODE2 flip-flop (`xctrl.x8.xp8`, gate at -63 V), 2 ms later.
+2. RDY is now decided in the VS domain with VDD in its window, the detector enable comes straight from the LDO, and the two remaining shifters are held from the VS domain until VDD is good (see `gh_ldo-rdy-before-vdd.md` and `gh_levelshift-floating-inputs.md`). The stop stayed at the RDY edge, now first in the LINKOFF shifter's latch (`xshift_link.xmpx`, gate at -341 V).
+3. As a test of whether slower edges would carry it, the MODE2 and LINKOFF shifter inputs and the controller's RDY input were fed through 100 us filters (ideal parts in a hand-run netlist only). The stop stayed at the same instant, in the controller's MODE2 flip-flop (`xctrl.x8.xp8`, gate at -23 V). With the detector held off as well, the first wild iterate was again in that flip-flop's reset path (`xctrl.x8.xn13`, drain at -35 V) and then in the LINKOFF shifter's latch.
+
+Two further hand runs only narrowed the cause. A 1 us maximum step stopped at the same instant (first wild iterate in `xshift_link.xmion`, drain at +29.9 V). Raising `gmin` to 1e-9 ran 29 ms further, but only because it loads every junction with 1 nA/V: the Rdy comparator then tripped at 1.73 V instead of 1.6 V, so that run does not stand for the design, and no deck uses the option.
+
+## Where it stands
+
+Each fix moved the first wild iterate one stage further down the same event: the Rdy decision fans out into standard-cell flip-flops and shifter latches that all switch inside one long step. None of the sites is a floating or undefined node any more. The cold-start rows stay pending with a reason that starts with 'tool:' and quotes the first wild iterate, and the block benches (rdy_ramp, ldo, the controller and the shifter on their own) stand in for the whole-IP run.
