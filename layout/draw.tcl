@@ -336,3 +336,16 @@ proc draw::cap_array {name x0 ytop columns rows unit top_net bottom_net} {
     draw::paint_box via4 [expr {$xt - 2.0}] [expr {$ytop + 4.4}] [expr {$xt + 2.0}] [expr {$ytop + 5.0}]
     draw::drop_to_track $top_net $xt [expr {$ytop + 4.4}] 4.0
 }
+
+# straight resistor segments in series, joined end to end on Metal2
+proc draw::resistor_chain {name generator x0 pitch count length} {
+    for {set k 0} {$k < $count} {incr k} {
+        draw::device ${name}_$k $generator [expr {$x0 + $pitch * $k}] 0.0 w 0.5 l $length bar 0 guard 0
+    }
+    for {set k 0} {$k < $count - 1} {incr k} {
+        set end [expr {$k % 2 ? "R1" : "R2"}]
+        lassign $draw::terms(${name}_$k,$end) x1 y
+        set x2 [lindex $draw::terms(${name}_[expr {$k + 1}],$end) 0]
+        draw::paint_box metal2 [expr {$x1 - 0.18}] [expr {$y - 0.18}] [expr {$x2 + 0.18}] [expr {$y + 0.18}]
+    }
+}

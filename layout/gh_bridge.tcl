@@ -51,15 +51,7 @@ draw::device MWP  sg13_hv_pmos 680.0 0.0 w 1 l 1 nf 1 guard 1
 draw::device MNC  sg13_hv_pmos 687.0 0.0 w 1 l 1 nf 1 guard 1
 
 # K_C gate resistor: 21 segments of 80 um in series
-for {set k 0} {$k < 21} {incr k} {
-    draw::device RKC_$k rhigh [expr {695.0 + 2.0 * $k}] 0.0 w 0.5 l 80 bar 0 guard 0
-}
-for {set k 0} {$k < 20} {incr k} {
-    set end [expr {$k % 2 ? "R1" : "R2"}]
-    lassign $draw::terms(RKC_$k,$end) x1 y
-    set x2 [lindex $draw::terms(RKC_[expr {$k + 1}],$end) 0]
-    draw::paint_box metal2 [expr {$x1 - 0.18}] [expr {$y - 0.18}] [expr {$x2 + 0.18}] [expr {$y + 0.18}]
-}
+draw::resistor_chain RKC rhigh 695.0 2.0 21 80
 
 # connections
 foreach {net side name term} {

@@ -39,15 +39,7 @@ draw::device MIPBP sg13_hv_pmos 394.0 0.0 w 1 l 0.4 nf 1 guard 1
 
 # refresh resistor, then the 100k input resistor as ten 19.5 um segments in series
 draw::device RR rppd 402.0 0.0 w 0.5 l 19.5 bar 0 guard 0
-for {set k 0} {$k < 10} {incr k} {
-    draw::device RP_$k rppd [expr {406.0 + 2.0 * $k}] 0.0 w 0.5 l 19.5 bar 0 guard 0
-}
-for {set k 0} {$k < 9} {incr k} {
-    set end [expr {$k % 2 ? "R1" : "R2"}]
-    lassign $draw::terms(RP_$k,$end) x1 y
-    set x2 [lindex $draw::terms(RP_[expr {$k + 1}],$end) 0]
-    draw::paint_box metal2 [expr {$x1 - 0.18}] [expr {$y - 0.18}] [expr {$x2 + 0.18}] [expr {$y + 0.18}]
-}
+draw::resistor_chain RP rppd 406.0 2.0 10 19.5
 
 draw::device CA  cap_cmim 430.0 0.0 w 6 l 6
 draw::device CAB cap_cmim 442.0 0.0 w 6 l 6
