@@ -26,14 +26,16 @@ Cbreak inj xldo.fb 1
 * The reference has a zero-current state and the Rdy comparator holds either state between 1.4 and 1.6 V,
 * so every internal node is steered to the running state (ready above 1.5 V) taken from a settled transient.
 .param ready={vstore > 1.5 ? 1 : 0}
-.nodeset v(vref)=0.6 v(xref.a)=0.57 v(xref.b)=0.57 v(xref.c)=0.52 v(xref.ng)=1.2
-.nodeset v(xref.pg)={vstore-0.62} v(xref.nb)=0.63 v(xref.su)=0 v(vdd)=1.2 v(xldo.fb)=0.6
-.nodeset v(xldo.pgate)={vstore-0.5-5e4*iload} v(xldo.dg)={vstore-0.41} v(xldo.tail)=0.15 v(xldo.nbl)=0.51
-.nodeset v(ibl)={vstore-0.64} v(xldo.cdg)={vstore-0.58} v(xldo.ctail)=0.15 v(xldo.kick)=0
-.nodeset v(xldo.ok)={vstore} v(xldo.nok)=0 v(xldo.jn)=0.54
-.nodeset v(xldo.cx)={ready ? 0.15 : vstore-0.1} v(xldo.y)={ready*vstore} v(xldo.yb)={(1-ready)*vstore}
+.nodeset v(vref)=0.6 v(xref.a)=0.57 v(xref.b)=0.57 v(xref.c)=0.52 v(xref.ng)=1.23 v(xref.nb)=0.58
+.nodeset v(xref.pg)={vstore-0.63} v(xref.hold)={vstore-0.03} v(xref.sense)=0.52 v(xref.sense_src)={vstore-0.02}
+.nodeset v(xref.kick)=0 v(xref.kick_src)=0 v(vdd)=1.2 v(xldo.fb)=0.6 v(xldo.fbh)=0.63
+.nodeset v(xldo.pgate)={vstore-0.5-5e4*iload} v(xldo.dg)={vstore-0.5} v(xldo.tail)=0.1 v(xldo.nbl)=0.57
+.nodeset v(ibl)={vstore-0.71} v(xldo.cdg)={vstore-0.66} v(xldo.ctail)=0.09 v(xldo.kick)=0
+.nodeset v(xldo.ok)={vstore} v(xldo.nok)=0 v(xldo.jn)=0.6
+.nodeset v(xldo.vdg)={vstore-0.66} v(xldo.vtail)=0.09 v(xldo.vx)=0.1 v(xldo.z)={vstore} v(hold)=0
+.nodeset v(xldo.cx)={ready ? 0.1 : vstore} v(xldo.y)={ready*vstore} v(xldo.yb)={(1-ready)*vstore}
 .nodeset v(xldo.tap)={ready ? vstore*3/7 : vstore*3/8} v(xldo.topx)={ready ? vstore : vstore*7/8}
-.nodeset v(rdy)={ready*1.2} v(xldo.rdyb)={(1-ready)*1.2}
+.nodeset v(rdy)={ready*1.2} v(xldo.rdyb)={(1-ready)*1.2} v(rdyvs)={ready*vstore}
 
 .option method=gear reltol=1e-4 itl1=2000 gminsteps=100 srcsteps=100
 .control

@@ -13,24 +13,26 @@ The transducer is modelled as a 200 Hz current source with C_P = 40 nF. The indu
    VP -- L 1 mH -- LX ------------------------> sshi    K_G K_M K_C, VBOOT, VNEG)
                                                   |           |
    VS (470 nF) <--------------------------------+-+           |  MODE2, LINKOFF
-   VS --> reference --VREF, bias--> ldo --> VDD (100 nF), RDY |  (levelshift x2)
-                        |                           |         |
+   VS --> reference --VREF, bias--> ldo --> VDD (100 nF), RDY |  (levelshift x2,
+                        |                  |        |         |   held by HOLD)
                         +--> pulsegen <--START-- ctrl --------+
-                               |  PULSE             ^
-                               +--> sshi            +-- ZP, ZN -- zcd (VP, VN, EN = RDY)
+                               |  PULSE    |        ^
+                               +--> sshi   |        +-- ZP, ZN -- zcd (VP, VN)
+                                           +-- RDYVS (enable), HOLD
 ```
 
 | block | file | what it is |
 |---|---|---|
 | bridge | xschem/gh_bridge.sch | D1 (hv NMOS diode) and D2 to D4 (hv PMOS diodes) of W/L = 3000, the five mode switches, the three mode-1 links and the two micro-pumps that power them |
-| reference | xschem/gh_reference.sch | self-biased beta multiplier with start-up, vertical PNPs for the CTAT term, VREF = 0.6 V and two 18 nA bias sinks |
-| ldo | xschem/gh_ldo.sch | single-stage OTA, hv PMOS pass device, hysteretic Rdy comparator (1.6 V rising, 1.4 V falling) |
-| zcd | xschem/gh_zcd.sch | two slope comparators that trip at the peak of each pin, whether the bridge conducts or not, held off until Rdy by a third level shifter |
-| pulsegen | xschem/gh_pulsegen.sch | one-shot timed by VREF across rppd into a 3-bit cap_cmim array (CODE) |
-| levelshift | xschem/gh_levelshift.sch | VDD to VS shifter, output low while VDD is absent |
+| reference | xschem/gh_reference.sch | self-biased beta multiplier with vertical PNPs for the CTAT term, VREF = 0.6 V and two 15 nA bias sinks; its start-up kick is released by the loop's own current, so VREF cannot overshoot |
+| ldo | xschem/gh_ldo.sch | single-stage OTA, hv PMOS pass device, hysteretic Rdy comparator (1.6 V rising, 1.4 V falling) and a VDD window comparator (1.143 V); RDY needs both and is also given in the VS domain (RDYVS), with HOLD high until VDD is good |
+| zcd | xschem/gh_zcd.sch | two comparators on the slope of VP - VN, one for each sign, each with an intended 9 mV offset, so they trip just past each peak and ignore a common move of both pins; held off until RDYVS |
+| pulsegen | xschem/gh_pulsegen.sch | one-shot timed by VREF across rppd into a 3-bit cap_cmim array (CODE), fired by the level of START when idle, reset while RDY is low, PULSE gated by MODE2 |
+| levelshift | xschem/gh_levelshift.sch | VDD to VS shifter, output held low by HOLD until VDD is good |
 | sshi | xschem/gh_sshi.sch | two 1 mm hv NMOS with a common source, floating latch and driver on a 60 pF bootstrap capacitor |
-| ctrl | rtl/ctrl.sv | event-driven mode sequencer and flip trigger, synthesised to sg13g2 standard cells (spice/ctrl.spice, generated) |
-| top | spice/gh_top.spice | the blocks wired together with estimated wire loads |
+| ctrl | rtl/ctrl.sv | event-driven mode sequencer and flip trigger, reset while RDY is low, synthesised to sg13g2 standard cells (spice/ctrl.spice, generated) |
+| top | spice/gh_top.spice | the blocks wired together with estimated wire loads between them |
+| core layout | layout/*.tcl | the bridge, the SSHI switch and the level shifter drawn in Magic from Tcl with the kit's device generators (doc/layout.png, made by doc/layout_png.py) |
 
 ## Pins
 
@@ -80,7 +82,7 @@ bash scripts/setup.sh
 make test
 ```
 
-`make test` runs the tcltest cases of the measurement procedures and then `signoff run signoff/gustharvest.toml`, the project's sign-off. `signoff` is a tool the project needs; it comes with the machine image and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which the test run prints first. That list is the one place where what is not met or not built yet is written down.
+`make test` runs the tcltest cases of the measurement procedures, draws the core, and then runs `signoff run` on every configuration in signoff/: gustharvest.toml (kind models, every row of the specification) and one configuration of kind analog for each drawn block (gh_bridge.toml, gh_sshi.toml, gh_levelshift.toml, with DRC, LVS, extraction and one row on the block alone). This is the project's sign-off. `signoff` is a tool the project needs; it comes with the machine image and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which the test run prints first. That list is the one place where what is not met or not built yet is written down.
 
 ## Make targets
 
@@ -92,6 +94,7 @@ make test
 | `make sim BENCH=ldo CORNER=tt` | any bench deck under benches/ at one corner |
 | `make ctrl` | synthesises rtl/ctrl.sv with Yosys and rewrites spice/ctrl.spice |
 | `make tcltest` | tcltest cases of tcl/measure.tcl |
-| `make layout`, `make model`, `make datasheet` | not built yet; they fail and say so |
+| `make layout` | draws the bridge, the SSHI switch and the level shifter in Magic (layout/), writes their GDS under build/layout and runs DRC, LVS and extraction on each through its own sign-off configuration |
+| `make model`, `make datasheet` | not built yet; they fail and say so |
 
 Corners are tt (27 C), slow (ss, 0 C, resistors, capacitors and bipolars at their worst case) and fast (ff, 70 C, best case). A wrong corner name, a VOC that is not a number or a CODE outside 0 to 7 stops the target before anything is written.

@@ -14,4 +14,6 @@ Two further hand runs only narrowed the cause. A 1 us maximum step stopped at th
 
 ## Where it stands
 
+With the reworked reference, detector, pulse generator and controller, the cold start at tt reaches Rdy at 0.2431 s and stops there. The probe's first wild iterate is in the LDO's RDY buffer (`xldo.xmr1n`, RDYB at -1.92 V with 0.10 A) and then in the controller's trigger flip-flop (`xctrl.x7.xp8`, gate at -41.0 V). The trim search's steady-state deck stops at the same fan-out on its fast VS ramp (first wild iterate in `xshift_link.xmpx`, gate at -44.0 V, at 538.6 us). A fourth try, a current-starved RDY output on 5 pF that slews at about 10 mV/us (hand-run netlist only), moved the stop 70 us later, into the LINKOFF shifter's latch, and was not kept.
+
 Each fix moved the first wild iterate one stage further down the same event: the Rdy decision fans out into standard-cell flip-flops and shifter latches that all switch inside one long step. None of the sites is a floating or undefined node any more. The cold-start rows stay pending with a reason that starts with 'tool:' and quotes the first wild iterate, and the block benches (rdy_ramp, ldo, the controller and the shifter on their own) stand in for the whole-IP run.
