@@ -25,10 +25,9 @@ Xloadsw loadsw rdy 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 save v(vs) v(vdd) v(rdy) v(rdyvs) v(hold) v(vref)
 tran 2u 3m 0 2u
 
-* VDD when RDY first rises, read at half of VDD
-let rdy_rel = v(rdy) / (v(vdd) + 1e-3)
+* VDD when RDY first passes half of the lowest good VDD
 let t_rise = -1
-meas tran t_rise when rdy_rel=0.5 rise=1
+meas tran t_rise when v(rdy)=0.57 rise=1
 if t_rise < 0
   echo "rdy_ramp: RDY never rose"
   quit 1

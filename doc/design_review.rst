@@ -170,7 +170,7 @@ The first cut was read again as exported, with the whole-IP decks rerun by hand 
      - serious
      - RDY needs VS past its threshold and VDD in its window (above 1.143 V, a second comparator on a tap of the feedback divider), decided in the VS domain.
      - ``rdy_ramp`` bench, row rdy_waits_for_vdd
-     - ``rdy_ramp`` (VS to 2.5 V in 100 us): RDY rose with VDD at 1.260, 1.270 and 1.246 V at tt, slow and fast, before the reference fix.
+     - not met. ``rdy_ramp`` (VS to 2.5 V in 100 us) with the old reference: RDY rose with VDD at 1.260, 1.270 and 1.246 V at tt, slow and fast. With the new reference, which comes up more slowly, RDY passes 0.57 V with VDD at 0.69 V (tt) and 0.89 V (slow), so the row rdy_waits_for_vdd fails and is pending.
    * - 18
      - Outputs of the VDD domain float while VDD is absent, and the level shifters' inputs with them.
      - serious
@@ -186,9 +186,9 @@ The first cut was read again as exported, with the whole-IP decks rerun by hand 
    * - 20
      - The trim search's one-flip deck feeds VDD and VREF from bench sources.
      - serious
-     - Not done in this round.
+     - The one-flip deck runs on the IP's own reference and LDO. MODE2 and the code pins stay bench levels behind source resistances, as the controller and the board hold them between flips.
      - ``flip``
-     - open (pending, flip_bench_supplies).
+     - hand run of the one-flip deck at tt, code 4, on the schematic: 77.1 %. In CI the trim search on the extracted core reaches its time limit (pending).
    * - 21
      - The pulse width does not track the LC half period over corners, so code 4 gives 47.7 % at slow.
      - improvement

@@ -13,3 +13,7 @@ Nothing in the decision knew whether VDD was in regulation. On a slow cold start
 The feedback divider is split 190 and 10 units above FB, so the extra tap FBH sits at 0.525 VDD. A second comparator, a copy of the Rdy comparator, compares FBH with VREF, so VDD is in its window above 1.143 V. Its result Z is formed in the VS domain like Y, pulled up by a 5 nA mirror and pulled down by the start-up kick, the supply check and the window comparator, and Y now also waits for Z. Z and Y each carry 1 pF, so a decision slews at about 5 mV/us. The LDO gives three outputs: RDY (VDD level), RDYVS (VS level, for the detector enable) and HOLD (VS level, high while VDD is not good, for the level shifters).
 
 `benches/rdy_ramp.sp` ramps VS to 2.5 V in 100 us. RDY rose with VDD at 1.260, 1.270 and 1.246 V at tt, slow and fast (run by `tclsh tcl/sim.tcl rdy_ramp CORNER` on the schematic). VDD above 1.2 V in that run comes from the reference's start-up overshoot, which is fixed in the reference. `benches/rdy.sp` on the 40 V/s triangle gives thresholds of 1.655 and 1.381 V at tt, 40 and 20 mV past the static thresholds because of the 1 pF deglitch.
+
+## Still open
+
+With the reference that no longer overshoots, the same ramp shows two more holes. The reference now comes up more slowly. While VDD stalls near 0.69 V, the first inverter of the RDY buffer (MR1P, hv, with only 0.69 V of gate drive) cannot lift RDYB, so RDY follows VDD up. At the slow corner both comparators also decide before VREF has settled, so RDYVS rises with VDD at 0.89 V. The row rdy_waits_for_vdd (RDY past 0.57 V only once VDD is at least 1.14 V) fails at tt and slow and is pending. The intended fix is an NMOS that holds RDY low from HOLD, and a window and Rdy decision gated on the reference's own start-up done.
