@@ -49,29 +49,48 @@ The transducer is modelled as a 200 Hz current source with C_P = 40 nF. The indu
 
 ## Results
 
-The figures below are from the sign-off run of the CI on a clean clone of commit 363b941 (`make test`, 2026-12-20, 714 s on 8 cores), read from build/signoff/gustharvest/report.json. Every figure is from the schematic: no block is drawn yet, and there is no model. The verdict of that run was `SIGNOFF OPEN`, with 4 of the 18 rows met.
+The figures below are from the CI run on a clean clone of commit f652887 (`bash .ci/run`, 2026-12-20, 1665 s on 8 cores), read from build/signoff/*/report.json. The three drawn blocks (bridge, SSHI switch, level shifter) are simulated from their extracted layouts in every bench that uses them, and every other block from its schematic. There is no model yet. Verdicts of that run: `SIGNOFF PASS` for gh_bridge, gh_sshi and gh_levelshift, and `SIGNOFF OPEN` for gustharvest, with 4 of its 18 binding locked rows met.
 
 | row | limit | figure | worst case | view |
 |---|---|---|---|---|
-| cold_start_time | at most 1 s | not measured | the whole-IP transient stops at the Rdy decision (247 ms at tt) | schematic |
-| cold_start_vdd | at most 5 % | not measured | same stop | schematic |
-| function_tt | at least 0.3 V | not measured | same stop | schematic |
-| function | at least 0.3 V | not measured | same stop | schematic |
-| cold_start_1v0 (stretch) | at most 1 s | not measured | same stop | schematic |
-| vdd_regulation | at most 5 % | 1.70 % | fast, VS = 3.0 V, no load | schematic |
-| vdd_regulation_mismatch | at most 5 % | 2.41 % | tt, VS = 3.0 V, no load, sample 14 of 20 | schematic |
-| ldo_stability | at least 45 deg | 52.0 deg | slow, VS = 3.0 V, 10 uA | schematic |
-| reference_startup | at most 1.4 V | 1.30 V | slow | schematic |
-| flip_efficiency | at least 70 % | not measured | the trim search's whole-IP cycle stops; one-flip runs alone give 81.4, 81.8 and 80.7 % at tt (code 4), slow (code 2) and fast (code 6) | schematic, extracted core needed |
-| harvested_power | at least 60 uW | not measured | the whole-IP cycle stops | schematic, extracted core needed |
-| flip_efficiency_fixed_code (stretch) | at least 70 % | not measured | one flip at code 4 alone gives 81.4, 47.7 and 71.1 % at tt, slow and fast | schematic |
-| quiescent_power | at most 3.5 uW | not measured | the whole-IP deck stops at 60 us | schematic |
+| cold_start_time | at most 1 s | not measured | the whole-IP transient stops at the Rdy fan-out (0.2431 s at tt) | schematic and extracted core |
+| cold_start_vdd | at most 5 % | not measured | same stop | schematic and extracted core |
+| function_tt | at least 0.3 V | not measured | same stop | schematic and extracted core |
+| function | at least 0.3 V | not measured | same stop | schematic and extracted core |
+| cold_start_1v0 (stretch) | at most 1 s | not measured | the run did not finish within its 20 minutes | schematic and extracted core |
+| vdd_regulation | at most 5 % | 1.37 % | slow, VS = 1.4 V, 10 uA | schematic |
+| vdd_regulation_mismatch | at most 5 % | 3.11 % | tt, VS = 1.4 V, 10 uA, sample 3 of 20 | schematic |
+| ldo_stability | at least 45 deg | 71.4 deg | slow, VS = 3.0 V, 10 uA | schematic |
+| reference_startup | at most 1.4 V | 1.28 V | slow | schematic |
+| flip_efficiency | at least 70 % | not measured | the trim search reaches its time limit before the steady-state cycle, which stops at the Rdy fan-out in hand runs; code 0 gives 36.1, 65.4 and 11.0 % at tt, slow and fast | extracted core |
+| harvested_power | at least 60 uW | not measured | the whole-IP cycle stops | extracted core |
+| flip_efficiency_fixed_code (stretch) | at least 70 % | not measured | same time limit | extracted core |
+| quiescent_power | at most 3.5 uW | not measured | the whole-IP deck stops at 118 us on its VS ramp | schematic and extracted core |
 | power_gain | at least 3x | not built | | model |
 | model_agreement | at most 3 pp | not built | | model |
 | logic_bench, logic_reset | 0 | not built | | |
 | logic_slack_slow, logic_slack_fast, logic_route | 0 or better | not built | | |
 
-The one-flip figures in the table come from the same run's command logs (build/signoff/gustharvest/spec/flip/CORNER/command.log). At tt, code 1 stopped in ngspice once and ran at the tighter tolerance of its rerun. Every block works in its own bench. The whole IP, however, does not yet run through a transient: every whole-IP deck stops with "timestep too small" at the first regenerative decision after a run of long steps, and the cause is not found. doc/failures keeps what was tried.
+The project adds rows of its own on the repaired blocks, judged in the same run on the schematic. All of them are met except rdy_waits_for_vdd, which is on the pending list.
+
+| row | limit | figure | worst case |
+|---|---|---|---|
+| rdy_waits_for_vdd | VDD at least 1.14 V when RDY passes 0.57 V | 0.69 V, not met (pending) | tt; 0.89 V at slow |
+| zcd_edges_p, zcd_edges_n | exactly 5 edges | 5 and 5 | every corner |
+| zcd_common_mode_p, zcd_common_mode_n, zcd_rest | 0 | 0 | 20 mismatch samples at tt |
+| zcd_trip_loss | at most 50 mV | 31.8 mV | fast |
+| reference_no_overshoot, reference_no_overshoot_slow_ramp | at most 0.615 V | 0.603 V | fast, 100 us ramp |
+| pulsegen_stability | at least 45 deg | 62.7 deg | fast |
+
+The drawn blocks pass DRC (the kit's KLayout deck) and LVS (netgen). Each also meets one row on the block alone, measured on its extracted netlist.
+
+| block | row | limit | figure, tt / slow / fast |
+|---|---|---|---|
+| gh_levelshift | levelshift_delay | at most 50 ns | 8.47 / 11.47 / 7.11 ns |
+| gh_sshi | sshi_on_resistance | at most 5 Ohm | 3.76 / 3.76 / 3.91 Ohm |
+| gh_bridge | bridge_diode_drop | at most 0.6 V | 0.359 / 0.438 / 0.260 V |
+
+The planted layout fault, in gh_levelshift, is caught by LVS. Every block works in its own bench, but the whole IP still does not run through a transient. Every whole-IP deck stops with "timestep too small" at the first decision that fans out into flip-flops and latches inside one long time step. The pending list says why, and doc/failures/whole-ip-rdy-fanout.md records the fixes tried at that site.
 
 ## Set-up and test
 
@@ -82,7 +101,7 @@ bash scripts/setup.sh
 make test
 ```
 
-`make test` runs the tcltest cases of the measurement procedures, draws the core, and then runs `signoff run` on every configuration in signoff/: gustharvest.toml (kind models, every row of the specification) and one configuration of kind analog for each drawn block (gh_bridge.toml, gh_sshi.toml, gh_levelshift.toml, with DRC, LVS, extraction and one row on the block alone). This is the project's sign-off. `signoff` is a tool the project needs; it comes with the machine image and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which the test run prints first. That list is the one place where what is not met or not built yet is written down.
+`make test` runs the tcltest cases of the measurement procedures, draws the core, and then runs `signoff run` on every configuration in signoff/: gustharvest.toml (kind models, every row of the specification) and one configuration of kind analog for each drawn block (gh_bridge.toml, gh_sshi.toml, gh_levelshift.toml, with DRC, LVS, extraction and one row on the block alone). This is the project's sign-off. `signoff` is a tool the project needs; it comes with the machine image and is not part of this repository. The last line of each run is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which the test run prints first. That list is the one place where what is not met or not built yet is written down.
 
 ## Make targets
 
