@@ -168,9 +168,9 @@ The first cut was read again as exported, with the whole-IP decks rerun by hand 
    * - 17
      - RDY rises before VDD is good on a fast storage ramp.
      - serious
-     - RDY needs VS past its threshold and VDD in its window (above 1.143 V, a second comparator on a tap of the feedback divider), decided in the VS domain.
+     - RDY needs VS past its threshold and VDD in its window (above 1.143 V, a second comparator on a tap of the feedback divider), decided in the VS domain. The window decision must stay good for about 1 ms (a 1.2 nA pull-up on 1 pF), so it waits out the reference's settling, and RDY is held low from HOLD, which the VDD-domain buffer cannot do at low VDD.
      - ``rdy_ramp`` bench, row rdy_waits_for_vdd
-     - not met. ``rdy_ramp`` (VS to 2.5 V in 100 us) with the old reference: RDY rose with VDD at 1.260, 1.270 and 1.246 V at tt, slow and fast. With the new reference, which comes up more slowly, RDY passes 0.57 V with VDD at 0.69 V (tt) and 0.89 V (slow), so the row rdy_waits_for_vdd fails and is pending.
+     - ``rdy_ramp`` (VS to 2.5 V in 100 us, schematic, ``signoff sim`` by hand): RDY passes 0.57 V with VDD at 1.178, 1.176 and 1.187 V at tt, slow and fast. Before the last fix it passed at 0.69 V (tt) and 0.89 V (slow). ``rdy`` on the 40 V/s triangle at tt still gives 1.650 V rising and 1.370 V falling.
    * - 18
      - Outputs of the VDD domain float while VDD is absent, and the level shifters' inputs with them.
      - serious

@@ -2,7 +2,7 @@
 # Machine set-up: Debian packages the project uses beside the tools of the chip machine image
 set -euo pipefail
 
-packages=(tcl tcllib make rsync python3)
+packages=(tcl tcllib make rsync python3 gnuplot-nox)
 missing=()
 for package in "${packages[@]}"; do
     dpkg -s "$package" >/dev/null 2>&1 || missing+=("$package")

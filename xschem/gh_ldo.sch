@@ -289,12 +289,12 @@ C {lab_pin.sym} 1480 2100 0 0 {name=l9020 lab=NBL}
 C {lab_pin.sym} 1520 2130 0 1 {name=l9021 lab=GND}
 C {lab_pin.sym} 1520 2100 0 1 {name=l9022 lab=GND}
 T {tail, as MCTL} 1560 2030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2360 0 0 {name=MZP l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2360 0 0 {name=MZP l=8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2330 0 1 {name=l9023 lab=Z}
 C {lab_pin.sym} -20 2360 0 0 {name=l9024 lab=IBIAS}
 C {lab_pin.sym} 20 2390 0 1 {name=l9025 lab=VS}
 C {lab_pin.sym} 20 2360 0 1 {name=l9026 lab=VS}
-T {5 nA pull-up} 60 2290 0 0 0.2 0.2 {}
+T {1.2 nA pull-up, so Z needs about 1 ms of good VDD while VREF settles} 60 2290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 2360 0 0 {name=MZN l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 2330 0 1 {name=l9027 lab=Z}
 C {lab_pin.sym} 280 2360 0 0 {name=l9028 lab=VX}
@@ -363,3 +363,9 @@ C {sg13g2_pr/cap_cpara.sym} 300 2880 0 0 {name=CW7 model=cparasitic C=20f spicep
 C {lab_pin.sym} 300 2850 0 1 {name=l9067 lab=HOLD}
 C {lab_pin.sym} 300 2910 0 1 {name=l9068 lab=GND}
 T {HOLD route to the shifters} 360 2810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 2880 0 0 {name=MRH l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 2850 0 1 {name=l9069 lab=RDY}
+C {lab_pin.sym} 580 2880 0 0 {name=l9070 lab=HOLD}
+C {lab_pin.sym} 620 2910 0 1 {name=l9071 lab=GND}
+C {lab_pin.sym} 620 2880 0 1 {name=l9072 lab=GND}
+T {RDY held low from the VS domain, because MR1P cannot lift RDYB at low VDD} 660 2810 0 0 0.2 0.2 {}

@@ -14,6 +14,10 @@ The feedback divider is split 190 and 10 units above FB, so the extra tap FBH si
 
 `benches/rdy_ramp.sp` ramps VS to 2.5 V in 100 us. RDY rose with VDD at 1.260, 1.270 and 1.246 V at tt, slow and fast (run by `tclsh tcl/sim.tcl rdy_ramp CORNER` on the schematic). VDD above 1.2 V in that run comes from the reference's start-up overshoot, which is fixed in the reference. `benches/rdy.sp` on the 40 V/s triangle gives thresholds of 1.655 and 1.381 V at tt, 40 and 20 mV past the static thresholds because of the 1 pF deglitch.
 
-## Still open
+## Second fix
 
-With the reference that no longer overshoots, the same ramp shows two more holes. The reference now comes up more slowly. While VDD stalls near 0.69 V, the first inverter of the RDY buffer (MR1P, hv, with only 0.69 V of gate drive) cannot lift RDYB, so RDY follows VDD up. At the slow corner both comparators also decide before VREF has settled, so RDYVS rises with VDD at 0.89 V. The row rdy_waits_for_vdd (RDY past 0.57 V only once VDD is at least 1.14 V) fails at tt and slow and is pending. The intended fix is an NMOS that holds RDY low from HOLD, and a window and Rdy decision gated on the reference's own start-up done.
+With the reference that no longer overshoots, the same ramp showed two more holes. While VDD stalled near 0.69 V, the first inverter of the RDY buffer (MR1P, hv, with only 0.69 V of gate drive) could not lift RDYB, so RDY followed VDD up. And both comparators decide against VREF, which at the slow corner takes about 2 ms to settle after a 100 us ramp. The window comparator only knows VDD relative to VREF, so with VREF at half its value it called a VDD of 0.89 V good, and RDYVS rose there.
+
+An NMOS (MRH) now holds RDY low from HOLD, which lives in the VS domain. Z's pull-up was cut from 5 nA to about 1.2 nA, so the window must read good for about 1 ms before HOLD falls. The window comparator's pull-down resets Z at once whenever VDD leaves the window, so a short good reading during start-up does not count. Because the pull-up is a mirror of the reference's own current, the delay stretches with the reference's settling at the slow corner. On the same ramp RDY now passes 0.57 V with VDD at 1.178, 1.176 and 1.187 V at tt, slow and fast, and the Rdy thresholds on the 40 V/s triangle are 1.650 V rising and 1.370 V falling at tt.
+
+The delay is a time, not a check of VREF itself. A reference that settled more slowly than this pull-up charges 1 pF would get through, and no run with mismatch has looked for that yet.
