@@ -113,6 +113,15 @@ end
 let rest_high = (zp_rest gt half) + (zn_rest gt half)
 let i_q_na = -1e9 * i_rest
 
+* draw from VS while held off, as below Rdy
+let i_off = 1e9
+meas tran i_off avg i(vstore) from=64m to=72m
+if i_off > 1e8
+  echo "zcd: the held-off draw was not measured"
+  quit 1
+end
+let i_off_na = -1e9 * i_off
+
 * loss from each peak of |VP - VN| to the edge that follows it
 let trip_loss_mv = -1
 let index = 1
@@ -176,5 +185,6 @@ echo "edges_disabled = $&edges_disabled"
 echo "rest_high = $&rest_high"
 echo "trip_loss_mv = $&trip_loss_mv"
 echo "i_q_na = $&i_q_na"
+echo "i_off_na = $&i_off_na"
 .endc
 .end

@@ -170,7 +170,7 @@ The first cut was read again as exported, with the whole-IP decks rerun by hand 
      - serious
      - RDY needs VS past its threshold and VDD in its window (above 1.143 V, a second comparator on a tap of the feedback divider), decided in the VS domain. The window decision must stay good for about 1 ms (a 1.2 nA pull-up on 1 pF), so it waits out the reference's settling, and RDY is held low from HOLD, which the VDD-domain buffer cannot do at low VDD.
      - ``rdy_ramp`` bench, row rdy_waits_for_vdd
-     - ``rdy_ramp`` (VS to 2.5 V in 100 us, schematic, ``signoff sim`` by hand): RDY passes 0.57 V with VDD at 1.178, 1.176 and 1.187 V at tt, slow and fast. Before the last fix it passed at 0.69 V (tt) and 0.89 V (slow). ``rdy`` on the 40 V/s triangle at tt still gives 1.650 V rising and 1.370 V falling.
+     - ``rdy_ramp`` (VS to 2.5 V in 100 us, schematic, ``signoff sim`` by hand): RDY passes 0.57 V with VDD at 1.196, 1.196 and 1.197 V at tt, slow and fast. Before the last fix it passed at 0.69 V (tt) and 0.89 V (slow). ``rdy`` on the 40 V/s triangle at tt gives 1.682 V rising and 1.358 V falling, with the LDO bias halved for the draw below Rdy.
    * - 18
      - Outputs of the VDD domain float while VDD is absent, and the level shifters' inputs with them.
      - serious
@@ -219,3 +219,15 @@ The first cut was read again as exported, with the whole-IP decks rerun by hand 
      - A 10 kOhm rppd in series with CC1 (now 3.4 pF) puts a zero on the rs pole.
      - ``pulsegen_loop`` (pm_deg), row pulsegen_stability
      - ``pulsegen_loop``: 64.2, 66.3 and 62.7 degrees at tt, slow and fast (12.5 to 13.7 before).
+   * - 26
+     - Below Rdy the IP draws 0.36 uA at the fast corner (VS just below 1.6 V), over the 0.3 uA of the cold-start budget, because the held-off detector keeps its mirrors running and the LDO's bias is larger than its job needs.
+     - serious
+     - The detector's bias line is opened and parked while it is held off, with its IBIAS pin held at ground. The LDO's bias sink from the reference is halved and the VS divider is twice as long.
+     - ``below_rdy`` (whole IP, VS held at 1.55 V, transducer still), project row below_rdy_draw
+     - ``below_rdy``: 0.164, 0.098 and 0.286 uA at tt, slow and fast (``signoff sim`` by hand, schematic and extracted core).
+   * - 27
+     - Whole-IP decks that bring VS up with the transducer still stop in the extracted SSHI driver (probe: 102.7 V on x297 at 15.6 ms in the below-Rdy deck at tt), because the switch's common source floats while the switch is off.
+     - serious
+     - A diode-connected 0.5/20 um hv NMOS from cs to ground holds it within a threshold of ground; the switch is redrawn with it.
+     - ``below_rdy`` at every corner, and the quiescent deck
+     - ``below_rdy`` runs to its end at tt, slow and fast.

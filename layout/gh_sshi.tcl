@@ -44,6 +44,9 @@ draw::resistor_chain RP rppd 406.0 2.0 10 19.5
 draw::device CA  cap_cmim 430.0 0.0 w 6 l 6
 draw::device CAB cap_cmim 442.0 0.0 w 6 l 6
 
+# cs pull-down, diode connected
+draw::device MCS sg13_hv_nmos 454.0 0.0 w 0.5 l 20 nf 1 guard 1
+
 # connections
 foreach {net side name term} {
     LX   low  MA_a D    LX   low  MA_b D    LX   low  MCL S     LX   low  MCH S
@@ -78,6 +81,7 @@ foreach {net side name term} {
     PULSE high RP_0 R1  pulse_in high RP_9 R1
     bst  high CA C1     a    low  CA C2
     ab   high CAB C1    cs   low  CAB C2
+    cs   low  MCS D     cs   high MCS G     GND  low  MCS S     GND  low  MCS B
 } {
     draw::connect $net $side $name $term
 }
@@ -87,7 +91,7 @@ foreach {net side name term} {
 set resistors {RR}
 for {set k 0} {$k < 10} {incr k} { lappend resistors RP_$k }
 draw::wire {GND cs LX VN VS bst g vr VDD a ab na nb pulse_b x y} \
-    {g a ab x y VS GND bst pulse_in pulse_b PULSE} \
+    {g a ab x y VS GND bst pulse_in pulse_b PULSE cs} \
     {LX VN PULSE VDD VS GND} \
     {LX 12.0 VN 12.0 cs 12.0 GND 6.0 VS 6.0 bst 2.0 g 2.0} $resistors
 

@@ -14,7 +14,7 @@ fi
 
 # tools that come with the machine image, not from a registry
 status=0
-for tool in ngspice xschem yosys magic netgen klayout signoff; do
+for tool in ngspice xschem yosys magic netgen klayout iverilog vvp openroad openvaf gnuplot signoff; do
     if ! command -v "$tool" >/dev/null; then
         echo "setup: $tool is not on PATH; the project needs it" >&2
         status=1

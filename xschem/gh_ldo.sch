@@ -17,13 +17,13 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VS}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IBIAS}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=IBIAS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VS}
-T {takes the 20 nA from the reference} 60 -70 0 0 0.2 0.2 {}
+T {takes the 10 nA from the reference} 60 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=MPC l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=VS}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=IBIAS}
 C {lab_pin.sym} 320 30 0 1 {name=l7 lab=NBL}
 C {lab_pin.sym} 320 0 0 1 {name=l8 lab=VS}
-T {20 nA into the NMOS bias line} 360 -70 0 0 0.2 0.2 {}
+T {10 nA into the NMOS bias line} 360 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MNB l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=NBL}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=NBL}
@@ -35,7 +35,7 @@ C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=TAIL}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=NBL}
 C {lab_pin.sym} 920 30 0 1 {name=l15 lab=GND}
 C {lab_pin.sym} 920 0 0 1 {name=l16 lab=GND}
-T {OTA tail, 40 nA} 960 -70 0 0 0.2 0.2 {}
+T {OTA tail, 20 nA} 960 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=MNF l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=DG}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=FB}
@@ -69,7 +69,7 @@ T {pass device, W/L 6 keeps gm and gate C small for the loop, dropout about 0.2 
 C {sg13g2_pr/rhigh.sym} 900 260 0 0 {name=RF1A w=0.5e-6 l=50e-6 model=rhigh body=GND spiceprefix=X b=189 m=1}
 C {lab_pin.sym} 900 230 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} 900 290 0 1 {name=l38 lab=FBH}
-T {feedback divider, 190 of the 200 units above FB} 960 190 0 0 0.2 0.2 {}
+T {feedback divider, 190 of the 200 units above FB, 22 nA at 1.2 V, the least load that the OTA holds at 3.0 V} 960 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1200 260 0 0 {name=RF2 w=0.5e-6 l=50e-6 model=rhigh body=GND spiceprefix=X b=199 m=1}
 C {lab_pin.sym} 1200 230 0 1 {name=l39 lab=FB}
 C {lab_pin.sym} 1200 290 0 1 {name=l40 lab=GND}
@@ -96,15 +96,15 @@ C {lab_pin.sym} 580 520 0 0 {name=l52 lab=KICK}
 C {lab_pin.sym} 620 550 0 1 {name=l53 lab=GND}
 C {lab_pin.sym} 620 520 0 1 {name=l54 lab=GND}
 T {pass device on while the OTA has no bias, so VDD tracks VS} 660 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 900 520 0 0 {name=RT1 w=0.5e-6 l=50e-6 model=rhigh body=GND spiceprefix=X b=66 m=1}
+C {sg13g2_pr/rhigh.sym} 900 520 0 0 {name=RT1 w=0.5e-6 l=50e-6 model=rhigh body=GND spiceprefix=X b=133 m=1}
 C {lab_pin.sym} 900 490 0 1 {name=l55 lab=VS}
 C {lab_pin.sym} 900 550 0 1 {name=l56 lab=TOPX}
 T {one unit, shorted while ready} 960 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1200 520 0 0 {name=RT2 w=0.5e-6 l=50e-6 model=rhigh body=GND spiceprefix=X b=267 m=1}
+C {sg13g2_pr/rhigh.sym} 1200 520 0 0 {name=RT2 w=0.5e-6 l=50e-6 model=rhigh body=GND spiceprefix=X b=535 m=1}
 C {lab_pin.sym} 1200 490 0 1 {name=l57 lab=TOPX}
 C {lab_pin.sym} 1200 550 0 1 {name=l58 lab=TAP}
 T {four units} 1260 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1500 520 0 0 {name=RB w=0.5e-6 l=50e-6 model=rhigh body=GND spiceprefix=X b=200 m=1}
+C {sg13g2_pr/rhigh.sym} 1500 520 0 0 {name=RB w=0.5e-6 l=50e-6 model=rhigh body=GND spiceprefix=X b=401 m=1}
 C {lab_pin.sym} 1500 490 0 1 {name=l59 lab=TAP}
 C {lab_pin.sym} 1500 550 0 1 {name=l60 lab=GND}
 T {three units: 8/3 VREF rising, 7/3 VREF falling} 1560 450 0 0 0.2 0.2 {}
@@ -143,7 +143,7 @@ C {lab_pin.sym} 1520 750 0 1 {name=l81 lab=CTAIL}
 C {lab_pin.sym} 1480 780 0 0 {name=l82 lab=NBL}
 C {lab_pin.sym} 1520 810 0 1 {name=l83 lab=GND}
 C {lab_pin.sym} 1520 780 0 1 {name=l84 lab=GND}
-T {comparator tail, 10 nA} 1560 710 0 0 0.2 0.2 {}
+T {comparator tail, 5 nA} 1560 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1040 0 0 {name=MYN l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 1 {name=l85 lab=Y}
 C {lab_pin.sym} -20 1040 0 0 {name=l86 lab=CX}
@@ -155,7 +155,7 @@ C {lab_pin.sym} 320 1010 0 1 {name=l89 lab=VS}
 C {lab_pin.sym} 280 1040 0 0 {name=l90 lab=IBIAS}
 C {lab_pin.sym} 320 1070 0 1 {name=l91 lab=Y}
 C {lab_pin.sym} 320 1040 0 1 {name=l92 lab=VS}
-T {10 nA pull-up} 360 970 0 0 0.2 0.2 {}
+T {5 nA pull-up} 360 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 1040 0 0 {name=MYD l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1010 0 1 {name=l93 lab=Y}
 C {lab_pin.sym} 580 1040 0 0 {name=l94 lab=KICK}
@@ -200,7 +200,7 @@ C {lab_pin.sym} 920 1270 0 1 {name=l121 lab=VS}
 C {lab_pin.sym} 880 1300 0 0 {name=l122 lab=IBIAS}
 C {lab_pin.sym} 920 1330 0 1 {name=l123 lab=JN}
 C {lab_pin.sym} 920 1300 0 1 {name=l124 lab=VS}
-T {10 nA into DJ} 960 1230 0 0 0.2 0.2 {}
+T {5 nA into DJ} 960 1230 0 0 0.2 0.2 {}
 C {sg13g2_pr/pnpMPA.sym} 1200 1300 0 0 {name=QJ model=pnpMPA spiceprefix=X w=5u l=5u m=1}
 C {lab_pin.sym} 1220 1270 0 1 {name=l126 lab=JN}
 C {lab_pin.sym} 1180 1300 0 0 {name=l125 lab=GND}
@@ -217,7 +217,7 @@ C {lab_pin.sym} 20 1530 0 1 {name=l131 lab=OK}
 C {lab_pin.sym} -20 1560 0 0 {name=l132 lab=NBL}
 C {lab_pin.sym} 20 1590 0 1 {name=l133 lab=GND}
 C {lab_pin.sym} 20 1560 0 1 {name=l134 lab=GND}
-T {5 nA against MV} 60 1490 0 0 0.2 0.2 {}
+T {2.5 nA against MV} 60 1490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 1560 0 0 {name=MOKN l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1530 0 1 {name=l135 lab=NOK}
 C {lab_pin.sym} 280 1560 0 0 {name=l136 lab=OK}
@@ -228,7 +228,7 @@ C {lab_pin.sym} 620 1530 0 1 {name=l139 lab=VS}
 C {lab_pin.sym} 580 1560 0 0 {name=l140 lab=IBIAS}
 C {lab_pin.sym} 620 1590 0 1 {name=l141 lab=NOK}
 C {lab_pin.sym} 620 1560 0 1 {name=l142 lab=VS}
-T {5 nA pull-up} 660 1490 0 0 0.2 0.2 {}
+T {2.5 nA pull-up} 660 1490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 1560 0 0 {name=MYV l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1530 0 1 {name=l143 lab=Y}
 C {lab_pin.sym} 880 1560 0 0 {name=l144 lab=NOK}
@@ -294,7 +294,7 @@ C {lab_pin.sym} 20 2330 0 1 {name=l9023 lab=Z}
 C {lab_pin.sym} -20 2360 0 0 {name=l9024 lab=IBIAS}
 C {lab_pin.sym} 20 2390 0 1 {name=l9025 lab=VS}
 C {lab_pin.sym} 20 2360 0 1 {name=l9026 lab=VS}
-T {1.2 nA pull-up, so Z needs about 1 ms of good VDD while VREF settles} 60 2290 0 0 0.2 0.2 {}
+T {0.6 nA pull-up, so Z needs about 2 ms of good VDD while VREF settles} 60 2290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 2360 0 0 {name=MZN l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 2330 0 1 {name=l9027 lab=Z}
 C {lab_pin.sym} 280 2360 0 0 {name=l9028 lab=VX}
@@ -316,7 +316,7 @@ T {low until the supply check passes} 960 2290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 2360 0 0 {name=CZ model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 2330 0 1 {name=l9039 lab=Z}
 C {lab_pin.sym} 1200 2390 0 1 {name=l9040 lab=GND}
-T {1 pF, Z slews at 5 mV/us} 1260 2290 0 0 0.2 0.2 {}
+T {1 pF, Z slews at 0.6 mV/us} 1260 2290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 2360 0 0 {name=MZBP l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 2330 0 1 {name=l9041 lab=HOLD}
 C {lab_pin.sym} 1480 2360 0 0 {name=l9042 lab=Z}

@@ -105,12 +105,12 @@ C {lab_pin.sym} 280 780 0 0 {name=l61 lab=NB}
 C {lab_pin.sym} 320 810 0 1 {name=l62 lab=GND}
 C {lab_pin.sym} 320 780 0 1 {name=l63 lab=GND}
 T {bias mirror input} 360 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 780 0 0 {name=MN3 l=16u w=5.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 780 0 0 {name=MN3 l=16u w=2.75u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 750 0 1 {name=l64 lab=IBL}
 C {lab_pin.sym} 580 780 0 0 {name=l65 lab=NB}
 C {lab_pin.sym} 620 810 0 1 {name=l66 lab=GND}
 C {lab_pin.sym} 620 780 0 1 {name=l67 lab=GND}
-T {15 nA sink at tt, long L for line regulation} 660 710 0 0 0.2 0.2 {}
+T {7.5 nA sink at tt for the LDO, held to the draw below Rdy; long L for line regulation} 660 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 780 0 0 {name=MN4 l=16u w=5.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 750 0 1 {name=l68 lab=IBZ}
 C {lab_pin.sym} 880 780 0 0 {name=l69 lab=NB}

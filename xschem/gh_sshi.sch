@@ -153,3 +153,9 @@ T {charges the 3.5 pF switch gate from CB} 960 -20 0 0 0.2 0.2 {}
 T {shorts the gate to cs when off} 1220 -20 0 0 0.2 0.2 {}
 T {catch diode, LX below ground after an early end} 1480 -20 0 0 0.2 0.2 {}
 T {catch diode, LX above VS} 1740 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1960 40 0 0 {name=MCS l=20u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 10 0 1 {name=l95 lab=cs}
+C {lab_pin.sym} 1940 40 0 0 {name=l96 lab=cs}
+C {lab_pin.sym} 1980 70 0 1 {name=l97 lab=GND}
+C {lab_pin.sym} 1980 40 0 1 {name=l98 lab=GND}
+T {keeps cs from floating while the switch is off, a few uA at most during a flip} 2000 -20 0 0 0.2 0.2 {}

@@ -15,12 +15,12 @@ C {opin.sym} 0 -260 0 0 {name=p8 lab=ZN}
 C {ipin.sym} 0 -240 0 0 {name=p9 lab=EN}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -400 0 0 {name=MB0 l=10u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -430 0 1 {name=l1 lab=VS}
-C {lab_pin.sym} 380 -400 0 0 {name=l2 lab=IBIAS}
-C {lab_pin.sym} 420 -370 0 1 {name=l3 lab=IBIAS}
+C {lab_pin.sym} 380 -400 0 0 {name=l2 lab=ibias_mirror}
+C {lab_pin.sym} 420 -370 0 1 {name=l3 lab=ibias_mirror}
 C {lab_pin.sym} 420 -400 0 1 {name=l4 lab=VS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 -400 0 0 {name=MB1 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 -430 0 1 {name=l5 lab=VS}
-C {lab_pin.sym} 700 -400 0 0 {name=l6 lab=IBIAS}
+C {lab_pin.sym} 700 -400 0 0 {name=l6 lab=ibias_mirror}
 C {lab_pin.sym} 740 -370 0 1 {name=l7 lab=up_bias}
 C {lab_pin.sym} 740 -400 0 1 {name=l8 lab=VS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 -400 0 0 {name=MB2 l=10u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -35,7 +35,7 @@ C {lab_pin.sym} 1380 -370 0 1 {name=l15 lab=GND}
 C {lab_pin.sym} 1380 -400 0 1 {name=l16 lab=replica}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1680 -400 0 0 {name=MB4 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 -430 0 1 {name=l17 lab=VS}
-C {lab_pin.sym} 1660 -400 0 0 {name=l18 lab=IBIAS}
+C {lab_pin.sym} 1660 -400 0 0 {name=l18 lab=ibias_mirror}
 C {lab_pin.sym} 1700 -370 0 1 {name=l19 lab=sink_bias}
 C {lab_pin.sym} 1700 -400 0 1 {name=l20 lab=VS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -400 0 0 {name=MB5 l=10u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -87,7 +87,7 @@ C {lab_pin.sym} 2640 -150 0 1 {name=l55 lab=sense_n}
 C {lab_pin.sym} 2640 -90 0 1 {name=l56 lab=GND}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 160 0 0 {name=MTP l=10u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 130 0 1 {name=l57 lab=VS}
-C {lab_pin.sym} 380 160 0 0 {name=l58 lab=IBIAS}
+C {lab_pin.sym} 380 160 0 0 {name=l58 lab=ibias_mirror}
 C {lab_pin.sym} 420 190 0 1 {name=l59 lab=tail_p}
 C {lab_pin.sym} 420 160 0 1 {name=l60 lab=VS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 160 0 0 {name=MAP l=10u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -127,7 +127,7 @@ C {lab_pin.sym} 2660 190 0 1 {name=l87 lab=GND}
 C {lab_pin.sym} 2660 160 0 1 {name=l88 lab=GND}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2960 160 0 0 {name=MRP l=10u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2980 130 0 1 {name=l89 lab=VS}
-C {lab_pin.sym} 2940 160 0 0 {name=l90 lab=IBIAS}
+C {lab_pin.sym} 2940 160 0 0 {name=l90 lab=ibias_mirror}
 C {lab_pin.sym} 2980 190 0 1 {name=l91 lab=idle_p}
 C {lab_pin.sym} 2980 160 0 1 {name=l92 lab=VS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3280 160 0 0 {name=MHP l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -182,7 +182,7 @@ C {lab_pin.sym} 1680 610 0 1 {name=l129 lab=ZP}
 C {lab_pin.sym} 1680 670 0 1 {name=l130 lab=GND}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 900 0 0 {name=MTN l=10u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 870 0 1 {name=l131 lab=VS}
-C {lab_pin.sym} 380 900 0 0 {name=l132 lab=IBIAS}
+C {lab_pin.sym} 380 900 0 0 {name=l132 lab=ibias_mirror}
 C {lab_pin.sym} 420 930 0 1 {name=l133 lab=tail_n}
 C {lab_pin.sym} 420 900 0 1 {name=l134 lab=VS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 900 0 0 {name=MAN l=10u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -222,7 +222,7 @@ C {lab_pin.sym} 2660 930 0 1 {name=l161 lab=GND}
 C {lab_pin.sym} 2660 900 0 1 {name=l162 lab=GND}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2960 900 0 0 {name=MRN l=10u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2980 870 0 1 {name=l163 lab=VS}
-C {lab_pin.sym} 2940 900 0 0 {name=l164 lab=IBIAS}
+C {lab_pin.sym} 2940 900 0 0 {name=l164 lab=ibias_mirror}
 C {lab_pin.sym} 2980 930 0 1 {name=l165 lab=idle_n}
 C {lab_pin.sym} 2980 900 0 1 {name=l166 lab=VS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3280 900 0 0 {name=MHN l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -349,3 +349,21 @@ T {wire load} 1080 1316 0 0 0.2 0.2 {}
 T {wire load} 1400 1316 0 0 0.2 0.2 {}
 T {wire load} 1720 1316 0 0 0.2 0.2 {}
 T {The comparators have no hysteresis. A regenerative loop at these currents made PSP return NaN at a trip taken in a long time step, and ngspice stopped.} 400 1560 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -700 0 0 {name=MBS l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -730 0 1 {name=l205 lab=ibias_mirror}
+C {lab_pin.sym} 380 -700 0 0 {name=l206 lab=EN}
+C {lab_pin.sym} 420 -670 0 1 {name=l207 lab=IBIAS}
+C {lab_pin.sym} 420 -700 0 1 {name=l208 lab=GND}
+T {bias sink opened while held off, so the detector draws nothing below Rdy} 460 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 -700 0 0 {name=MBH l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 -730 0 1 {name=l209 lab=VS}
+C {lab_pin.sym} 700 -700 0 0 {name=l210 lab=EN}
+C {lab_pin.sym} 740 -670 0 1 {name=l211 lab=ibias_mirror}
+C {lab_pin.sym} 740 -700 0 1 {name=l212 lab=VS}
+T {mirrors parked off} 780 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -700 0 0 {name=MBL l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -730 0 1 {name=l213 lab=IBIAS}
+C {lab_pin.sym} 980 -700 0 0 {name=l214 lab=en_b}
+C {lab_pin.sym} 1020 -670 0 1 {name=l215 lab=GND}
+C {lab_pin.sym} 1020 -700 0 1 {name=l216 lab=GND}
+T {IBIAS pin held at ground while held off, so no node floats} 1060 -760 0 0 0.2 0.2 {}
