@@ -231,3 +231,9 @@ The first cut was read again as exported, with the whole-IP decks rerun by hand 
      - A diode-connected 0.5/20 um hv NMOS from cs to ground holds it within a threshold of ground; the switch is redrawn with it.
      - ``below_rdy`` at every corner, and the quiescent deck
      - ``below_rdy`` runs to its end at tt, slow and fast.
+   * - 28
+     - The SSHI switch powers up on when VS comes up fast before VDD, because the reset side of its floating latch is driven from the VDD domain.
+     - fatal
+     - The reset input of the latch is pulled up from VS and pulled down only while PULSE is high, so the switch is held off whenever VDD is absent.
+     - the steady-state deck's VS ramp, watched under the probe's clamp (a look, not a figure); ``sshi`` and the one-flip deck for the unchanged switch
+     - switch held off through the ramp in the clamped look; ``sshi``: 3.758 Ohm at tt; one flip at tt, code 4, extracted core: 77.2 % (hand run).
