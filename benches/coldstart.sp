@@ -39,6 +39,10 @@ xip VP VN LX X YB M R VS VDD 0 CODE2 CODE1 CODE0 RDY gh_top
 save v(vs) v(vdd) v(rdy) v(vp) v(vn) v(lx) v(x) v(yb) v(m) v(r)
 stop when v(rdy) > 0.6
 tran 20u 1.2 0 20u uic
+
+* the record up to Rdy, or up to a stop, for the datasheet
+set filetype=ascii
+write coldstart.raw v(vs) v(vdd) v(rdy)
 let tnow = time[length(time) - 1]
 if tnow >= 1.199
   let vs_last = v(vs)[length(time) - 1]
@@ -51,6 +55,7 @@ set tstop = "$&tend"
 delete all
 stop when time > $tstop
 resume
+write coldstart.raw v(vs) v(vdd) v(rdy)
 
 * figures over the 20 ms after Rdy
 meas tran vs_rdy find v(vs) at=t_rdy_s

@@ -39,7 +39,7 @@ vcode0 code0 0 {1.2*bit0}
 vstart startsrc 0 pulse(0 1.2 {tstart} 1n 1n 1u 1)
 rstart startsrc start 1k
 xpulsegen start code2 code1 code0 VDD 0 vref rdy mode2 pulse done gh_pulsegen
-xsshi LX VN pulse VDD VS 0 gh_sshi
+xsshi LX VN pulse VS 0 gh_sshi
 
 * rest state of the pins, the switch driver, the one-shot and the supplies
 .ic v(VP)={vstore + vdiode} v(VN)={-vdiode} v(LX)={vstore + vdiode} v(VS)={vstore} v(VDD)=1.2
@@ -49,13 +49,14 @@ xsshi LX VN pulse VDD VS 0 gh_sshi
 .ic v(xpulsegen.q)=0 v(xpulsegen.qb)=1.2
 .ic v(vref)=0.6 v(rdy)=1.2 v(rdy_vs)={vstore} v(hold)=0
 
-* the one-shot's fast edges want a tight step and loose absolute tolerances
+* loose absolute tolerances for the one-shot's fast edges; the step is left to the truncation error, because
+* a 5 ns ceiling made a run of the extracted core take six minutes for the same figure
 .option method=gear reltol=1e-3 vntol=1e-5 abstol=1e-10 chgtol=1e-15 klu
 .control
 set filetype=ascii
-save v(vp) v(vn)
-tran 5n 50u 0 5n
+save v(vp) v(vn) i(linductor)
+tran 5n 35u 0 50n
 let vpn = v(vp) - v(vn)
-write flip.raw vpn
+write flip.raw vpn i(linductor)
 .endc
 .end

@@ -10,7 +10,7 @@ source [file join $root tcl measure.tcl]
 
 set nominalCode 4
 set startTime 2e-6
-set settleTime 46e-6
+set settleTime 32e-6
 set averagedPeriods 2
 
 # where the run comes from
@@ -71,6 +71,12 @@ foreach code $codes {
     puts [format "code %d: flip %.1f %%" $code $value]
 }
 set best [measure::best $efficiency]
+
+# the search as a table, for the datasheet
+set handle [open [file join $workDir codes.csv] w]
+puts $handle "code,eff_pct"
+dict for {code value} $efficiency { puts $handle [format "%d,%.3f" $code $value] }
+close $handle
 
 # steady state at the best code
 set dir [file join $workDir cycle]

@@ -1,0 +1,268 @@
+#!/usr/bin/env tclsh
+# Datasheet of gustharvest from the last sign-off run: doc/datasheet/datasheet.md and its plots
+#   make datasheet            (reads build/signoff/gustharvest and build/model)
+#   tclsh tcl/datasheet.tcl RUN_FOLDER MODEL_FOLDER
+
+package require csv
+package require json
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tcl measure.tcl]
+
+proc fail {message} {
+    puts stderr "datasheet: $message"
+    exit 1
+}
+
+set runDir [file join $root build signoff gustharvest]
+set modelDir [file join $root build model]
+if {[llength $argv] >= 1} { set runDir [file normalize [lindex $argv 0]] }
+if {[llength $argv] >= 2} { set modelDir [file normalize [lindex $argv 1]] }
+set outDir [file join $root doc datasheet]
+set workDir [file join $root build datasheet]
+file mkdir $outDir $workDir
+
+foreach tool {gnuplot git} {
+    if {[auto_execok $tool] eq ""} { fail "$tool is not installed" }
+}
+
+proc read_file {path} {
+    if {[catch {open $path} handle]} { fail "cannot read $path" }
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# the run: verdict, table and values
+set reportPath [file join $runDir report.json]
+set tablePath [file join $runDir spec table.md]
+set valuesPath [file join $runDir spec values.csv]
+foreach path [list $reportPath $tablePath $valuesPath] {
+    if {![file exists $path]} { fail "the sign-off run left no [file tail $path] in [file dirname $path]" }
+}
+if {[catch {json::json2dict [read_file $reportPath]} report]} { fail "report.json does not parse: $report" }
+foreach key {name verdict} {
+    if {![dict exists $report $key]} { fail "report.json has no $key" }
+}
+set verdict [dict get $report verdict]
+set runDate [clock format [file mtime $reportPath] -format %Y-%m-%d -gmt 1]
+
+# the commit the run was made from, read in the run's own checkout
+set checkout [file normalize [file join $runDir .. .. ..]]
+if {[catch {exec git -C $checkout rev-parse --short HEAD} commit]} { fail "no git commit for $checkout" }
+if {[catch {exec git -C $checkout status --porcelain --untracked-files=no} dirty]} { fail "git status failed in $checkout" }
+set runName "the sign-off run of commit $commit ($runDate, `signoff run signoff/gustharvest.toml`, verdict SIGNOFF $verdict)"
+if {$dirty ne ""} { append runName ", made with uncommitted changes" }
+
+# row names and views from the configuration: about text -> name, figure
+proc spec_rows {paths} {
+    set rows [dict create]
+    foreach path $paths {
+        set name ""
+        set figure ""
+        foreach line [split [read_file $path] \n] {
+            if {[regexp {^\[\[} $line]} { set name ""; set figure "" }
+            regexp {^name = "([^"]+)"} $line -> name
+            regexp {^figure = "([^"]+)"} $line -> figure
+            if {[regexp {^about = "([^"]+)"} $line -> about] && $name ne ""} {
+                dict set rows $about [list $name $figure]
+            }
+        }
+    }
+    return $rows
+}
+set rows [spec_rows [list [file join $root signoff gustharvest.limits.toml] [file join $root signoff gustharvest.toml]]]
+
+# the view each row was judged on, from values.csv
+set views [dict create]
+set handle [open $valuesPath]
+gets $handle header
+if {$header ne "row,where,value,unit,netlist"} { close $handle; fail "values.csv has an unknown header: $header" }
+while {[gets $handle line] >= 0} {
+    if {$line eq ""} continue
+    set fields [csv::split $line]
+    if {[llength $fields] != 5} { close $handle; fail "values.csv line does not parse: $line" }
+    lassign $fields name where value unit netlist
+    dict set views $name $netlist
+}
+close $handle
+
+proc view_of {name figure views} {
+    if {[string match model.* $figure]} { return model }
+    if {[string match logic.* $figure]} { return RTL and netlist }
+    if {[string match flow.* $figure]} { return routed layout }
+    if {[dict exists $views $name]} {
+        set view [dict get $views $name]
+        if {$view eq "extracted"} { return "extracted core" }
+        return $view
+    }
+    return "not measured"
+}
+
+set table {}
+lappend table "| Row | Limit | Figure | Unit | Worst case | View | Status |"
+lappend table "|---|---|---|---|---|---|---|"
+set count 0
+foreach line [split [read_file $tablePath] \n] {
+    if {![string match "|*" $line] || [string match "| Row |*" $line] || [string match "|---*" $line]} continue
+    set cells [lrange [split $line |] 1 end-1]
+    if {[llength $cells] != 8} { fail "table.md row does not parse: $line" }
+    lassign [lmap cell $cells {string trim $cell}] about limit worst unit where least greatest status
+    if {![dict exists $rows $about]} { fail "table.md row '$about' is in no configuration" }
+    lassign [dict get $rows $about] name figure
+    lappend table "| $name | $limit | $worst | $unit | $where | [view_of $name $figure $views] | $status |"
+    incr count
+}
+if {$count == 0} { fail "table.md holds no row" }
+
+# plot helper: one gnuplot script, PNG into doc/datasheet
+proc plot {name script} {
+    global workDir outDir
+    set path [file join $workDir $name.gp]
+    set handle [open $path w]
+    puts $handle "set terminal pngcairo size 640,400 font 'sans,10'"
+    puts $handle "set output '[file join $outDir $name.png]'"
+    puts $handle "set grid"
+    puts $handle $script
+    close $handle
+    if {[catch {exec gnuplot $path} message]} { fail "gnuplot failed on $name: $message" }
+}
+
+proc write_columns {name columns} {
+    global workDir
+    set path [file join $workDir $name.dat]
+    set handle [open $path w]
+    set length [llength [lindex $columns 0]]
+    set step [expr {max(1, $length / 2000)}]
+    for {set i 0} {$i < $length} {incr i $step} {
+        puts $handle [join [lmap column $columns {lindex $column $i}] " "]
+    }
+    close $handle
+    return $path
+}
+
+set plots {}
+set missing {}
+
+# cold start at tt: VS, VDD and RDY
+set raw [file join $runDir spec coldstart tt coldstart.raw]
+if {[file exists $raw]} {
+    set wave [measure::read_raw $raw]
+    set times [measure::column $wave time]
+    set data [write_columns coldstart [list $times [measure::column $wave v(vs)] [measure::column $wave v(vdd)] [measure::column $wave v(rdy)]]]
+    set end [lindex $times end]
+    plot coldstart "set xlabel 'time (s)'\nset ylabel 'V'\nset key top left\nset title 'Cold start at tt, V_OC = 1.2 V, whole IP (schematic and extracted core), ends at [format %.4f $end] s'\nplot '$data' u 1:2 w l t 'VS', '' u 1:3 w l t 'VDD', '' u 1:4 w l t 'RDY'"
+    lappend plots coldstart "Cold start at tt from zero charge at V_OC = 1.2 V (VS, VDD and RDY), from the coldstart bench of the run. The run ends at [format %.4f $end] s."
+} else {
+    lappend missing "cold start: the run left no coldstart.raw at tt"
+}
+
+# one flip and efficiency against code, from the trim search
+set codeRows {}
+foreach corner {tt slow fast} {
+    set table_path [file join $runDir spec flip $corner codes.csv]
+    if {![file exists $table_path]} {
+        lappend missing "flip efficiency against code at $corner: the trim search left no codes.csv"
+        continue
+    }
+    foreach line [lrange [split [string trim [read_file $table_path]] \n] 1 end] {
+        lassign [split $line ,] code efficiency
+        if {![string is integer -strict $code] || ![string is double -strict $efficiency]} { fail "codes.csv at $corner: '$line'" }
+        lappend codeRows [list $corner $code $efficiency]
+    }
+}
+if {[llength $codeRows] > 0} {
+    set series {}
+    foreach corner {tt slow fast} {
+        set handle [open [file join $workDir codes_$corner.dat] w]
+        foreach row $codeRows {
+            if {[lindex $row 0] eq $corner} { puts $handle "[lindex $row 1] [lindex $row 2]" }
+        }
+        close $handle
+        lappend series "'[file join $workDir codes_$corner.dat]' w lp t '$corner'"
+    }
+    plot flip_codes "set xlabel 'code'\nset ylabel 'flip efficiency (%)'\nset yrange \[0:100\]\nset title 'Flip efficiency against code, VS = 2.5 V, extracted core'\nplot [join $series {, }], 70 w l dt 2 t 'limit'"
+    lappend plots flip_codes "Flip efficiency against code at each corner, one flip from rest with VS held at 2.5 V, extracted core, from the trim search of the run."
+}
+set flipRaw [file join $runDir spec flip tt code4 flip.raw]
+if {[file exists $flipRaw]} {
+    set wave [measure::read_raw $flipRaw]
+    set times [lmap t [measure::column $wave time] {expr {$t * 1e6}}]
+    set current [lmap i [measure::column $wave i(linductor)] {expr {$i * 1e3}}]
+    set data [write_columns flip [list $times [measure::column $wave vpn] $current]]
+    plot flip "set xlabel 'time (us)'\nset ylabel 'VP - VN (V)'\nset y2label 'inductor current (mA)'\nset y2tics\nset ytics nomirror\nset title 'One flip at tt, code 4, VS = 2.5 V, extracted core'\nplot '$data' u 1:2 w l t 'VP - VN', '' u 1:3 axes x1y2 w l t 'I(L)'"
+    lappend plots flip "One flip at tt, code 4, from rest with VS held at 2.5 V (VP - VN and the inductor current), extracted core, from the trim search of the run."
+} else {
+    lappend missing "one flip: the trim search left no flip.raw at tt, code 4"
+}
+
+# harvested power against V_OC, model
+set powerTable [file join $modelDir power.csv]
+if {[file exists $powerTable]} {
+    plot model_power "set datafile separator ','\nset xlabel 'V_OC (V)'\nset ylabel 'harvested power (uW)'\nset key top left\nset title 'Harvested power against V_OC, model ([file tail $modelDir])'\nplot '$powerTable' skip 1 u 1:2 w lp t 'SSHI, best VS', '' skip 1 u 1:3 w lp t 'full bridge, best VS'"
+    lappend plots model_power "Harvested power against V_OC from the cycle-averaged model, from `make model` ([file join build model power.csv])."
+} else {
+    lappend missing "harvested power against V_OC: make model left no power.csv"
+}
+
+# the datasheet
+set text {}
+lappend text "# gustharvest datasheet"
+lappend text ""
+lappend text "This file is generated by tcl/datasheet.tcl (make datasheet) from $runName. Do not edit it by hand."
+lappend text ""
+lappend text "gustharvest is a cold-start rectifier IP for a piezoelectric transducer on IHP SG13G2. From a transducer whose open-circuit amplitude V_OC is 1.2 V it builds its own 1.2 V supply. With every mode switch open, as it is while unpowered, the four bridge diodes and four off-chip 100 nF capacitors form a two-stage voltage multiplier. When the storage reaches 1.6 V the LDO raises RDY and level-shifted switches turn the same diodes into a full bridge, and a synchronized switch on an off-chip inductor (SSHI) flips the transducer voltage at every zero crossing of its current."
+lappend text ""
+lappend text "## Pins"
+lappend text ""
+lappend text "| Pin | Direction | Function |"
+lappend text "|---|---|---|"
+lappend text "| VP, VN | analog | transducer |"
+lappend text "| LX | analog | inductor, between VP and LX |"
+lappend text "| X, YB, M, R | analog | pump capacitors CA (VP-X), CB (X-YB), CC (M-VS), CD (R-GND) |"
+lappend text "| VS | supply | storage |"
+lappend text "| VDD | supply out | 1.2 V from the LDO, with 100 nF off chip |"
+lappend text "| GND | supply | ground |"
+lappend text "| CODE2..CODE0 | static input | flip pulse trim, eight codes over plus and minus 35 % of the half period |"
+lappend text "| RDY | output | power good, VDD level |"
+lappend text ""
+lappend text "## Operating range"
+lappend text ""
+lappend text "| Quantity | Range |"
+lappend text "|---|---|"
+lappend text "| storage VS in operation | 1.4 to 3.0 V |"
+lappend text "| VDD | 1.2 V, load 0 to 10 uA |"
+lappend text "| Rdy thresholds on VS | 1.6 V rising, 1.4 V falling |"
+lappend text "| transducer | 200 Hz, C_P = 40 nF, V_OC from 1.2 V |"
+lappend text "| inductor | 1 mH with a Q of 10, off chip |"
+lappend text "| storage capacitor | 470 nF |"
+lappend text "| temperature | 0 to 70 C |"
+lappend text ""
+lappend text "## Figures"
+lappend text ""
+lappend text "Every row of the specification and the project's own rows, as judged in $runName. The worst case is the corner and parameters of the worst figure. The view says whether the figure comes from the schematic, the extracted core, the model, or the controller's RTL and routed layout."
+lappend text ""
+lappend text {*}$table
+lappend text ""
+lappend text "## Curves"
+lappend text ""
+foreach {name caption} $plots {
+    lappend text "![$name]($name.png)"
+    lappend text ""
+    lappend text $caption
+    lappend text ""
+}
+lappend text "![layout](../layout.png)"
+lappend text ""
+lappend text "The drawn core (bridge, SSHI switch and level shifter), from doc/layout_png.py."
+lappend text ""
+if {[llength $missing] > 0} {
+    lappend text "Not plotted, because the run left no data for them:"
+    lappend text ""
+    foreach item $missing { lappend text "- $item" }
+    lappend text ""
+}
+set handle [open [file join $outDir datasheet.md] w]
+puts -nonewline $handle [join $text \n]
+close $handle
+puts "datasheet: [file join $outDir datasheet.md], $count rows, [expr {[llength $plots] / 2}] plots, [llength $missing] not plotted"
