@@ -170,7 +170,7 @@ The first cut was read again as exported, with the whole-IP decks rerun by hand 
      - serious
      - RDY needs VS past its threshold and VDD in its window (above 1.143 V, a second comparator on a tap of the feedback divider), decided in the VS domain. The window decision must stay good for about 1 ms (a 1.2 nA pull-up on 1 pF), so it waits out the reference's settling, and RDY is held low from HOLD, which the VDD-domain buffer cannot do at low VDD.
      - ``rdy_ramp`` bench, row rdy_waits_for_vdd
-     - ``rdy_ramp`` (VS to 2.5 V in 100 us, schematic, ``signoff sim`` by hand): RDY passes 0.57 V with VDD at 1.196, 1.196 and 1.197 V at tt, slow and fast. Before the last fix it passed at 0.69 V (tt) and 0.89 V (slow). ``rdy`` on the 40 V/s triangle at tt gives 1.682 V rising and 1.358 V falling, with the LDO bias halved for the draw below Rdy.
+     - ``rdy_ramp`` (VS to 2.5 V in 100 us, schematic, ``signoff sim`` by hand): RDY passes 0.57 V with VDD at 1.189, 1.183 and 1.194 V at tt, slow and fast. Before the last fix it passed at 0.69 V (tt) and 0.89 V (slow). ``rdy`` on the 40 V/s triangle at tt gives 1.682 V rising and 1.358 V falling, with the LDO bias halved for the draw below Rdy.
    * - 18
      - Outputs of the VDD domain float while VDD is absent, and the level shifters' inputs with them.
      - serious

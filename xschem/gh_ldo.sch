@@ -369,3 +369,7 @@ C {lab_pin.sym} 580 2880 0 0 {name=l9070 lab=HOLD}
 C {lab_pin.sym} 620 2910 0 1 {name=l9071 lab=GND}
 C {lab_pin.sym} 620 2880 0 1 {name=l9072 lab=GND}
 T {RDY held low from the VS domain, because MR1P cannot lift RDYB at low VDD} 660 2810 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 2880 0 0 {name=CVX model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 2850 0 1 {name=l9073 lab=VX}
+C {lab_pin.sym} 900 2910 0 1 {name=l9074 lab=GND}
+T {1 pF on the window comparator output, as on CX} 960 2810 0 0 0.2 0.2 {}

@@ -367,3 +367,29 @@ C {lab_pin.sym} 980 -700 0 0 {name=l214 lab=en_b}
 C {lab_pin.sym} 1020 -670 0 1 {name=l215 lab=GND}
 C {lab_pin.sym} 1020 -700 0 1 {name=l216 lab=GND}
 T {IBIAS pin held at ground while held off, so no node floats} 1060 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -700 0 0 {name=MTPO l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 -730 0 1 {name=l217 lab=tail_p}
+C {lab_pin.sym} 1280 -700 0 0 {name=l218 lab=en_b}
+C {lab_pin.sym} 1320 -670 0 1 {name=l219 lab=GND}
+C {lab_pin.sym} 1320 -700 0 1 {name=l220 lab=GND}
+T {held off: tails, sense nodes and bias lines parked at ground} 1360 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -700 0 0 {name=MTNO l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -730 0 1 {name=l221 lab=tail_n}
+C {lab_pin.sym} 1580 -700 0 0 {name=l222 lab=en_b}
+C {lab_pin.sym} 1620 -670 0 1 {name=l223 lab=GND}
+C {lab_pin.sym} 1620 -700 0 1 {name=l224 lab=GND}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 -700 0 0 {name=MSPO l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 -730 0 1 {name=l225 lab=sense_p}
+C {lab_pin.sym} 1880 -700 0 0 {name=l226 lab=en_b}
+C {lab_pin.sym} 1920 -670 0 1 {name=l227 lab=GND}
+C {lab_pin.sym} 1920 -700 0 1 {name=l228 lab=GND}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 -700 0 0 {name=MSNO l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 -730 0 1 {name=l229 lab=sense_n}
+C {lab_pin.sym} 2180 -700 0 0 {name=l230 lab=en_b}
+C {lab_pin.sym} 2220 -670 0 1 {name=l231 lab=GND}
+C {lab_pin.sym} 2220 -700 0 1 {name=l232 lab=GND}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 -700 0 0 {name=MUBO l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2520 -730 0 1 {name=l233 lab=up_bias}
+C {lab_pin.sym} 2480 -700 0 0 {name=l234 lab=en_b}
+C {lab_pin.sym} 2520 -670 0 1 {name=l235 lab=GND}
+C {lab_pin.sym} 2520 -700 0 1 {name=l236 lab=GND}

@@ -18,6 +18,8 @@ The feedback divider is split 190 and 10 units above FB, so the extra tap FBH si
 
 With the reference that no longer overshoots, the same ramp showed two more holes. While VDD stalled near 0.69 V, the first inverter of the RDY buffer (MR1P, hv, with only 0.69 V of gate drive) could not lift RDYB, so RDY followed VDD up. And both comparators decide against VREF, which at the slow corner takes about 2 ms to settle after a 100 us ramp. The window comparator only knows VDD relative to VREF, so with VREF at half its value it called a VDD of 0.89 V good, and RDYVS rose there.
 
-An NMOS (MRH) now holds RDY low from HOLD, which lives in the VS domain. Z's pull-up was cut from 5 nA to about 1.2 nA (0.6 nA since the LDO's bias was halved for the draw below Rdy), so the window must read good for one to two milliseconds before HOLD falls. The window comparator's pull-down resets Z at once whenever VDD leaves the window, so a short good reading during start-up does not count. Because the pull-up is a mirror of the reference's own current, the delay stretches with the reference's settling at the slow corner. On the same ramp RDY now passes 0.57 V with VDD at 1.196, 1.196 and 1.197 V at tt, slow and fast (with the halved bias).
+An NMOS (MRH) now holds RDY low from HOLD, which lives in the VS domain. Z's pull-up was cut from 5 nA to about 1.2 nA (0.6 nA since the LDO's bias was halved for the draw below Rdy), so the window must read good for one to two milliseconds before HOLD falls. The window comparator's pull-down resets Z at once whenever VDD leaves the window, so a short good reading during start-up does not count. Because the pull-up is a mirror of the reference's own current, the delay stretches with the reference's settling at the slow corner. On the same ramp RDY now passes 0.57 V with VDD at 1.189, 1.183 and 1.194 V at tt, slow and fast (with the halved bias and the 1 pF on VX).
 
 The delay is a time, not a check of VREF itself. A reference that settled more slowly than this pull-up charges 1 pF would get through, and no run with mismatch has looked for that yet.
+
+The window comparator's output VX had no capacitance of its own. The whole-IP run below Rdy stopped at its decision at the fast corner (17.7 ms, the probe's first wild iterate put -21 V on the gate of MVPT), so VX now carries 1 pF like CX.
