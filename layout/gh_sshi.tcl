@@ -47,6 +47,10 @@ draw::device CAB cap_cmim 442.0 0.0 w 6 l 6
 # cs pull-down, diode connected
 draw::device MCS sg13_hv_nmos 454.0 0.0 w 0.5 l 20 nf 1 guard 1
 
+# latch off-state pulls, 10 MOhm each as 46 segments of 80 um
+draw::resistor_chain RPA rhigh 492.0 2.0 46 80
+draw::resistor_chain RPB rhigh 586.0 2.0 46 80
+
 # connections
 foreach {net side name term} {
     LX   low  MA_a D    LX   low  MA_b D    LX   low  MCL S     LX   low  MCH S
@@ -82,6 +86,7 @@ foreach {net side name term} {
     bst  high CA C1     a    low  CA C2
     ab   high CAB C1    cs   low  CAB C2
     cs   low  MCS D     cs   high MCS G     GND  low  MCS S     GND  low  MCS B
+    bst  high RPA_0 R1  a    high RPA_45 R1  ab   high RPB_0 R1  cs   high RPB_45 R1
 } {
     draw::connect $net $side $name $term
 }
@@ -90,6 +95,7 @@ foreach {net side name term} {
 # tracks pass over the resistors in Metal3
 set resistors {RR}
 for {set k 0} {$k < 10} {incr k} { lappend resistors RP_$k }
+for {set k 0} {$k < 46} {incr k} { lappend resistors RPA_$k RPB_$k }
 draw::wire {GND cs LX VN VS bst g vr a ab na nb pulse_b x y} \
     {g a ab x y VS GND bst pulse_in pulse_b PULSE cs} \
     {LX VN PULSE VS GND} \

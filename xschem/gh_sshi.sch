@@ -158,3 +158,11 @@ C {lab_pin.sym} 1940 40 0 0 {name=l96 lab=cs}
 C {lab_pin.sym} 1980 70 0 1 {name=l97 lab=GND}
 C {lab_pin.sym} 1980 40 0 1 {name=l98 lab=GND}
 T {keeps cs from floating while the switch is off, a few uA at most during a flip} 2000 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2260 40 0 0 {name=RPA w=0.5e-6 l=80e-6 b=45 m=1 model=rhigh body=GND spiceprefix=X}
+C {lab_pin.sym} 2260 10 0 1 {name=l99 lab=bst}
+C {lab_pin.sym} 2260 70 0 1 {name=l100 lab=a}
+T {10 MOhm, holds the latch off while its supply is below a threshold} 2300 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2520 40 0 0 {name=RPB w=0.5e-6 l=80e-6 b=45 m=1 model=rhigh body=GND spiceprefix=X}
+C {lab_pin.sym} 2520 10 0 1 {name=l102 lab=ab}
+C {lab_pin.sym} 2520 70 0 1 {name=l103 lab=cs}
+T {matched to RPA} 2560 -20 0 0 0.2 0.2 {}
