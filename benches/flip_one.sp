@@ -39,7 +39,7 @@ vcode0 code0 0 {1.2*bit0}
 vstart startsrc 0 pulse(0 1.2 {tstart} 1n 1n 1u 1)
 rstart startsrc start 1k
 xpulsegen start code2 code1 code0 VDD 0 vref rdy mode2 pulse done gh_pulsegen
-xsshi LX VN pulse VS 0 gh_sshi
+xsshi LX VN pulse VDD VS 0 hold gh_sshi
 
 * rest state of the pins, the switch driver, the one-shot and the supplies
 .ic v(VP)={vstore + vdiode} v(VN)={-vdiode} v(LX)={vstore + vdiode} v(VS)={vstore} v(VDD)=1.2

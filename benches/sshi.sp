@@ -12,7 +12,10 @@ Rp src pulse 2k
 Ilx 0 lx DC 0 PULSE(0 1m 25u 100n 100n 20u 100u)
 Vvn vn 0 0
 
-Xdut lx vn pulse vs 0 gh_sshi
+* VDD is good, so the LDO holds HOLD low
+Rhold hold 0 100k
+
+Xdut lx vn pulse vdd vs 0 hold gh_sshi
 
 .control
 save v(lx) v(vn) v(pulse) i(vvn)

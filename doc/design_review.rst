@@ -234,6 +234,6 @@ The first cut was read again as exported, with the whole-IP decks rerun by hand 
    * - 28
      - The SSHI switch powers up on when VS comes up fast before VDD, because the reset side of its floating latch is driven from the VDD domain.
      - fatal
-     - The reset input of the latch is pulled up from VS and pulled down only while PULSE is high, so the switch is held off whenever VDD is absent. Two 10 MOhm pulls hold the latch off while its own supply is below a threshold.
+     - HOLD from the LDO (VS level, high until VDD is good) also drives the latch's reset stack, so the switch is held off whenever VDD is absent. Two 10 MOhm pulls hold the latch off while its own supply is below a threshold.
      - the steady-state deck's VS ramp, watched under the probe's clamp (a look, not a figure); ``sshi`` and the one-flip deck for the unchanged switch
-     - switch held off through the ramp in the clamped look; the cold start at tt now runs to the Rdy fan-out at 0.2389 s instead of stopping at 19.4 ms; ``sshi``: 3.823 Ohm at tt.
+     - switch held off through the ramp in the clamped look; the cold start at tt ran to the Rdy fan-out at 0.2389 s instead of stopping at 19.4 ms (hand run before the reset moved to HOLD); ``sshi``: 3.823 Ohm at tt, 3.401 Ohm at fast and 3.0 V; one flip at code 4, extracted core: 76.9 % at tt, 75.2 % at fast.

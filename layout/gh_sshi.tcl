@@ -28,14 +28,14 @@ draw::device MIF1N sg13_hv_nmos 327.0 0.0 w 1 l 0.45 nf 1 guard 1
 draw::device MIF2N sg13_hv_nmos 332.0 0.0 w 5 l 0.45 nf 1 guard 1
 draw::device MPD   sg13_hv_nmos 337.0 0.0 w 10 l 0.45 nf 3 guard 1
 
-# driver PMOS in bst wells, MPBU in its own VS well
+# driver PMOS in bst wells, MIPBP in its own VDD well
 draw::device MPU   sg13_hv_pmos 346.0 0.0 w 10 l 0.4 nf 6 guard 1
 draw::device MR    sg13_hv_pmos 357.0 0.0 w 10 l 0.4 nf 1 guard 1
 draw::device MPA   sg13_hv_pmos 364.0 0.0 w 0.5 l 2 nf 1 guard 1
 draw::device MPB   sg13_hv_pmos 372.0 0.0 w 0.5 l 2 nf 1 guard 1
 draw::device MIF1P sg13_hv_pmos 380.0 0.0 w 2 l 0.4 nf 1 guard 1
 draw::device MIF2P sg13_hv_pmos 386.0 0.0 w 10 l 0.4 nf 1 guard 1
-draw::device MPBU sg13_hv_pmos 394.0 0.0 w 1 l 4 nf 1 guard 1
+draw::device MIPBP sg13_hv_pmos 394.0 0.0 w 1 l 0.4 nf 1 guard 1
 
 # refresh resistor, then the 100k input resistor as ten 19.5 um segments in series
 draw::device RR rppd 402.0 0.0 w 0.5 l 19.5 bar 0 guard 0
@@ -50,6 +50,9 @@ draw::device MCS sg13_hv_nmos 454.0 0.0 w 0.5 l 20 nf 1 guard 1
 # latch off-state pulls, 10 MOhm each as 46 segments of 80 um
 draw::resistor_chain RPA rhigh 492.0 2.0 46 80
 draw::resistor_chain RPB rhigh 586.0 2.0 46 80
+
+# reset from HOLD while VDD is not good
+draw::device MNBH sg13_hv_nmos 684.0 0.0 w 1 l 0.45 nf 1 guard 1
 
 # connections
 foreach {net side name term} {
@@ -80,7 +83,8 @@ foreach {net side name term} {
     ab   low  MPB D     a    high MPB G     bst  low  MPB S     bst  low  MPB B
     x    low  MIF1P D   a    high MIF1P G   bst  low  MIF1P S   bst  low  MIF1P B
     y    low  MIF2P D   x    high MIF2P G   bst  low  MIF2P S   bst  low  MIF2P B
-    pulse_b low MPBU D  GND  high MPBU G    VS   low  MPBU S    VS   low  MPBU B
+    pulse_b low MIPBP D pulse_in high MIPBP G VDD low MIPBP S   VDD  low  MIPBP B
+    nb   low  MNBH D    HOLD high MNBH G    GND  low  MNBH S    GND  low  MNBH B
     VS   high RR R1     vr   low  RR R2
     PULSE high RP_0 R1  pulse_in high RP_9 R1
     bst  high CA C1     a    low  CA C2
@@ -96,9 +100,9 @@ foreach {net side name term} {
 set resistors {RR}
 for {set k 0} {$k < 10} {incr k} { lappend resistors RP_$k }
 for {set k 0} {$k < 46} {incr k} { lappend resistors RPA_$k RPB_$k }
-draw::wire {GND cs LX VN VS bst g vr a ab na nb pulse_b x y} \
-    {g a ab x y VS GND bst pulse_in pulse_b PULSE cs} \
-    {LX VN PULSE VS GND} \
+draw::wire {GND cs LX VN VS bst g vr VDD a ab na nb pulse_b x y} \
+    {g a ab x y VS GND bst pulse_in pulse_b PULSE cs HOLD} \
+    {LX VN PULSE VDD VS GND HOLD} \
     {LX 12.0 VN 12.0 cs 12.0 GND 6.0 VS 6.0 bst 2.0 g 2.0} $resistors
 
 # bootstrap capacitor: 64 units of 25 um, 40000 um2 in all

@@ -16,7 +16,7 @@ xshift_link linkoff VDD VS GND linkoff_vs linkoff_vs_b hold gh_levelshift
 
 * power path
 xbridge VP VN X YB M R VS GND mode2_vs mode2_vs_b linkoff_vs linkoff_vs_b gh_bridge
-xsshi LX VN pulse VS GND gh_sshi
+xsshi LX VN pulse VDD VS GND hold gh_sshi
 
 * wire loads between blocks, estimated from a block pitch of about 100 um
 xwire_vref vref GND cparasitic c=15f

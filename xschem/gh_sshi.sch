@@ -7,8 +7,10 @@ E {}
 C {iopin.sym} 0 -400 0 0 {name=p1 lab=LX}
 C {iopin.sym} 0 -380 0 0 {name=p2 lab=VN}
 C {ipin.sym} 0 -360 0 0 {name=p3 lab=PULSE}
+C {iopin.sym} 0 -340 0 0 {name=p4 lab=VDD}
 C {iopin.sym} 0 -320 0 0 {name=p5 lab=VS}
 C {iopin.sym} 0 -300 0 0 {name=p6 lab=GND}
+C {ipin.sym} 0 -280 0 0 {name=p7 lab=HOLD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 -400 0 0 {name=MA l=0.45u w=1000u ng=100 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -430 0 1 {name=l1 lab=LX}
 C {lab_pin.sym} 380 -400 0 0 {name=l2 lab=g}
@@ -79,11 +81,11 @@ C {lab_pin.sym} 1720 -210 0 1 {name=l51 lab=nb}
 C {lab_pin.sym} 1680 -180 0 0 {name=l52 lab=pulse_b}
 C {lab_pin.sym} 1720 -150 0 1 {name=l53 lab=GND}
 C {lab_pin.sym} 1720 -180 0 1 {name=l54 lab=GND}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1960 -180 0 0 {name=MPBU l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1980 -210 0 1 {name=l55 lab=VS}
-C {lab_pin.sym} 1940 -180 0 0 {name=l56 lab=GND}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1960 -180 0 0 {name=MIPBP l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1980 -210 0 1 {name=l55 lab=VDD}
+C {lab_pin.sym} 1940 -180 0 0 {name=l56 lab=pulse_in}
 C {lab_pin.sym} 1980 -150 0 1 {name=l57 lab=pulse_b}
-C {lab_pin.sym} 1980 -180 0 1 {name=l58 lab=VS}
+C {lab_pin.sym} 1980 -180 0 1 {name=l58 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2220 -180 0 0 {name=MIPBN l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2240 -210 0 1 {name=l59 lab=pulse_b}
 C {lab_pin.sym} 2200 -180 0 0 {name=l60 lab=pulse_in}
@@ -145,7 +147,7 @@ T {100k, slows the input edge to about a nanosecond} 960 -240 0 0 0.2 0.2 {}
 T {switched by PULSE, a few uA} 1220 -240 0 0 0.2 0.2 {}
 T {cascode, matched to MNA2} 1480 -240 0 0 0.2 0.2 {}
 T {switched by the inverse of PULSE} 1740 -240 0 0 0.2 0.2 {}
-T {pull-up from VS, so the reset side holds the switch off while VDD is absent; 1 to 5 uA only during a pulse} 2000 -240 0 0 0.2 0.2 {}
+T {hv, PULSE inverse for the reset side} 2000 -240 0 0 0.2 0.2 {}
 T {first floating stage} 2520 -240 0 0 0.2 0.2 {}
 T {tapers up to the driver} 440 -20 0 0 0.2 0.2 {}
 T {charges the 3.5 pF switch gate from CB} 960 -20 0 0 0.2 0.2 {}
@@ -166,3 +168,9 @@ C {sg13g2_pr/rhigh.sym} 2520 40 0 0 {name=RPB w=0.5e-6 l=80e-6 b=45 m=1 model=rh
 C {lab_pin.sym} 2520 10 0 1 {name=l102 lab=ab}
 C {lab_pin.sym} 2520 70 0 1 {name=l103 lab=cs}
 T {matched to RPA} 2560 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2780 40 0 0 {name=MNBH l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2800 10 0 1 {name=l105 lab=nb}
+C {lab_pin.sym} 2760 40 0 0 {name=l106 lab=HOLD}
+C {lab_pin.sym} 2800 70 0 1 {name=l107 lab=GND}
+C {lab_pin.sym} 2800 40 0 1 {name=l108 lab=GND}
+T {reset from HOLD while VDD is not good, since pulse_b needs VDD} 2840 -20 0 0 0.2 0.2 {}
