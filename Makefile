@@ -7,7 +7,7 @@ BENCH ?= coldstart
 
 export TMPDIR ?= /tmp
 
-.PHONY: all netlist ctrl ctrl-check coldstart flip sim test tcltest signoff layout model datasheet clean
+.PHONY: all netlist ctrl ctrl-check logic coldstart flip sim test tcltest signoff layout flow model datasheet clean
 
 all: netlist
 
@@ -26,6 +26,10 @@ ctrl:
 	mkdir -p build/synth
 	yosys -q -c synth/ctrl.tcl -l build/synth/ctrl.log
 	tclsh tcl/cells2spice.tcl build/synth/ctrl.v spice/ctrl.spice
+
+# controller testbench and reset test in Icarus, on the RTL and its synthesised netlist
+logic:
+	tclsh tcl/logic.tcl
 
 coldstart: netlist
 	tclsh tcl/sim.tcl coldstart $(CORNER) voc=$(VOC)
@@ -48,8 +52,18 @@ test: tcltest signoff
 layout: netlist
 	tclsh tcl/layout.tcl
 
-model datasheet:
-	tclsh tcl/not_built.tcl $@
+# places and routes the controller with OpenROAD-flow-scripts and times it at the slow and fast corners
+flow:
+	tclsh tcl/flow.tcl
+
+# block runs and the flip at one corner, then the Verilog-A model and its records
+model: netlist
+	mkdir -p build/model
+	tclsh tcl/model.tcl $(CORNER)
+
+# doc/datasheet from the last sign-off run and the last make model
+datasheet:
+	tclsh tcl/datasheet.tcl
 
 clean:
 	rm -rf build

@@ -196,13 +196,17 @@ if {[file exists $flipRaw]} {
     lappend missing "one flip: the trim search left no flip.raw at tt, code 4"
 }
 
-# harvested power against V_OC, model
-set powerTable [file join $modelDir power.csv]
-if {[file exists $powerTable]} {
-    plot model_power "set datafile separator ','\nset xlabel 'V_OC (V)'\nset ylabel 'harvested power (uW)'\nset key top left\nset title 'Harvested power against V_OC, model ([file tail $modelDir])'\nplot '$powerTable' skip 1 u 1:2 w lp t 'SSHI, best VS', '' skip 1 u 1:3 w lp t 'full bridge, best VS'"
-    lappend plots model_power "Harvested power against V_OC from the cycle-averaged model, from `make model` ([file join build model power.csv])."
-} else {
-    lappend missing "harvested power against V_OC: make model left no power.csv"
+# harvested power against V_OC and the start-up, from make model, which draws its own plots
+set modelPlots {}
+foreach {csvName picture caption} {
+    power_tt.csv model_power.png "Harvested power against V_OC at the best storage level, SSHI and a full bridge of the same devices, from the cycle-averaged model with its parameters from block runs at tt (`make model CORNER=tt`)."
+    startup_tt.csv model_startup.png "Cold start into 470 nF at V_OC = 1.2 V from the model at tt (`make model CORNER=tt`)."
+} {
+    if {[file exists [file join $modelDir $csvName]] && [file exists [file join $root doc $picture]]} {
+        lappend modelPlots $picture $caption
+    } else {
+        lappend missing "[file rootname $picture]: make model left no [file join build model $csvName]"
+    }
 }
 
 # the datasheet
@@ -247,12 +251,18 @@ lappend text ""
 lappend text "## Curves"
 lappend text ""
 foreach {name caption} $plots {
-    lappend text "![$name]($name.png)"
+    lappend text "!\[$name\]($name.png)"
     lappend text ""
     lappend text $caption
     lappend text ""
 }
-lappend text "![layout](../layout.png)"
+foreach {picture caption} $modelPlots {
+    lappend text "!\[[file rootname $picture]\](../$picture)"
+    lappend text ""
+    lappend text $caption
+    lappend text ""
+}
+lappend text "!\[layout\](../layout.png)"
 lappend text ""
 lappend text "The drawn core (bridge, SSHI switch and level shifter), from doc/layout_png.py."
 lappend text ""

@@ -24,12 +24,12 @@ The transducer is modelled as a 200 Hz current source with C_P = 40 nF. The indu
 | block | file | what it is |
 |---|---|---|
 | bridge | xschem/gh_bridge.sch | D1 (hv NMOS diode) and D2 to D4 (hv PMOS diodes) of W/L = 3000, the five mode switches, the three mode-1 links and the two micro-pumps that power them |
-| reference | xschem/gh_reference.sch | self-biased beta multiplier with vertical PNPs for the CTAT term, VREF = 0.6 V and two 15 nA bias sinks; its start-up kick is released by the loop's own current, so VREF cannot overshoot |
-| ldo | xschem/gh_ldo.sch | single-stage OTA, hv PMOS pass device, hysteretic Rdy comparator (1.6 V rising, 1.4 V falling) and a VDD window comparator (1.143 V); RDY needs both and is also given in the VS domain (RDYVS), with HOLD high until VDD is good |
-| zcd | xschem/gh_zcd.sch | two comparators on the slope of VP - VN, one for each sign, each with an intended 9 mV offset, so they trip just past each peak and ignore a common move of both pins; held off until RDYVS |
+| reference | xschem/gh_reference.sch | self-biased beta multiplier with vertical PNPs for the CTAT term, VREF = 0.6 V, a 7.5 nA bias sink for the LDO and a 15 nA one for the detector; its start-up kick is released by the loop's own current, so VREF cannot overshoot |
+| ldo | xschem/gh_ldo.sch | single-stage OTA, hv PMOS pass device, hysteretic Rdy comparator (1.6 V rising, 1.4 V falling) and a VDD window comparator (1.143 V); RDY needs both, the window must read good for about 2 ms, and RDY is also given in the VS domain (RDYVS), with HOLD high until VDD is good |
+| zcd | xschem/gh_zcd.sch | two comparators on the slope of VP - VN, one for each sign, each with an intended 9 mV offset, so they trip just past each peak and ignore a common move of both pins; held off until RDYVS, with its bias opened and its nodes parked, so it draws nothing below Rdy |
 | pulsegen | xschem/gh_pulsegen.sch | one-shot timed by VREF across rppd into a 3-bit cap_cmim array (CODE), fired by the level of START when idle, reset while RDY is low, PULSE gated by MODE2 |
 | levelshift | xschem/gh_levelshift.sch | VDD to VS shifter, output held low by HOLD until VDD is good |
-| sshi | xschem/gh_sshi.sch | two 1 mm hv NMOS with a common source, floating latch and driver on a 60 pF bootstrap capacitor |
+| sshi | xschem/gh_sshi.sch | two 1 mm hv NMOS with a common source, floating latch and driver on a 60 pF bootstrap capacitor; the latch is held off by HOLD while VDD is not good and by two 10 MOhm pulls at any supply, and the common source is held near ground while the switch is off |
 | ctrl | rtl/ctrl.sv | event-driven mode sequencer and flip trigger, reset while RDY is low, synthesised to sg13g2 standard cells (spice/ctrl.spice, generated) |
 | top | spice/gh_top.spice | the blocks wired together with estimated wire loads between them |
 | core layout | layout/*.tcl | the bridge, the SSHI switch and the level shifter drawn in Magic from Tcl with the kit's device generators (doc/layout.png, made by doc/layout_png.py) |
@@ -114,6 +114,9 @@ make test
 | `make ctrl` | synthesises rtl/ctrl.sv with Yosys and rewrites spice/ctrl.spice |
 | `make tcltest` | tcltest cases of tcl/measure.tcl |
 | `make layout` | draws the bridge, the SSHI switch and the level shifter in Magic (layout/), writes their GDS under build/layout and runs DRC, LVS and extraction on each through its own sign-off configuration |
-| `make model`, `make datasheet` | not built yet; they fail and say so |
+| `make logic` | the controller's self-checking testbench and reset test in Icarus, on the RTL and on its synthesised netlist (rtl/tb/) |
+| `make flow` | the kit's stock OpenROAD flow on the controller (flow/ctrl/), timed at the slow and fast corners with a 5 % derate |
+| `make model CORNER=tt` | block runs at the corner, the cycle-averaged Verilog-A model (model/gustharvest.va, compiled by OpenVAF) and its gain and agreement, and the model's records of the start-up and of the harvested power against V_OC (build/model, doc/model_*.png) |
+| `make datasheet` | doc/datasheet/datasheet.md and its plots from the last sign-off run (build/signoff/gustharvest) and the last `make model` |
 
 Corners are tt (27 C), slow (ss, 0 C, resistors, capacitors and bipolars at their worst case) and fast (ff, 70 C, best case). A wrong corner name, a VOC that is not a number or a CODE outside 0 to 7 stops the target before anything is written.
