@@ -17,3 +17,7 @@ Two further hand runs only narrowed the cause. A 1 us maximum step stopped at th
 With the reworked reference, detector, pulse generator and controller, the cold start at tt reaches Rdy at 0.2431 s and stops there. The probe's first wild iterate is in the LDO's RDY buffer (`xldo.xmr1n`, RDYB at -1.92 V with 0.10 A) and then in the controller's trigger flip-flop (`xctrl.x7.xp8`, gate at -41.0 V). The trim search's steady-state deck stops at the same fan-out on its fast VS ramp (first wild iterate in `xshift_link.xmpx`, gate at -44.0 V, at 538.6 us). A fourth try, a current-starved RDY output on 5 pF that slews at about 10 mV/us (hand-run netlist only), moved the stop 70 us later, into the LINKOFF shifter's latch, and was not kept.
 
 Each fix moved the first wild iterate one stage further down the same event: the Rdy decision fans out into standard-cell flip-flops and shifter latches that all switch inside one long step. None of the sites is a floating or undefined node any more. The cold-start rows stay pending with a reason that starts with 'tool:' and quotes the first wild iterate, and the block benches (rdy_ramp, ldo, the controller and the shifter on their own) stand in for the whole-IP run.
+
+## After the repairs below Rdy
+
+The next round found three stops that came before Rdy once the detector's bias was opened for the draw below Rdy and the SSHI switch got a defined power-up state: the detector's floating tails and sense nodes (19.4 ms), the SSHI's floating latch deciding at a supply below a threshold (19.4 ms), and the window comparator's output without capacitance (17.7 ms in the below-Rdy deck at fast). Each is fixed in the circuit and has its own note. The cold start at tt then reaches Rdy at about 0.239 s and stops at the same fan-out: the largest residual is 0.686 A in the LINKOFF shifter's input stage (`xshift_link.x6`, source at -7.6 V) and then 114 V appears on the gate of a VBOOT link finger in the bridge (`xbridge.x601`), at 0.238995 s. The steady-state and quiescent decks, whose VS ramp now passes, stop at their own Rdy at 1.368 ms with RDY itself at 27.6 V and 93.0 V on the gate of the one-shot's reset input (`xpulsegen.xmr1n`). The rows stay pending with 'tool:' reasons.
