@@ -44,29 +44,7 @@ run::check_number flip VSTORE $vstore
 # one flip from rest at each code
 set efficiency [dict create]
 foreach code $codes {
-    set dir [file join $workDir code$code]
-    set params [dict create vstore $vstore code $code tstart $startTime]
-    set deck [run::compose [file join $root benches flip_one.sp] $header $includes $params]
-
-    # ngspice now and then stops on a flip that a tighter tolerance runs through; one rerun, said aloud
-    if {[catch {run::ngspice $dir $deck} log]} {
-        puts "code $code: $log; rerun with reltol=1e-4"
-        set deck "[string range $deck 0 end-4].option reltol=1e-4\n.end"
-        if {[catch {run::ngspice $dir $deck} log]} { run::fail flip "code $code: $log" }
-    }
-
-    if {[catch {
-        set wave [measure::read_raw [file join $dir flip.raw]]
-        set value [measure::flip_efficiency [measure::column $wave time] [measure::column $wave vpn] \
-            [expr {$startTime - 0.1e-6}] [expr {$startTime + $settleTime}]]
-    } message]} {
-        # a pulse so long that the voltage rings back past zero is a code that does not flip
-        if {![string match "flip: the voltage never changed sign*" $message]} { run::fail flip "code $code: $message" }
-        regexp {\((.*)\)} $message -> detail
-        puts "code $code: no flip ($detail)"
-        dict set efficiency $code 0.0
-        continue
-    }
+    set value [run::one_flip flip [file join $workDir code$code] $header $includes $vstore $code $startTime $settleTime]
     dict set efficiency $code $value
     puts [format "code %d: flip %.1f %%" $code $value]
 }

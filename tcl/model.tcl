@@ -81,26 +81,7 @@ lassign [block rdy rdy [dict create vdd $vdd vstore $flipLevel] rdy_rise_v] read
 set quiescentCurrent [expr {$supplyCurrent + $pulseIdle / 1000.0}]
 
 # the core's flip at the same code, as the trim search takes it
-set dir [file join $workDir flip]
-set deck [run::compose [file join $root benches flip_one.sp] $header $includes \
-    [dict create vstore $flipLevel code $code tstart $startTime]]
-
-# one rerun at a tighter tolerance when ngspice stops on the flip, as the trim search does, said aloud
-if {[catch {run::ngspice $dir $deck} log]} {
-    puts "flip at code $code: $log; rerun with reltol=1e-4"
-    set deck "[string range $deck 0 end-4].option reltol=1e-4\n.end"
-    if {[catch {run::ngspice $dir $deck} log]} { run::fail model "flip at code $code: $log" }
-}
-if {[catch {
-    set wave [measure::read_raw [file join $dir flip.raw]]
-    set coreEfficiency [measure::flip_efficiency [measure::column $wave time] [measure::column $wave vpn] \
-        [expr {$startTime - 0.1e-6}] [expr {$startTime + $settleTime}]]
-} message]} {
-    # a voltage that never changes sign is a code that does not flip, 0 % as in the trim search
-    if {![string match "flip: the voltage never changed sign*" $message]} { run::fail model "flip at code $code: $message" }
-    puts "flip at code $code: no flip"
-    set coreEfficiency 0.0
-}
+set coreEfficiency [run::one_flip model [file join $workDir flip] $header $includes $flipLevel $code $startTime $settleTime]
 
 # compile the model into the run folder
 set modelDir [file join $workDir model]

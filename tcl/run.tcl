@@ -62,6 +62,33 @@ proc run::ngspice {dir deckText} {
     return $log
 }
 
+# One flip from rest (benches/flip_one.sp) at a code; its efficiency in percent, 0 for a code that does not flip
+proc run::one_flip {who dir header includes vstore code startTime settleTime} {
+    variable root
+    set params [dict create vstore $vstore code $code tstart $startTime]
+    set deck [run::compose [file join $root benches flip_one.sp] $header $includes $params]
+
+    # ngspice now and then stops on a flip that a tighter tolerance runs through; one rerun, said aloud
+    if {[catch {run::ngspice $dir $deck} log]} {
+        puts "code $code: $log; rerun with reltol=1e-4"
+        set deck "[string range $deck 0 end-4].option reltol=1e-4\n.end"
+        if {[catch {run::ngspice $dir $deck} log]} { run::fail $who "code $code: $log" }
+    }
+
+    if {[catch {
+        set wave [measure::read_raw [file join $dir flip.raw]]
+        set value [measure::flip_efficiency [measure::column $wave time] [measure::column $wave vpn] \
+            [expr {$startTime - 0.1e-6}] [expr {$startTime + $settleTime}]]
+    } message]} {
+        # a pulse so long that the voltage rings back past zero is a code that does not flip
+        if {![string match "flip: the voltage never changed sign*" $message]} { run::fail $who "code $code: $message" }
+        regexp {\((.*)\)} $message -> detail
+        puts "code $code: no flip ($detail)"
+        return 0.0
+    }
+    return $value
+}
+
 # name = number lines of a log
 proc run::figures {log} {
     set figures [dict create]
