@@ -20,7 +20,6 @@ if {[llength $argv] >= 1} { set runDir [file normalize [lindex $argv 0]] }
 if {[llength $argv] >= 2} { set modelDir [file normalize [lindex $argv 1]] }
 set outDir [file join $root doc datasheet]
 set workDir [file join $root build datasheet]
-file mkdir $outDir $workDir
 
 foreach tool {gnuplot git} {
     if {[auto_execok $tool] eq ""} { fail "$tool is not installed" }
@@ -89,8 +88,8 @@ close $handle
 
 proc view_of {name figure views} {
     if {[string match model.* $figure]} { return model }
-    if {[string match logic.* $figure]} { return RTL and netlist }
-    if {[string match flow.* $figure]} { return routed layout }
+    if {[string match logic.* $figure]} { return "RTL and netlist" }
+    if {[string match flow.* $figure]} { return "routed layout" }
     if {[dict exists $views $name]} {
         set view [dict get $views $name]
         if {$view eq "extracted"} { return "extracted core" }
@@ -105,7 +104,9 @@ lappend table "|---|---|---|---|---|---|---|"
 set count 0
 foreach line [split [read_file $tablePath] \n] {
     if {![string match "|*" $line] || [string match "| Row |*" $line] || [string match "|---*" $line]} continue
-    set cells [lrange [split $line |] 1 end-1]
+    # an escaped bar inside a cell is not a column break
+    set cells [lrange [split [string map [list "\\|" "\x01"] $line] |] 1 end-1]
+    set cells [lmap cell $cells {string map [list "\x01" "|"] $cell}]
     if {[llength $cells] != 8} { fail "table.md row does not parse: $line" }
     lassign [lmap cell $cells {string trim $cell}] about limit worst unit where least greatest status
     if {![dict exists $rows $about]} { fail "table.md row '$about' is in no configuration" }
@@ -141,6 +142,7 @@ proc write_columns {name columns} {
     return $path
 }
 
+file mkdir $outDir $workDir
 set plots {}
 set missing {}
 
@@ -151,16 +153,23 @@ if {[file exists $raw]} {
     set times [measure::column $wave time]
     set data [write_columns coldstart [list $times [measure::column $wave v(vs)] [measure::column $wave v(vdd)] [measure::column $wave v(rdy)]]]
     set end [lindex $times end]
-    plot coldstart "set xlabel 'time (s)'\nset ylabel 'V'\nset key top left\nset title 'Cold start at tt, V_OC = 1.2 V, whole IP (schematic and extracted core), ends at [format %.4f $end] s'\nplot '$data' u 1:2 w l t 'VS', '' u 1:3 w l t 'VDD', '' u 1:4 w l t 'RDY'"
-    lappend plots coldstart "Cold start at tt from zero charge at V_OC = 1.2 V (VS, VDD and RDY), from the coldstart bench of the run. The run ends at [format %.4f $end] s."
+    plot coldstart "set xlabel 'time (s)'\nset ylabel 'V'\nset key top left\nset title 'Cold start at tt, V_OC = 1.2 V, whole IP (schematic and extracted core), stops at [format %.4f $end] s'\nplot '$data' u 1:2 w l t 'VS', '' u 1:3 w l t 'VDD', '' u 1:4 w l t 'RDY'"
+    lappend plots coldstart "Cold start at tt from zero charge at V_OC = 1.2 V (VS, VDD and RDY), from the coldstart bench of the run. ngspice stops at [format %.4f $end] s, at the Rdy decision, which is on the pending list."
 } else {
     lappend missing "cold start: the run left no coldstart.raw at tt"
 }
 
-# one flip and efficiency against code, from the trim search
+# one flip and efficiency against code, from the trim search, whose folders carry the row's storage level
+proc flip_dir {runDir corner} {
+    foreach name [list ${corner}_vstore_2.5 $corner] {
+        set dir [file join $runDir spec flip $name]
+        if {[file isdirectory $dir]} { return $dir }
+    }
+    return [file join $runDir spec flip $corner]
+}
 set codeRows {}
 foreach corner {tt slow fast} {
-    set table_path [file join $runDir spec flip $corner codes.csv]
+    set table_path [file join [flip_dir $runDir $corner] codes.csv]
     if {![file exists $table_path]} {
         lappend missing "flip efficiency against code at $corner: the trim search left no codes.csv"
         continue
@@ -184,7 +193,7 @@ if {[llength $codeRows] > 0} {
     plot flip_codes "set xlabel 'code'\nset ylabel 'flip efficiency (%)'\nset yrange \[0:100\]\nset title 'Flip efficiency against code, VS = 2.5 V, extracted core'\nplot [join $series {, }], 70 w l dt 2 t 'limit'"
     lappend plots flip_codes "Flip efficiency against code at each corner, one flip from rest with VS held at 2.5 V, extracted core, from the trim search of the run."
 }
-set flipRaw [file join $runDir spec flip tt code4 flip.raw]
+set flipRaw [file join [flip_dir $runDir tt] code4 flip.raw]
 if {[file exists $flipRaw]} {
     set wave [measure::read_raw $flipRaw]
     set times [lmap t [measure::column $wave time] {expr {$t * 1e6}}]
@@ -244,7 +253,7 @@ lappend text "| temperature | 0 to 70 C |"
 lappend text ""
 lappend text "## Figures"
 lappend text ""
-lappend text "Every row of the specification and the project's own rows, as judged in $runName. The worst case is the corner and parameters of the worst figure. The view says whether the figure comes from the schematic, the extracted core, the model, or the controller's RTL and routed layout."
+lappend text "Every row of the specification and the project's own rows, as judged in $runName. The worst case is the corner and parameters of the worst figure. The view says whether the figure comes from the schematic, the extracted core, the model, or the controller's RTL and routed layout. In every bench that instantiates the bridge, the SSHI switch or a level shifter, those drawn blocks are simulated from their extracted layouts, and the other blocks from their schematics."
 lappend text ""
 lappend text {*}$table
 lappend text ""
