@@ -49,48 +49,52 @@ The transducer is modelled as a 200 Hz current source with C_P = 40 nF. The indu
 
 ## Results
 
-The figures below are from the CI run on a clean clone of commit f652887 (`bash .ci/run`, 2026-12-20, 1665 s on 8 cores), read from build/signoff/*/report.json. The three drawn blocks (bridge, SSHI switch, level shifter) are simulated from their extracted layouts in every bench that uses them, and every other block from its schematic. There is no model yet. Verdicts of that run: `SIGNOFF PASS` for gh_bridge, gh_sshi and gh_levelshift, and `SIGNOFF OPEN` for gustharvest, with 4 of its 18 binding locked rows met.
+The figures below are from the CI run on a clean clone of commit 3713527 (`bash .ci/run`, 2026-12-20, 2949 s on 8 cores, over the 30 minutes CI aims at), read from build/signoff/*/report.json, spec/table.md and the run folders. The three drawn blocks (bridge, SSHI switch, level shifter) are simulated from their extracted layouts in every bench that uses them, and every other block from its schematic. Verdicts of that run: `SIGNOFF PASS` for gh_bridge, gh_sshi and gh_levelshift, and `SIGNOFF OPEN` for gustharvest, where everything that failed is on the pending list (22 of its 29 rows met, the seven whole-IP rows pending). The model plots come from `make model CORNER=tt` in the same clone after that run. The datasheet (doc/datasheet/datasheet.md, made by `make datasheet` from that run) has the whole table and its plots.
 
 | row | limit | figure | worst case | view |
 |---|---|---|---|---|
-| cold_start_time | at most 1 s | not measured | the whole-IP transient stops at the Rdy fan-out (0.2431 s at tt) | schematic and extracted core |
+| cold_start_time | at most 1 s | not measured | the whole-IP transient stops at the Rdy fan-out, at 0.239, 0.293 and 0.203 s at tt, slow and fast (VS near 1.63 V) | schematic and extracted core |
 | cold_start_vdd | at most 5 % | not measured | same stop | schematic and extracted core |
 | function_tt | at least 0.3 V | not measured | same stop | schematic and extracted core |
 | function | at least 0.3 V | not measured | same stop | schematic and extracted core |
-| cold_start_1v0 (stretch) | at most 1 s | not measured | the run did not finish within its 20 minutes | schematic and extracted core |
-| vdd_regulation | at most 5 % | 1.37 % | slow, VS = 1.4 V, 10 uA | schematic |
-| vdd_regulation_mismatch | at most 5 % | 3.11 % | tt, VS = 1.4 V, 10 uA, sample 3 of 20 | schematic |
-| ldo_stability | at least 45 deg | 71.4 deg | slow, VS = 3.0 V, 10 uA | schematic |
+| cold_start_1v0 (stretch) | at most 1 s | not measured | stops at 0.368 s at tt | schematic and extracted core |
+| vdd_regulation | at most 5 % | 1.44 % | fast, VS = 1.4 V, 10 uA | schematic |
+| vdd_regulation_mismatch | at most 5 % | 3.17 % | tt, VS = 1.4 V, 10 uA, sample 3 of 20 | schematic |
+| ldo_stability | at least 45 deg | 58.6 deg | slow, VS = 3.0 V, 10 uA | schematic |
 | reference_startup | at most 1.4 V | 1.28 V | slow | schematic |
-| flip_efficiency | at least 70 % | not measured | the trim search reaches its time limit before the steady-state cycle, which stops at the Rdy fan-out in hand runs; code 0 gives 36.1, 65.4 and 11.0 % at tt, slow and fast | extracted core |
-| harvested_power | at least 60 uW | not measured | the whole-IP cycle stops | extracted core |
-| flip_efficiency_fixed_code (stretch) | at least 70 % | not measured | same time limit | extracted core |
-| quiescent_power | at most 3.5 uW | not measured | the whole-IP deck stops at 118 us on its VS ramp | schematic and extracted core |
-| power_gain | at least 3x | not built | | model |
-| model_agreement | at most 3 pp | not built | | model |
-| logic_bench, logic_reset | 0 | not built | | |
-| logic_slack_slow, logic_slack_fast, logic_route | 0 or better | not built | | |
+| flip_efficiency | at least 70 % | not measured | the trim search's steady-state cycle stops at the Rdy fan-out, so the command fails; its one-flip runs at the best code give 80.6 % at tt (code 3), 79.5 % at slow (code 2) and 80.0 % at fast (code 5) | extracted core |
+| harvested_power | at least 60 uW | not measured | the whole-IP cycle stops; the model gives 154, 72 and 151 uW at tt, slow and fast | extracted core |
+| flip_efficiency_fixed_code (stretch) | at least 70 % | not measured | same stop; code 4 gives 76.9, 33.7 and 75.2 % at tt, slow and fast | extracted core |
+| quiescent_power | at most 3.5 uW | not measured | the whole-IP deck stops at its Rdy (1.35 ms) | schematic and extracted core |
+| power_gain | at least 3x | 7.11x | slow (12.12x at tt, 9.23x at fast) | model, parameters from the extracted core and schematic blocks |
+| model_agreement | at most 3 pp | 1.97 pp | tt (1.53 pp at slow, 0.62 pp at fast) | model against the extracted core |
+| logic_bench, logic_reset | 0 | 0 and 0 | one run | RTL and synthesised netlist |
+| logic_slack_slow, logic_slack_fast | at least 0 ns | 0.529 and 0.153 ns | hold (removal) | routed layout |
+| logic_route | 0 | 0 | | routed layout |
 
-The project adds rows of its own on the repaired blocks, judged in the same run on the schematic. All of them are met except rdy_waits_for_vdd, which is on the pending list.
+The project adds rows of its own on the repaired blocks, judged in the same run. All of them are met.
 
 | row | limit | figure | worst case |
 |---|---|---|---|
-| rdy_waits_for_vdd | VDD at least 1.14 V when RDY passes 0.57 V | 0.69 V, not met (pending) | tt; 0.89 V at slow |
+| rdy_waits_for_vdd | VDD at least 1.14 V when RDY passes 0.57 V | 1.183 V | slow |
 | zcd_edges_p, zcd_edges_n | exactly 5 edges | 5 and 5 | every corner |
 | zcd_common_mode_p, zcd_common_mode_n, zcd_rest | 0 | 0 | 20 mismatch samples at tt |
-| zcd_trip_loss | at most 50 mV | 31.8 mV | fast |
-| reference_no_overshoot, reference_no_overshoot_slow_ramp | at most 0.615 V | 0.603 V | fast, 100 us ramp |
+| zcd_trip_loss | at most 50 mV | 33.0 mV | fast |
+| reference_no_overshoot, reference_no_overshoot_slow_ramp | at most 0.615 V | 0.603 V | fast |
 | pulsegen_stability | at least 45 deg | 62.7 deg | fast |
+| below_rdy_draw | at most 0.3 uA | 0.286 uA | fast (0.164 at tt, 0.098 at slow) |
 
 The drawn blocks pass DRC (the kit's KLayout deck) and LVS (netgen). Each also meets one row on the block alone, measured on its extracted netlist.
 
 | block | row | limit | figure, tt / slow / fast |
 |---|---|---|---|
 | gh_levelshift | levelshift_delay | at most 50 ns | 8.47 / 11.47 / 7.11 ns |
-| gh_sshi | sshi_on_resistance | at most 5 Ohm | 3.76 / 3.76 / 3.91 Ohm |
+| gh_sshi | sshi_on_resistance | at most 5 Ohm | 3.82 / 3.81 / 4.02 Ohm |
 | gh_bridge | bridge_diode_drop | at most 0.6 V | 0.359 / 0.438 / 0.260 V |
 
-The planted layout fault, in gh_levelshift, is caught by LVS. Every block works in its own bench, but the whole IP still does not run through a transient. Every whole-IP deck stops with "timestep too small" at the first decision that fans out into flip-flops and latches inside one long time step. The pending list says why, and doc/failures/whole-ip-rdy-fanout.md records the fixes tried at that site.
+Four planted faults are listed as [[fault]] entries: a miswired half of M2 in the level shifter's layout (caught by LVS), the controller's trigger reset without DONE (logic_bench), the LDO's RDY hold drawn on RDYB (rdy_waits_for_vdd), and the one-shot's base timing capacitor at three times its size, which moves the model's gain (power_gain). In that run the sign-off planted each in a copy and all four were caught.
+
+Every block works in its own bench, and the trim search's one-flip runs on the extracted core reach 80 % at each corner's best code, but the whole IP still does not run through a transient. Every whole-IP deck stops with "timestep too small" at the Rdy decision, which fans out into flip-flops and latches inside one long time step. The pending list says why, and doc/failures/whole-ip-rdy-fanout.md records the fixes tried at that site.
 
 ## Set-up and test
 
