@@ -49,8 +49,8 @@ xsshi LX VN pulse VDD VS 0 hold gh_sshi
 .ic v(xpulsegen.q)=0 v(xpulsegen.qb)=1.2
 .ic v(vref)=0.6 v(rdy)=1.2 v(rdy_vs)={vstore} v(hold)=0
 
-* loose absolute tolerances for the one-shot's fast edges; the step is left to the truncation error, because
-* a 5 ns ceiling made a run of the extracted core take six minutes for the same figure
+* loose absolute tolerances for the one-shot's fast edges. The step ceiling is 50 ns and the truncation error
+* shortens it at the edges, because a 5 ns ceiling took five minutes on the extracted core for a figure 0.15 pp away
 .option method=gear reltol=1e-3 vntol=1e-5 abstol=1e-10 chgtol=1e-15 klu
 .control
 set filetype=ascii
