@@ -159,7 +159,7 @@ C {lab_pin.sym} 1980 10 0 1 {name=l95 lab=cs}
 C {lab_pin.sym} 1940 40 0 0 {name=l96 lab=cs}
 C {lab_pin.sym} 1980 70 0 1 {name=l97 lab=GND}
 C {lab_pin.sym} 1980 40 0 1 {name=l98 lab=GND}
-T {keeps cs from floating while the switch is off, a few uA at most during a flip} 2000 -20 0 0 0.2 0.2 {}
+T {keeps cs from floating while the switch is off; long, so it passes only a few uA (hand estimate) when cs rides up in a flip} 2000 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2260 40 0 0 {name=RPA w=0.5e-6 l=80e-6 b=45 m=1 model=rhigh body=GND spiceprefix=X}
 C {lab_pin.sym} 2260 10 0 1 {name=l99 lab=bst}
 C {lab_pin.sym} 2260 70 0 1 {name=l100 lab=a}

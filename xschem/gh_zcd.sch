@@ -393,7 +393,7 @@ C {lab_pin.sym} 2520 -730 0 1 {name=l233 lab=up_bias}
 C {lab_pin.sym} 2480 -700 0 0 {name=l234 lab=en_b}
 C {lab_pin.sym} 2520 -670 0 1 {name=l235 lab=GND}
 C {lab_pin.sym} 2520 -700 0 1 {name=l236 lab=GND}
-T {0.2 pF on each idle node, so an edge takes a few steps} 2860 -760 0 0 0.2 0.2 {}
+T {0.2 pF on each idle node, so an edge takes microseconds and ngspice takes it in several steps; it adds about 1 mV of trip loss} 3260 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3200 -700 0 0 {name=CIP model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3200 -730 0 1 {name=l241 lab=idle_p}
 C {lab_pin.sym} 3200 -670 0 1 {name=l242 lab=GND}
