@@ -7,7 +7,7 @@ BENCH ?= coldstart
 
 export TMPDIR ?= /tmp
 
-.PHONY: all netlist ctrl ctrl-check logic coldstart flip sim test tcltest signoff layout flow model datasheet clean
+.PHONY: all netlist ctrl ctrl-check logic coldstart flip sim crossed stress test tcltest signoff layout flow model datasheet clean
 
 all: netlist
 
@@ -39,6 +39,16 @@ flip: netlist
 
 sim: netlist
 	tclsh tcl/sim.tcl $(BENCH) $(CORNER)
+
+# each block's shortest bench at the crossed corners of tcl/corner.tcl, outside CI; writes doc/crossed.md
+JOBS ?= 3
+crossed: netlist
+	tclsh tcl/crossed.tcl -jobs $(JOBS)
+
+# device voltages of the power path in mode 2 at VS = 3.0 V; the deck's probes must match the schematics
+stress: netlist
+	tclsh tcl/stress_probes.tcl -check
+	tclsh tcl/sim.tcl stress_path $(CORNER) vstore=3.0
 
 tcltest:
 	tclsh tests/all.tcl

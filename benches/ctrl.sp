@@ -23,13 +23,13 @@ xzn ZN done_late window zn_sched VDD 0 sg13g2_a21o_1
 
 * ngspice accepts a latch flip inside one long step without rejecting it, and after such a step a
 * flip-flop once came out set. Breakpoints every 2 ns keep the steps short where the pulses start and end,
-* the ends over their corner spread at code 0 (10.6 to 15.5 us).
+* the ends over their spread at code 0 (10.6 to 16.2 us, corners and crossings).
 .param fine=8n
 vfine1 fine1 0 pulse(0 1 90u 2n 2n 2n {fine} 13)
-vfine2 fine2 0 pulse(0 1 99.5u 2n 2n 2n {fine} {floor(6.5u/fine)})
+vfine2 fine2 0 pulse(0 1 99.5u 2n 2n 2n {fine} {floor(8u/fine)})
 vfine3 fine3 0 pulse(0 1 150u 2n 2n 2n {fine} 13)
-vfine4 fine4 0 pulse(0 1 159.5u 2n 2n 2n {fine} {floor(7.5u/fine)})
-vfine5 fine5 0 pulse(0 1 170u 2n 2n 2n {fine} {floor(13u/fine)})
+vfine4 fine4 0 pulse(0 1 159.5u 2n 2n 2n {fine} {floor(9u/fine)})
+vfine5 fine5 0 pulse(0 1 170u 2n 2n 2n {fine} {floor(15u/fine)})
 vfine6 fine6 0 pulse(0 1 195u 2n 2n 2n {fine} 13)
 vfine7 fine7 0 pulse(0 1 200u 2n 2n 2n {fine} 13)
 rfine1 fine1 0 1meg
@@ -141,7 +141,7 @@ if pulse_after_v < 0
 end
 
 * the fine-step windows must hold every pulse end
-if t_end1 < 99.5u or t_end1 > 106u or t_end2 < 159.5u or t_pulse3 > 167u or t_end3 < 170u or t_end3 > 183u
+if t_end1 < 99.5u or t_end1 > 107.5u or t_end2 < 159.5u or t_pulse3 > 168.5u or t_end3 < 170u or t_end3 > 185u
   echo "ctrl: a pulse ended outside its fine-step window"
   quit 1
 end

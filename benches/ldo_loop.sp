@@ -29,7 +29,7 @@ Cbreak inj xldo.fb 1
 .nodeset v(vref)=0.6 v(xref.a)=0.57 v(xref.b)=0.57 v(xref.c)=0.52 v(xref.ng)=1.23 v(xref.nb)=0.58
 .nodeset v(xref.pg)={vstore-0.63} v(xref.hold)={vstore-0.03} v(xref.sense)=0.52 v(xref.sense_src)={vstore-0.02}
 .nodeset v(xref.kick)=0 v(xref.kick_src)=0 v(vdd)=1.2 v(xldo.fb)=0.6 v(xldo.fbh)=0.63
-.nodeset v(xldo.pgate)={vstore-0.5-5e4*iload} v(xldo.dg)={vstore-0.5} v(xldo.tail)=0.1 v(xldo.nbl)=0.57
+.nodeset v(xldo.pgate)={vstore-0.7-5e4*iload} v(xldo.dg)={vstore-0.5} v(xldo.tail)=0.1 v(xldo.nbl)=0.57
 .nodeset v(ibl)={vstore-0.71} v(xldo.cdg)={vstore-0.66} v(xldo.ctail)=0.09 v(xldo.kick)=0
 .nodeset v(xldo.ok)={vstore} v(xldo.nok)=0 v(xldo.jn)=0.6
 .nodeset v(xldo.vdg)={vstore-0.66} v(xldo.vtail)=0.09 v(xldo.vx)=0.1 v(xldo.z)={vstore} v(hold)=0
@@ -44,6 +44,13 @@ op
 let vref_op = v(vref)
 let vdd_op = v(vdd)
 let beta = v(xldo.fb) / v(vdd)
+
+* a failed operating point leaves NaN, which fails every comparison, so test for the good case
+if vdd_op > 0
+else
+  echo "ldo_loop: no operating point"
+  quit 1
+end
 if vref_op < 0.5
   echo "ldo_loop: the reference sits in its zero-current state, VREF = $&vref_op"
   quit 1

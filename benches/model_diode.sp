@@ -32,7 +32,7 @@ icatch LX VN pwl(0 0 240u 0 260u {icatchlow} 350u {icatchlow} 370u {icatchhigh} 
 .option method=gear
 .control
 save v(vp) v(vn) v(lx) v(vs) i(vhold)
-tran 0.2u 460u 0 0.2u
+tran 0.2u 460u 0 1u
 if time[length(time) - 1] < 459u
   echo "model_diode: transient stopped early"
   quit 1

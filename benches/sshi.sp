@@ -19,7 +19,8 @@ Xdut lx vn pulse vdd vs 0 hold gh_sshi
 
 .control
 save v(lx) v(vn) v(pulse) i(vvn)
-tran 10n 45u
+* steps up to 200 ns on the flat parts; the truncation error shortens them at the edges
+tran 10n 45u 0 200n
 
 meas tran v_lx find v(lx) at=40u
 meas tran i_vn find i(vvn) at=40u

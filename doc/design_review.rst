@@ -68,8 +68,8 @@ First round
      - At VS = 3.0 V the pins reach VS + V_D and the open SSHI pair holds VS + 2 V_D, above the 3.3 V rating.
      - serious
      - Benches print the largest device voltage. Stacking is not done in the first cut, and the devices above 3.3 V are on the pending list.
-     - ``flip`` at the fast corner (max_vds_v); a vibrating run at VS = 3.0 V is not built yet
-     - block runs at VS = 3.0 V give up to 4.15 V (pending, overstress).
+     - ``stress_path`` (bridge, SSHI and both shifters in mode 2 and flipping at VS = 3.0 V, every terminal pair of every MOS, schematic, ``make stress``)
+     - open (pending, overstress): 29 devices over 3.3 V at tt and fast, 30 at slow. The worst are the S_P gate pull-up MPUP, 6.83 / 6.88 / 6.75 V gate to drain at tt / slow / fast, because gp follows VP down to about -3.6 V while the gate sits at VS, and the SSHI pair and its driver, 5.9 V gate or drain to substrate, because the common source rides the high pin to 3.24 V during a flip. No shifter device is over.
    * - 9
      - A beta-multiplier current goes as T/R, so a one-shot timed by it spans too much over corners for a plus and minus 21% trim.
      - serious
@@ -211,8 +211,8 @@ The first cut was read again as exported, with the whole-IP decks rerun by hand 
      - Gate oxides over 3.3 V at VS = 3.0 V that no bench looks at (the S_N and S_B gate pull-downs, MCP).
      - serious
      - Not done in this round.
-     - ``stress``
-     - open (pending, overstress).
+     - ``stress_path`` (probes gn, gb and gp with every other node of the power path)
+     - open (pending, overstress): MPDN and MPDB stay under 3.3 V in that run, but MCP reaches 3.89 / 3.93 / 3.81 V drain to source and MPUB 3.67 / 3.71 / 3.61 V gate to source at tt / slow / fast.
    * - 25
      - The pulse generator's forcing loop has about 13 degrees of phase margin.
      - serious

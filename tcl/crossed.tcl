@@ -1,0 +1,208 @@
+#!/usr/bin/env tclsh
+# Crossed corners: each block's shortest bench at the crossings of tcl/corner.tcl (slow and cold at
+# high storage, fast and hot at low supply, passives against transistors, skewed N and P), outside CI.
+#   tclsh tcl/crossed.tcl ?-jobs N? ?CROSSING ...?
+# Writes build/crossed/table.md and doc/crossed.md (generated; the record of the last run).
+# Rows are read from the sign-off configurations so that the record shows each figure beside its limit;
+# the record gates nothing, and the locked corners are unchanged.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tcl corner.tcl]
+source [file join $root tcl run.tcl]
+
+# the shortest bench of each block, schematic netlists; pump, pulsegen and ctrl have no row
+set benches {
+    bridge      {block bridge       deck bridge.sp}
+    pump        {block bridge       deck pump.sp}
+    sshi        {block sshi         deck sshi.sp}
+    levelshift  {block levelshift   deck levelshift.sp}
+    ref_start   {block reference    deck ref_start.sp}
+    ldo         {block ldo          deck ldo.sp}
+    ldo_loop    {block ldo          deck ldo_loop.sp}
+    rdy_ramp    {block ldo          deck rdy_ramp.sp}
+    zcd         {block zcd          deck zcd.sp}
+    pulsegen    {block pulsegen     deck pulsegen.sp}
+    pulsegen_loop {block pulsegen   deck pulsegen_loop.sp}
+    ctrl        {block ctrl         deck ctrl.sp}
+    below_rdy   {block {whole IP}   deck below_rdy.sp}
+}
+
+set jobs 3
+set chosen {}
+for {set i 0} {$i < [llength $argv]} {incr i} {
+    set item [lindex $argv $i]
+    if {$item eq "-jobs"} {
+        incr i
+        set jobs [lindex $argv $i]
+        if {![string is integer -strict $jobs] || $jobs < 1} { run::fail crossed "-jobs needs a count, not '$jobs'" }
+    } else {
+        lappend chosen $item
+    }
+}
+if {[llength $chosen] == 0} { set chosen [corner::crossed_names] }
+foreach name $chosen {
+    if {$name ni [corner::crossed_names]} { run::fail crossed "unknown crossing '$name' (known: [join [corner::crossed_names] {, }])" }
+}
+
+# [[spec]] rows of the sign-off configurations: name, figure, min, max, at, samples
+proc read_rows {paths} {
+    set rows {}
+    foreach path $paths {
+        set handle [open $path]
+        set row [dict create]
+        set inSpec 0
+        foreach line [split [read $handle] \n] {
+            set line [string trim $line]
+            if {[string match {\[\[*} $line]} {
+                if {$inSpec && [dict exists $row figure]} { lappend rows $row }
+                set inSpec [expr {$line eq {[[spec]]}}]
+                set row [dict create]
+                continue
+            }
+            if {!$inSpec} { continue }
+            if {[regexp {^(name|figure|min|max|samples)\s*=\s*"?([^"]*)"?\s*$} $line -> key value]} {
+                dict set row $key $value
+            } elseif {[regexp {^at\s*=\s*\{(.*)\}\s*$} $line -> body]} {
+                set at [dict create]
+                foreach {- key list} [regexp -all -inline {(\w+)\s*=\s*(\[[^\]]*\]|"[^"]*"|[^,\s]+)} $body] {
+                    dict set at $key [lmap v [split [string trim $list {[]}] ,] {string trim [string trim $v] \"}]
+                }
+                dict set row at $at
+            }
+        }
+        if {$inSpec && [dict exists $row figure]} { lappend rows $row }
+        close $handle
+    }
+    return $rows
+}
+
+set rows [read_rows [concat [glob [file join $root signoff *.toml]]]]
+
+# every parameter set that a bench's rows ask for (the cross product of each row's at)
+proc param_sets {rows bench} {
+    set sets [list [dict create]]
+    foreach row $rows {
+        if {[lindex [split [dict get $row figure] .] 0] ne $bench || ![dict exists $row at]} { continue }
+        set product [list [dict create]]
+        dict for {key values} [dict get $row at] {
+            set next {}
+            foreach partial $product { foreach v $values { lappend next [dict merge $partial [dict create $key $v]] } }
+            set product $next
+        }
+        set sets $product
+    }
+    return $sets
+}
+
+if {[catch {run::netlist_includes} includes]} { run::fail crossed $includes }
+set out [file join $root build crossed]
+file delete -force $out
+file mkdir $out
+
+# the job list: one run folder each
+set queue {}
+foreach crossing $chosen {
+    foreach {bench info} $benches {
+        foreach set [param_sets $rows $bench] {
+            set params [dict merge [corner::params $crossing] $set]
+            set tag [join [concat $bench [lmap {k v} $set {string cat $k _ $v}]] _]
+            set dir [file join $out $crossing $tag]
+            set deck [run::compose [file join $root benches [dict get $info deck]] [corner::header $crossing] $includes $params]
+            file mkdir $dir
+            file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
+            set handle [open [file join $dir .spiceinit] a]; puts $handle "set num_threads=1"; close $handle
+            set handle [open [file join $dir run.sp] w]; puts $handle $deck; close $handle
+            lappend queue [list $crossing $bench $set $dir]
+        }
+    }
+}
+
+# at most $jobs ngspice runs at once, one thread each
+set ::env(PDK) ihp-sg13g2
+set running {}
+set done {}
+while {[llength $queue] > 0 || [llength $running] > 0} {
+    while {[llength $running] < $jobs && [llength $queue] > 0} {
+        set job [lindex $queue 0]
+        set queue [lrange $queue 1 end]
+        set dir [lindex $job 3]
+        exec sh -c "cd '$dir' && ngspice -b run.sp > run.log 2>&1; echo \$? > rc" &
+        lappend running $job
+    }
+    after 2000
+    set still {}
+    foreach job $running {
+        if {[file exists [file join [lindex $job 3] rc]]} { lappend done $job } else { lappend still $job }
+    }
+    set running $still
+}
+
+# the record
+proc fmt {value} { return [format %.4g $value] }
+set lines {}
+set misses 0
+set failures 0
+foreach job $done {
+    lassign $job crossing bench set dir
+    set handle [open [file join $dir rc]]; set rc [string trim [read $handle]]; close $handle
+    set handle [open [file join $dir run.log]]; set log [read $handle]; close $handle
+    set figures [run::figures $log]
+    set problems {}
+    if {$rc ne "0"} { lappend problems "ngspice exited with $rc" }
+    foreach pattern {{^\s*Error[: ].*$} {^.*simulation\(s\) aborted.*$} {^.*Timestep too small.*$}} {
+        foreach match [regexp -all -line -inline -nocase $pattern $log] { lappend problems [string trim $match] }
+    }
+    foreach match [regexp -all -line -inline "^$bench: .*\$" $log] { lappend problems [string trim $match] }
+    # the first two distinct ones, so that a run that fails everywhere stays one line
+    set distinct {}
+    foreach problem $problems { if {$problem ni $distinct} { lappend distinct $problem } }
+    set problems [lrange $distinct 0 1]
+    set where [expr {[dict size $set] ? [join [lmap {k v} $set {string cat $k = $v}] ", "] : "-"}]
+    set judged 0
+    set failed [expr {$rc ne "0"}]
+    foreach row $rows {
+        lassign [split [dict get $row figure] .] rowBench figure
+        if {$rowBench ne $bench || [dict exists $row samples]} { continue }
+        set judged 1
+        set limit [string trim "[expr {[dict exists $row min] ? "min [dict get $row min]" : ""}] [expr {[dict exists $row max] ? "max [dict get $row max]" : ""}]"]
+        if {![dict exists $figures $figure]} {
+            set verdict "no figure"
+            set failed 1
+        } else {
+            set v [dict get $figures $figure]
+            set ok [expr {(![dict exists $row min] || $v >= [dict get $row min]) && (![dict exists $row max] || $v <= [dict get $row max])}]
+            set verdict [expr {$ok ? "within" : "MISSED"}]
+            if {!$ok} { incr misses }
+            set figure "$figure = [fmt $v]"
+        }
+        lappend lines "| $crossing | $bench | $where | [dict get $row name] | $figure | $limit | $verdict | [join $problems {; }] |"
+    }
+    if {!$judged} {
+        set shown [join [lmap {k v} [lrange $figures end-11 end] {string cat $k " = " [fmt $v]}] ", "]
+        set verdict [expr {[llength $problems] ? "FAILED" : "ran"}]
+        if {[llength $problems]} { set failed 1 }
+        lappend lines "| $crossing | $bench | $where | (no row) | $shown | - | $verdict | [join $problems {; }] |"
+    }
+    if {$failed} { incr failures }
+}
+
+set commit [string trim [exec git -C $root rev-parse --short HEAD]]
+set dirty [expr {[string length [exec git -C $root status --porcelain --untracked-files=no]] ? " with uncommitted changes" : ""}]
+set head [list \
+    "# Crossed corners" "" \
+    "Generated by \`make crossed\` (tcl/crossed.tcl) from commit $commit$dirty, on [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC. Do not edit." "" \
+    "Each block's shortest bench, schematic netlists, no mismatch, at crossings inside the specification's ranges that the tt, slow and fast corners do not reach. This is a hand run outside CI: it gates nothing, and the sign-off corners are unchanged. Rows are the sign-off rows of the bench, with their limits; a bench with no row shows its last six figures and whether it reported a problem." "" \
+    "| crossing | MOS | temperature | storage | VDD source in benches | resistors, capacitors, HBT |" \
+    "|---|---|---|---|---|---|"]
+foreach crossing $chosen {
+    set c [corner::get $crossing]
+    lappend head "| $crossing | [dict get $c process] | [dict get $c temp] C | [dict get $c vstore] V | [dict get $c vdd] V | [dict get $c res] / [dict get $c cap] / [dict get $c hbt] |"
+}
+lappend head "" "Rows missed: $misses. Runs that failed or gave no figure: $failures." "" \
+    "| crossing | bench | parameters | row | figure | limit | verdict | problems seen in the log |" \
+    "|---|---|---|---|---|---|---|---|"
+set text [join [concat $head [lsort $lines]] \n]
+foreach path [list [file join $out table.md] [file join $root doc crossed.md]] {
+    set handle [open $path w]; puts $handle $text; close $handle
+}
+puts $text

@@ -115,6 +115,8 @@ make test
 | `make coldstart CORNER=slow VOC=1.2` | whole IP from zero charge; prints t_rdy_s, vdd_err_pct, mode2_rise_v and max_vds_v |
 | `make flip CORNER=fast VOC=2 CODE=4` | one flip from rest (all eight codes when CODE is left out), then a steady-state harvest at the best code into VS held at 2.5 V |
 | `make sim BENCH=ldo CORNER=tt` | any bench deck under benches/ at one corner |
+| `make crossed JOBS=4` | each block's shortest bench at six crossings of process, temperature, supply and passives inside the specification's ranges (tcl/corner.tcl), outside CI; writes doc/crossed.md |
+| `make stress CORNER=fast` | the power path (bridge, SSHI switch, both shifters) in mode 2 and flipping at VS = 3.0 V; prints the largest voltage between any two terminals of every MOS and lists each device over 3.3 V |
 | `make ctrl` | synthesises rtl/ctrl.sv with Yosys and rewrites spice/ctrl.spice |
 | `make tcltest` | tcltest cases of tcl/measure.tcl |
 | `make layout` | draws the bridge, the SSHI switch and the level shifter in Magic (layout/), writes their GDS under build/layout and runs DRC, LVS and extraction on each through its own sign-off configuration |

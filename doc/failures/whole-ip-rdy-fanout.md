@@ -21,3 +21,18 @@ Each fix moved the first wild iterate one stage further down the same event: the
 ## After the repairs below Rdy
 
 The next round found three stops that came before Rdy once the detector's bias was opened for the draw below Rdy and the SSHI switch got a defined power-up state: the detector's floating tails and sense nodes (19.4 ms), the SSHI's floating latch deciding at a supply below a threshold (19.4 ms), and the window comparator's output without capacitance (17.7 ms in the below-Rdy deck at fast). Each is fixed in the circuit and has its own note. The cold start at tt then reaches Rdy at about 0.239 s and stops at the same fan-out: the largest residual is 0.686 A in the LINKOFF shifter's input stage (`xshift_link.x6`, source at -7.6 V) and then 114 V appears on the gate of a VBOOT link finger in the bridge (`xbridge.x601`), at 0.238995 s. The steady-state and quiescent decks, whose VS ramp now passes, stop at their own Rdy at 1.368 ms with RDY itself at 27.6 V and 93.0 V on the gate of the one-shot's reset input (`xpulsegen.xmr1n`). The rows stay pending with 'tool:' reasons.
+
+## Isolating the stop in the steady-state deck
+
+The steady-state and quiescent decks reach their Rdy 1.37 ms into the run, so a hand run of the quiescent deck on the schematic netlists shows the stop in 11 s (at 1.3654 ms at tt). We used it to find which loads of RDY take part, each case a hand-run netlist with one input tied to ground:
+
+| case | stop |
+|---|---|
+| as drawn | 1.3654 ms, first wild iterate in the one-shot's reset NAND (`xpulsegen.xmr1n`, drain at -15.7 V with 1.69 A) |
+| LINKOFF shifter input tied low | 1.4885 ms |
+| one-shot's RDY input tied low | 1.3653 ms |
+| controller's RDY input tied low | 1.3653 ms, first wild iterate in the LDO's RDY buffer (`xldo.xmr1n`, RDYB at -2.77 V with 0.19 A) |
+| controller's and one-shot's RDY inputs both tied low | 1.5128 ms |
+| as drawn, 100 ns maximum step | 1.3673 ms, in the LINKOFF shifter's output stage |
+
+No single load carries the stop. The first wild iterate is in whichever gate RDY or RDYB reaches first, and with RDY unloaded the deck still stops 150 us later in the LDO's feedback comparator and the detector. A fifth circuit fix, 1 pF on RDYB and on RDY (a hand-run netlist), stopped at 1.375 ms with the first wild iterate again in the RDY buffer (`xldo.xmr1p`, RDYB at 16 V with 2.2 A). With the probe's clamp the deck runs through, and the waveforms show RDY rising in about 1 us, LINKOFF following at once and the LINKOFF shifter flipping within the next steps, all as designed. We did not keep the 1 pF.
