@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Crossed corners: each block's shortest bench at the crossings of tcl/corner.tcl (slow and cold at
 # high storage, fast and hot at low supply, passives against transistors, skewed N and P), outside CI.
-#   tclsh tcl/crossed.tcl ?-jobs N? ?CROSSING ...?
+#   tclsh tcl/crossed.tcl ?-jobs N? ?-render? ?CROSSING ...?   (-render rewrites the record from the last run)
 # Writes build/crossed/table.md and doc/crossed.md (generated; the record of the last run).
 # Rows are read from the sign-off configurations so that the record shows each figure beside its limit;
 # the record gates nothing, and the locked corners are unchanged.
@@ -13,7 +13,7 @@ source [file join $root tcl run.tcl]
 # the shortest bench of each block, schematic netlists; pump, pulsegen and ctrl have no row
 set benches {
     bridge      {block bridge       deck bridge.sp}
-    pump        {block bridge       deck pump.sp}
+    pump        {block bridge       deck pump.sp        shown {t_rdy_s vs_end_v max_vds_v max_vgs_v}}
     sshi        {block sshi         deck sshi.sp}
     levelshift  {block levelshift   deck levelshift.sp}
     ref_start   {block reference    deck ref_start.sp}
@@ -21,17 +21,20 @@ set benches {
     ldo_loop    {block ldo          deck ldo_loop.sp}
     rdy_ramp    {block ldo          deck rdy_ramp.sp}
     zcd         {block zcd          deck zcd.sp}
-    pulsegen    {block pulsegen     deck pulsegen.sp}
+    pulsegen    {block pulsegen     deck pulsegen.sp    shown {t_pulse_us hold_off_ns cut_lag_ns iq_na}}
     pulsegen_loop {block pulsegen   deck pulsegen_loop.sp}
-    ctrl        {block ctrl         deck ctrl.sp}
+    ctrl        {block ctrl         deck ctrl.sp        shown {sequence_errors width1_us refire_ns start3_lag_ns}}
     below_rdy   {block {whole IP}   deck below_rdy.sp}
 }
 
 set jobs 3
+set render 0
 set chosen {}
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set item [lindex $argv $i]
-    if {$item eq "-jobs"} {
+    if {$item eq "-render"} {
+        set render 1
+    } elseif {$item eq "-jobs"} {
         incr i
         set jobs [lindex $argv $i]
         if {![string is integer -strict $jobs] || $jobs < 1} { run::fail crossed "-jobs needs a count, not '$jobs'" }
@@ -96,8 +99,17 @@ proc param_sets {rows bench} {
 
 if {[catch {run::netlist_includes} includes]} { run::fail crossed $includes }
 set out [file join $root build crossed]
-file delete -force $out
-file mkdir $out
+if {!$render} {
+    file delete -force $out
+    file mkdir $out
+    set commit [string trim [exec git -C $root rev-parse --short HEAD]]
+    set dirty [expr {[string length [exec git -C $root status --porcelain --untracked-files=no]] ? " with uncommitted changes" : ""}]
+    set handle [open [file join $out run.txt] w]
+    puts $handle "from commit $commit$dirty, on [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC"
+    close $handle
+} elseif {![file exists [file join $out run.txt]]} {
+    run::fail crossed "no earlier run in build/crossed to render"
+}
 
 # the job list: one run folder each
 set queue {}
@@ -107,12 +119,13 @@ foreach crossing $chosen {
             set params [dict merge [corner::params $crossing] $set]
             set tag [join [concat $bench [lmap {k v} $set {string cat $k _ $v}]] _]
             set dir [file join $out $crossing $tag]
+            lappend queue [list $crossing $bench $set $dir]
+            if {$render} { continue }
             set deck [run::compose [file join $root benches [dict get $info deck]] [corner::header $crossing] $includes $params]
             file mkdir $dir
             file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
             set handle [open [file join $dir .spiceinit] a]; puts $handle "set num_threads=1"; close $handle
             set handle [open [file join $dir run.sp] w]; puts $handle $deck; close $handle
-            lappend queue [list $crossing $bench $set $dir]
         }
     }
 }
@@ -121,6 +134,13 @@ foreach crossing $chosen {
 set ::env(PDK) ihp-sg13g2
 set running {}
 set done {}
+if {$render} {
+    foreach job $queue {
+        if {![file exists [file join [lindex $job 3] rc]]} { run::fail crossed "[lindex $job 3] has not run" }
+    }
+    set done $queue
+    set queue {}
+}
 while {[llength $queue] > 0 || [llength $running] > 0} {
     while {[llength $running] < $jobs && [llength $queue] > 0} {
         set job [lindex $queue 0]
@@ -178,7 +198,12 @@ foreach job $done {
         lappend lines "| $crossing | $bench | $where | [dict get $row name] | $figure | $limit | $verdict | [join $problems {; }] |"
     }
     if {!$judged} {
-        set shown [join [lmap {k v} [lrange $figures end-11 end] {string cat $k " = " [fmt $v]}] ", "]
+        set picked {}
+        foreach name [dict get $benches $bench shown] {
+            lappend picked [expr {[dict exists $figures $name] ? "$name = [fmt [dict get $figures $name]]" : "$name missing"}]
+            if {![dict exists $figures $name]} { lappend problems "no $name" }
+        }
+        set shown [join $picked ", "]
         set verdict [expr {[llength $problems] ? "FAILED" : "ran"}]
         if {[llength $problems]} { set failed 1 }
         lappend lines "| $crossing | $bench | $where | (no row) | $shown | - | $verdict | [join $problems {; }] |"
@@ -186,12 +211,11 @@ foreach job $done {
     if {$failed} { incr failures }
 }
 
-set commit [string trim [exec git -C $root rev-parse --short HEAD]]
-set dirty [expr {[string length [exec git -C $root status --porcelain --untracked-files=no]] ? " with uncommitted changes" : ""}]
+set handle [open [file join $out run.txt]]; set runName [string trim [read $handle]]; close $handle
 set head [list \
     "# Crossed corners" "" \
-    "Generated by \`make crossed\` (tcl/crossed.tcl) from commit $commit$dirty, on [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC. Do not edit." "" \
-    "Each block's shortest bench, schematic netlists, no mismatch, at crossings inside the specification's ranges that the tt, slow and fast corners do not reach. This is a hand run outside CI: it gates nothing, and the sign-off corners are unchanged. Rows are the sign-off rows of the bench, with their limits; a bench with no row shows its last six figures and whether it reported a problem." "" \
+    "Generated by \`make crossed\` (tcl/crossed.tcl), run $runName. Do not edit." "" \
+    "Each block's shortest bench, schematic netlists, no mismatch, at crossings inside the specification's ranges that the tt, slow and fast corners do not reach. This is a hand run outside CI: it gates nothing, and the sign-off corners are unchanged. Rows are the sign-off rows of the bench, with their limits; a bench with no row shows its main figures and whether it reported a problem." "" \
     "| crossing | MOS | temperature | storage | VDD source in benches | resistors, capacitors, HBT |" \
     "|---|---|---|---|---|---|"]
 foreach crossing $chosen {
