@@ -243,6 +243,6 @@ Crossed corners
 
 The sign-off corners pair slow transistors with cold, low storage and high-value passives, and fast ones with hot, high storage and low-value passives. To see the pairings they leave out, we ran each block's shortest bench, on the schematic and without mismatch, at six crossings inside the specification's ranges: slow and cold at 3.0 V of storage, fast and hot at 1.4 V with VDD at 1.14 V, slow transistors with best-case passives, fast transistors with worst-case passives, and the two skewed corners. ``make crossed`` runs them and writes doc/crossed.md, which lists every figure beside its row's limit. It is a hand run and gates nothing.
 
-In the run from commit 3f09cc6 every row was within its limit at every crossing. The closest are the reference's start-up at 1.307 V (ss_bcs, limit 1.4 V), the peak of VREF at 0.6086 V (ss_bcs, limit 0.615 V), the detector's trip loss at 38.9 mV (ff_hot_1v4, limit 50 mV) and the draw below Rdy at 0.285 uA (ff_hot_1v4, limit 0.3 uA). The bridge's pump reaches 1.6 V in 0.222 to 0.302 s, and the one-shot's width at code 4 spans 17.2 to 26.1 us, which the trim code takes up.
+In the run from commit 3f09cc6 every row of those benches was within its limit at every crossing. The closest are the reference's start-up at 1.307 V (ss_bcs, limit 1.4 V), the peak of VREF at 0.6086 V (ss_bcs, limit 0.615 V), the detector's trip loss at 38.9 mV (ff_hot_1v4, limit 50 mV) and the draw below Rdy at 0.285 uA (ff_hot_1v4, limit 0.3 uA). The bridge's pump reaches 1.6 V in 0.222 to 0.302 s, and the one-shot's width at code 4 spans 17.2 to 26.1 us, which the trim code takes up.
 
 Two benches failed at a crossing in the first pass, both faults of the bench and not of the block: the LDO loop deck found no operating point at ss_bcs with 1.4 V of storage, and the controller bench's windows of short steps did not hold a 16.2 us pulse at ff_wcs. Both are mended, with a note each in doc/failures.
