@@ -5,7 +5,8 @@ namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
 set generator [file join $root tcl stress_probes.tcl]
 set fixtures [file join $root tests cases stress_probes]
-set work [file join $root build tests stress_probes]
+# a folder of its own outside the tree, removed at the end
+set work [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] gustharvest-stress-probes-[pid]]
 
 proc fresh_copy {} {
     file delete -force $::work
