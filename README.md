@@ -49,7 +49,7 @@ The transducer is modelled as a 200 Hz current source with C_P = 40 nF. The indu
 
 ## Results
 
-The figures below are from the CI run on a clean clone of commit 3713527 (`bash .ci/run`, 2026-12-20, 2949 s on 8 cores, over the 30 minutes CI aims at), read from build/signoff/*/report.json, spec/table.md and the run folders. The three drawn blocks (bridge, SSHI switch, level shifter) are simulated from their extracted layouts in every bench that uses them, and every other block from its schematic. Verdicts of that run: `SIGNOFF PASS` for gh_bridge, gh_sshi and gh_levelshift, and `SIGNOFF OPEN` for gustharvest, where everything that failed is on the pending list (22 of its 29 rows met, the seven whole-IP rows pending). The model plots come from `make model CORNER=tt` in the same clone after that run. The datasheet (doc/datasheet/datasheet.md, made by `make datasheet` from that run) has the whole table and its plots.
+The figures below are from the CI run on a clean clone of commit 13d1131 (`bash .ci/run`, 2026-12-20 to 21, 2270 s on 8 cores, over the 30 minutes CI aims at), read from build/signoff/*/report.json, spec/table.md and the run folders. The three drawn blocks (bridge, SSHI switch, level shifter) are simulated from their extracted layouts in every bench that uses them, and every other block from its schematic. Verdicts of that run: `SIGNOFF PASS` for gh_bridge, gh_sshi and gh_levelshift, and `SIGNOFF OPEN` for gustharvest, where everything that failed is on the pending list (22 of its 29 rows met, the seven whole-IP rows pending). The model plots come from `make model CORNER=tt` in the same clone after that run. The datasheet (doc/datasheet/datasheet.md, made by `make datasheet` from that run) has the whole table and its plots.
 
 | row | limit | figure | worst case | view |
 |---|---|---|---|---|
@@ -57,7 +57,7 @@ The figures below are from the CI run on a clean clone of commit 3713527 (`bash 
 | cold_start_vdd | at most 5 % | not measured | same stop | schematic and extracted core |
 | function_tt | at least 0.3 V | not measured | same stop | schematic and extracted core |
 | function | at least 0.3 V | not measured | same stop | schematic and extracted core |
-| cold_start_1v0 (stretch) | at most 1 s | not measured | stops at 0.368 s at tt | schematic and extracted core |
+| cold_start_1v0 (stretch) | at most 1 s | not measured | had not finished within its 20 minutes in this run; it stopped at Rdy at 0.368 s at tt in the run of 3713527 | schematic and extracted core |
 | vdd_regulation | at most 5 % | 1.44 % | fast, VS = 1.4 V, 10 uA | schematic |
 | vdd_regulation_mismatch | at most 5 % | 3.17 % | tt, VS = 1.4 V, 10 uA, sample 3 of 20 | schematic |
 | ldo_stability | at least 45 deg | 58.6 deg | slow, VS = 3.0 V, 10 uA | schematic |
