@@ -29,6 +29,8 @@ Cbreak inj xldo.fb 1
 .nodeset v(vref)=0.6 v(xref.a)=0.57 v(xref.b)=0.57 v(xref.c)=0.52 v(xref.ng)=1.23 v(xref.nb)=0.58
 .nodeset v(xref.pg)={vstore-0.63} v(xref.hold)={vstore-0.03} v(xref.sense)=0.52 v(xref.sense_src)={vstore-0.02}
 .nodeset v(xref.kick)=0 v(xref.kick_src)=0 v(vdd)=1.2 v(xldo.fb)=0.6 v(xldo.fbh)=0.63
+* the pass gate sits about 0.7 V below VS; a guess of 0.5 V found no operating point with slow
+* transistors, low-value passives and 1.4 V of storage
 .nodeset v(xldo.pgate)={vstore-0.7-5e4*iload} v(xldo.dg)={vstore-0.5} v(xldo.tail)=0.1 v(xldo.nbl)=0.57
 .nodeset v(ibl)={vstore-0.71} v(xldo.cdg)={vstore-0.66} v(xldo.ctail)=0.09 v(xldo.kick)=0
 .nodeset v(xldo.ok)={vstore} v(xldo.nok)=0 v(xldo.jn)=0.6
@@ -45,7 +47,7 @@ let vref_op = v(vref)
 let vdd_op = v(vdd)
 let beta = v(xldo.fb) / v(vdd)
 
-* a failed operating point leaves NaN, which fails every comparison, so test for the good case
+* written for the good case, so that a failed operating point (NaN) fails them too
 if vdd_op > 0
 else
   echo "ldo_loop: no operating point"

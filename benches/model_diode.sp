@@ -32,6 +32,7 @@ icatch LX VN pwl(0 0 240u 0 260u {icatchlow} 350u {icatchlow} 370u {icatchhigh} 
 .option method=gear
 .control
 save v(vp) v(vn) v(lx) v(vs) i(vhold)
+* steps up to 1 us; the drops are read on the flat parts of each current step
 tran 0.2u 460u 0 1u
 if time[length(time) - 1] < 459u
   echo "model_diode: transient stopped early"

@@ -38,11 +38,15 @@ let run_op = v(xpg.run)
 let rs_op = v(xpg.rs)
 let vref_op = v(vref)
 let force_err_mv = 1000 * (rs_op - vref_op)
-if run_op < 0.9 * vdd
+
+* written for the good case, so that a failed operating point (NaN) fails them too
+if run_op >= 0.9 * vdd
+else
   echo "pulsegen_loop: the operating point is not a running pulse, run = $&run_op V"
   quit 1
 end
-if abs(force_err_mv) > 30
+if abs(force_err_mv) <= 30
+else
   echo "pulsegen_loop: rs is $&force_err_mv mV off VREF, the loop does not hold"
   quit 1
 end

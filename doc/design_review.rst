@@ -68,7 +68,7 @@ First round
      - At VS = 3.0 V the pins reach VS + V_D and the open SSHI pair holds VS + 2 V_D, above the 3.3 V rating.
      - serious
      - Benches print the largest device voltage. Stacking is not done in the first cut, and the devices above 3.3 V are on the pending list.
-     - ``stress_path`` (bridge, SSHI and both shifters in mode 2 and flipping at VS = 3.0 V, every terminal pair of every MOS, schematic, ``make stress``)
+     - ``stress_path`` (bridge, SSHI and both shifters in mode 2 and flipping at VS = 3.0 V, every terminal pair of every MOS, schematic, ``make stress``; sources stand in for the controller, the one-shot and the LDO)
      - open (pending, overstress): 29 devices over 3.3 V at tt and fast, 30 at slow. The worst are the S_P gate pull-up MPUP, 6.83 / 6.88 / 6.75 V gate to drain at tt / slow / fast, because gp follows VP down to about -3.6 V while the gate sits at VS, and the SSHI pair and its driver, 5.9 V gate or drain to substrate, because the common source rides the high pin to 3.24 V during a flip. No shifter device is over.
    * - 9
      - A beta-multiplier current goes as T/R, so a one-shot timed by it spans too much over corners for a plus and minus 21% trim.

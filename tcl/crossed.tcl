@@ -47,54 +47,34 @@ foreach name $chosen {
     if {$name ni [corner::crossed_names]} { run::fail crossed "unknown crossing '$name' (known: [join [corner::crossed_names] {, }])" }
 }
 
-# [[spec]] rows of the sign-off configurations: name, figure, min, max, at, samples
-proc read_rows {paths} {
-    set rows {}
-    foreach path $paths {
-        set handle [open $path]
-        set row [dict create]
-        set inSpec 0
-        foreach line [split [read $handle] \n] {
-            set line [string trim $line]
-            if {[string match {\[\[*} $line]} {
-                if {$inSpec && [dict exists $row figure]} { lappend rows $row }
-                set inSpec [expr {$line eq {[[spec]]}}]
-                set row [dict create]
-                continue
-            }
-            if {!$inSpec} { continue }
-            if {[regexp {^(name|figure|min|max|samples)\s*=\s*"?([^"]*)"?\s*$} $line -> key value]} {
-                dict set row $key $value
-            } elseif {[regexp {^at\s*=\s*\{(.*)\}\s*$} $line -> body]} {
-                set at [dict create]
-                foreach {- key list} [regexp -all -inline {(\w+)\s*=\s*(\[[^\]]*\]|"[^"]*"|[^,\s]+)} $body] {
-                    dict set at $key [lmap v [split [string trim $list {[]}] ,] {string trim [string trim $v] \"}]
-                }
-                dict set row at $at
-            }
-        }
-        if {$inSpec && [dict exists $row figure]} { lappend rows $row }
-        close $handle
+if {[catch {run::spec_rows [glob [file join $root signoff *.toml]]} rows]} { run::fail crossed $rows }
+
+# the cross product of a row's at, one dict per parameter set
+proc at_sets {row} {
+    set product [list [dict create]]
+    dict for {key values} [dict get $row at] {
+        set next {}
+        foreach partial $product { foreach v $values { lappend next [dict merge $partial [dict create $key $v]] } }
+        set product $next
     }
-    return $rows
+    return $product
 }
 
-set rows [read_rows [concat [glob [file join $root signoff *.toml]]]]
-
-# every parameter set that a bench's rows ask for (the cross product of each row's at)
+# every parameter set that a bench's rows ask for, or the corner's own when none does
 proc param_sets {rows bench} {
-    set sets [list [dict create]]
+    set sets {}
     foreach row $rows {
         if {[lindex [split [dict get $row figure] .] 0] ne $bench || ![dict exists $row at]} { continue }
-        set product [list [dict create]]
-        dict for {key values} [dict get $row at] {
-            set next {}
-            foreach partial $product { foreach v $values { lappend next [dict merge $partial [dict create $key $v]] } }
-            set product $next
-        }
-        set sets $product
+        foreach set [at_sets $row] { if {$set ni $sets} { lappend sets $set } }
     }
+    if {[llength $sets] == 0} { return [list [dict create]] }
     return $sets
+}
+
+# a row judges a run when the run's parameters are one of its sets
+proc row_covers {row set} {
+    if {![dict exists $row at]} { return 1 }
+    return [expr {$set in [at_sets $row]}]
 }
 
 if {[catch {run::netlist_includes} includes]} { run::fail crossed $includes }
@@ -122,10 +102,7 @@ foreach crossing $chosen {
             lappend queue [list $crossing $bench $set $dir]
             if {$render} { continue }
             set deck [run::compose [file join $root benches [dict get $info deck]] [corner::header $crossing] $includes $params]
-            file mkdir $dir
-            file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
-            set handle [open [file join $dir .spiceinit] a]; puts $handle "set num_threads=1"; close $handle
-            set handle [open [file join $dir run.sp] w]; puts $handle $deck; close $handle
+            run::prepare $dir $deck
         }
     }
 }
@@ -169,9 +146,7 @@ foreach job $done {
     set figures [run::figures $log]
     set problems {}
     if {$rc ne "0"} { lappend problems "ngspice exited with $rc" }
-    foreach pattern {{^\s*Error[: ].*$} {^.*simulation\(s\) aborted.*$} {^.*Timestep too small.*$}} {
-        foreach match [regexp -all -line -inline -nocase $pattern $log] { lappend problems [string trim $match] }
-    }
+    lappend problems {*}[run::problems $log]
     foreach match [regexp -all -line -inline "^$bench: .*\$" $log] { lappend problems [string trim $match] }
     # the first two distinct ones, so that a run that fails everywhere stays one line
     set distinct {}
@@ -182,7 +157,7 @@ foreach job $done {
     set failed [expr {$rc ne "0"}]
     foreach row $rows {
         lassign [split [dict get $row figure] .] rowBench figure
-        if {$rowBench ne $bench || [dict exists $row samples]} { continue }
+        if {$rowBench ne $bench || [dict exists $row samples] || ![row_covers $row $set]} { continue }
         set judged 1
         set limit [string trim "[expr {[dict exists $row min] ? "min [dict get $row min]" : ""}] [expr {[dict exists $row max] ? "max [dict get $row max]" : ""}]"]
         if {![dict exists $figures $figure]} {

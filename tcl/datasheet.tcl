@@ -8,6 +8,7 @@ package require json
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl measure.tcl]
+source [file join $root tcl run.tcl]
 
 proc fail {message} {
     puts stderr "datasheet: $message"
@@ -54,23 +55,13 @@ set runName "the sign-off run of commit $commit ($runDate, `signoff run signoff/
 if {$dirty ne ""} { append runName ", made with uncommitted changes" }
 
 # row names and views from the configuration: about text -> name, figure
-proc spec_rows {paths} {
-    set rows [dict create]
-    foreach path $paths {
-        set name ""
-        set figure ""
-        foreach line [split [read_file $path] \n] {
-            if {[regexp {^\[\[} $line]} { set name ""; set figure "" }
-            regexp {^name = "([^"]+)"} $line -> name
-            regexp {^figure = "([^"]+)"} $line -> figure
-            if {[regexp {^about = "([^"]+)"} $line -> about] && $name ne ""} {
-                dict set rows $about [list $name $figure]
-            }
-        }
-    }
-    return $rows
+set rows [dict create]
+if {[catch {run::spec_rows [list [file join $root signoff gustharvest.limits.toml] [file join $root signoff gustharvest.toml]]} specRows]} {
+    fail $specRows
 }
-set rows [spec_rows [list [file join $root signoff gustharvest.limits.toml] [file join $root signoff gustharvest.toml]]]
+foreach row $specRows {
+    if {[dict exists $row about]} { dict set rows [dict get $row about] [list [dict get $row name] [dict get $row figure]] }
+}
 
 # the view each row was judged on, from values.csv
 set views [dict create]

@@ -37,8 +37,8 @@ proc run::compose {benchPath header includes params} {
     return [join $text \n]
 }
 
-# Run one deck in its own folder; returns the log text, raises an error when ngspice fails
-proc run::ngspice {dir deckText} {
+# A run folder with the kit's .spiceinit at one thread and the deck as run.sp
+proc run::prepare {dir deckText} {
     file mkdir $dir
     set spiceinit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
     if {![file exists [file join $dir .spiceinit]]} {
@@ -51,15 +51,61 @@ proc run::ngspice {dir deckText} {
     puts $handle $deckText
     close $handle
     set ::env(PDK) ihp-sg13g2
+}
+
+# Lines of a log that mean the run went wrong even where ngspice exited with 0
+proc run::problems {log} {
+    set found {}
+    foreach pattern {{^\s*Error[: ].*$} {^.*simulation\(s\) aborted.*$} {^.*failed!.*$}} {
+        foreach match [regexp -all -line -inline -nocase $pattern $log] { lappend found [string trim $match] }
+    }
+    return $found
+}
+
+# Run one deck in its own folder; returns the log text, raises an error when ngspice fails
+proc run::ngspice {dir deckText} {
+    run::prepare $dir $deckText
     set status [catch {exec -ignorestderr sh -c "cd '$dir' && ngspice -b run.sp > run.log 2>&1"} message]
     set handle [open [file join $dir run.log]]
     set log [read $handle]
     close $handle
     if {$status} { error "ngspice failed in $dir (see run.log)" }
-    foreach pattern {{^\s*Error[: ]} {simulation\(s\) aborted} {failed!}} {
-        if {[regexp -line -nocase $pattern $log match]} { error "ngspice reported '$match' in $dir/run.log" }
-    }
+    set found [run::problems $log]
+    if {[llength $found]} { error "ngspice reported '[lindex $found 0]' in $dir/run.log" }
     return $log
+}
+
+# [[spec]] rows of sign-off configurations, each a dict of name, figure, about, min, max, samples and at
+# (a dict of lists); other tables are skipped
+proc run::spec_rows {paths} {
+    set rows {}
+    foreach path $paths {
+        if {[catch {open $path} handle]} { error "cannot read $path" }
+        set row [dict create]
+        set inSpec 0
+        foreach line [split [read $handle] \n] {
+            set line [string trim $line]
+            if {[string match {\[\[*} $line]} {
+                if {$inSpec && [dict exists $row figure]} { lappend rows $row }
+                set inSpec [expr {$line eq {[[spec]]}}]
+                set row [dict create]
+                continue
+            }
+            if {!$inSpec} { continue }
+            if {[regexp {^(name|figure|about|min|max|samples)\s*=\s*"?([^"]*)"?\s*$} $line -> key value]} {
+                dict set row $key $value
+            } elseif {[regexp {^at\s*=\s*\{(.*)\}\s*$} $line -> body]} {
+                set at [dict create]
+                foreach {- key list} [regexp -all -inline {(\w+)\s*=\s*(\[[^\]]*\]|"[^"]*"|[^,\s]+)} $body] {
+                    dict set at $key [lmap v [split [string trim $list {[]}] ,] {string trim [string trim $v] \"}]
+                }
+                dict set row at $at
+            }
+        }
+        if {$inSpec && [dict exists $row figure]} { lappend rows $row }
+        close $handle
+    }
+    return $rows
 }
 
 # One flip from rest (benches/flip_one.sp) at a code; its efficiency in percent, 0 for a code that does not flip

@@ -94,7 +94,7 @@ The drawn blocks pass DRC (the kit's KLayout deck) and LVS (netgen). Each also m
 
 Four planted faults are listed as [[fault]] entries: a miswired half of M2 in the level shifter's layout (caught by LVS), the controller's trigger reset without DONE (logic_bench), the LDO's RDY hold drawn on RDYB (rdy_waits_for_vdd), and the one-shot's base timing capacitor at three times its size, which moves the model's gain (power_gain). In that run the sign-off planted each in a copy and all four were caught.
 
-Outside CI, each block's shortest bench was also run at six crossings of process, temperature, storage voltage and passives that the three corners leave out (`make crossed`, schematic, commit 3f09cc6). Every row of those benches was within its limit at every crossing, and doc/crossed.md has the table. The power path alone at VS = 3.0 V (`make stress`, schematic) shows 29 MOS devices over the 3.3 V rating at tt, up to 6.83 V gate to drain in the S_P gate pull-up, which the pending list carries as overstress.
+Outside CI, each block's shortest bench was also run at six crossings of process, temperature, storage voltage and passives that the three corners leave out (`make crossed`, schematic, commit 3f09cc6). Every row of those benches was within its limit at every crossing, and doc/crossed.md has the table. The power path alone at VS = 3.0 V (`make stress`, schematic, with sources in place of the controller, the one-shot and the LDO) shows 29 MOS devices over the 3.3 V rating at tt, up to 6.83 V gate to drain in the S_P gate pull-up, which the pending list carries as overstress.
 
 Every block works in its own bench, and the trim search's one-flip runs on the extracted core reach 80 % at each corner's best code, but the whole IP still does not run through a transient. Every whole-IP deck stops with "timestep too small" at the Rdy decision, which fans out into flip-flops and latches inside one long time step. The pending list says why, and doc/failures/whole-ip-rdy-fanout.md records the fixes tried at that site.
 
