@@ -7,7 +7,7 @@ BENCH ?= coldstart
 
 export TMPDIR ?= /tmp
 
-.PHONY: all netlist ctrl ctrl-check logic coldstart flip sim crossed stress test tcltest signoff layout flow model datasheet clean
+.PHONY: all netlist ctrl ctrl-check logic coldstart flip quiescent sim crossed stress test tcltest signoff layout flow model datasheet clean
 
 all: netlist
 
@@ -32,10 +32,13 @@ logic:
 	tclsh tcl/logic.tcl
 
 coldstart: netlist
-	tclsh tcl/sim.tcl coldstart $(CORNER) voc=$(VOC)
+	tclsh tcl/coldstart.tcl $(CORNER) $(VOC)
 
 flip: netlist
 	tclsh tcl/flip.tcl $(CORNER) $(VOC) $(CODE)
+
+quiescent: netlist
+	tclsh tcl/quiescent.tcl $(CORNER)
 
 sim: netlist
 	tclsh tcl/sim.tcl $(BENCH) $(CORNER)
@@ -50,7 +53,7 @@ stress: netlist
 	tclsh tcl/stress_probes.tcl -check
 	tclsh tcl/sim.tcl stress_path $(CORNER) vstore=3.0
 
-tcltest:
+tcltest: netlist
 	tclsh tests/all.tcl
 
 signoff: netlist

@@ -1,10 +1,10 @@
 gustharvest cold start from zero charge, then mode 2 for 20 ms after Rdy
-.param voc=1.2 code=4
+.param voc=1.2 code=4 t0=0
 .param freq=200 cp=40n
 .param ipeak={voc*2*3.14159265*freq*cp}
 
-* transducer: current source with its own capacitance
-itransducer VN VP sin(0 {ipeak} {freq})
+* transducer: current source with its own capacitance, its phase carried across seams
+itransducer VN VP sin(0 {ipeak} {freq} 0 0 {360 * freq * t0})
 cpiezo VP VN {cp}
 rpiezo VP VN 100meg
 
@@ -34,83 +34,10 @@ xloadsw loadsw RDY 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xip VP VN LX X YB M R VS VDD 0 CODE2 CODE1 CODE0 RDY gh_top
 .include $ROOT/spice/gh_top.spice
 
-.option method=gear reltol=1e-4 klu
+.option method=gear reltol=1e-4
 .control
 save v(vs) v(vdd) v(rdy) v(vp) v(vn) v(lx) v(x) v(yb) v(m) v(r)
-stop when v(rdy) > 0.6
+save v(xip.mode2_vs) v(xip.linkoff_vs) v(xip.pulse) v(xip.xsshi.a) v(xip.xsshi.cs)
 tran 20u 1.2 0 20u uic
-
-* the record up to Rdy, or up to a stop, for the datasheet
-set filetype=ascii
-write coldstart.raw v(vs) v(vdd) v(rdy)
-let tnow = time[length(time) - 1]
-if tnow >= 1.199
-  let vs_last = v(vs)[length(time) - 1]
-  echo "coldstart: no Rdy within 1.2 s, VS reached $&vs_last V"
-  quit 1
-end
-meas tran t_rdy_s when v(rdy)=0.6 rise=1
-let tend = t_rdy_s + 20m
-set tstop = "$&tend"
-delete all
-stop when time > $tstop
-resume
-write coldstart.raw v(vs) v(vdd) v(rdy)
-
-* figures over the 20 ms after Rdy
-meas tran vs_rdy find v(vs) at=t_rdy_s
-meas tran vs_end find v(vs) at=tend
-let mode2_rise_v = vs_end - vs_rdy
-meas tran vdd_max max v(vdd) from=t_rdy_s to=tend
-meas tran vdd_min min v(vdd) from=t_rdy_s to=tend
-let vdd_err_pct = 100 * abs(vdd_max - 1.2) / 1.2
-if 100 * abs(vdd_min - 1.2) / 1.2 > vdd_err_pct
-  let vdd_err_pct = 100 * abs(vdd_min - 1.2) / 1.2
-end
-
-* largest voltage across the power devices, pin to pin
-let across = abs(v(vp) - v(vn))
-meas tran across1 max across
-let across = abs(v(lx) - v(vn))
-meas tran across2 max across
-let across = abs(v(vs) - v(vp))
-meas tran across3 max across
-let across = abs(v(vs) - v(vn))
-meas tran across4 max across
-let across = abs(v(vs) - v(x))
-meas tran across5 max across
-let across = abs(v(m) - v(r))
-meas tran across6 max across
-let across = abs(v(yb) - v(vn))
-meas tran across7 max across
-let across = abs(v(lx))
-meas tran across8 max across
-let max_vds_v = across1
-if across2 > max_vds_v
-  let max_vds_v = across2
-end
-if across3 > max_vds_v
-  let max_vds_v = across3
-end
-if across4 > max_vds_v
-  let max_vds_v = across4
-end
-if across5 > max_vds_v
-  let max_vds_v = across5
-end
-if across6 > max_vds_v
-  let max_vds_v = across6
-end
-if across7 > max_vds_v
-  let max_vds_v = across7
-end
-if across8 > max_vds_v
-  let max_vds_v = across8
-end
-echo "max_vds_v = $&max_vds_v"
-
-echo "mode2_rise_v = $&mode2_rise_v"
-echo "vdd_err_pct = $&vdd_err_pct"
-echo "vs_rdy_v = $&vs_rdy"
 .endc
 .end

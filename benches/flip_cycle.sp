@@ -1,20 +1,20 @@
 gustharvest steady-state harvest into a held VS, whole IP
-.param vstore=2.5 voc=2 code=4
+.param vstore=2.5 voc=2 code=4 t0=0
 .param freq=200 cp=40n
 .param ipeak={voc*2*3.14159265*freq*cp}
 
-* transducer
-itransducer VN VP sin(0 {ipeak} {freq})
+* transducer, its phase carried across seams
+itransducer VN VP sin(0 {ipeak} {freq} 0 0 {360 * freq * t0})
 cpiezo VP VN {cp}
 rpiezo VP VN 100meg
 
-* off-chip parts, storage held through a real source impedance and brought up from zero
+* off-chip parts, storage held through a real source impedance and brought up from zero in 100 us
 * so that every latch takes its power-up state
 ca VP X 100n
 cb X YB 100n
 cc M VS 100n
 cd R 0 100n
-vhold vsrc 0 pwl(0 0 100u {vstore})
+vhold vsrc 0 pwl(0 {vstore * min(1, t0 / 100u)} {max(100u - t0, 1n)} {vstore})
 rhold VS vsrc 10
 cstore VS 0 470n
 cvdd VDD 0 100n
@@ -33,37 +33,10 @@ rcode0_lo CODE0 0 {bit0 > 0.5 ? 1e12 : 10k}
 xip VP VN LX X YB M R VS VDD 0 CODE2 CODE1 CODE0 RDY gh_top
 .include $ROOT/spice/gh_top.spice
 
-.option method=gear
+.option method=gear reltol=1e-4
 .control
-set filetype=ascii
-save v(vs) i(vhold) v(vp) v(vn) v(lx) v(x) v(yb) v(m) v(r)
+save v(vs) i(vhold) v(vp) v(vn) v(lx) v(x) v(yb) v(m) v(r) v(rdy)
+save v(xip.mode2_vs) v(xip.linkoff_vs)
 tran 20u 30m 0 20u uic
-write cycle.raw v(vs) i(vhold)
-
-* largest voltage across the power devices, pin to pin
-let across = abs(v(vp) - v(vn))
-meas tran across1 max across
-let across = abs(v(lx) - v(vn))
-meas tran across2 max across
-let across = abs(v(vs) - v(vp))
-meas tran across3 max across
-let across = abs(v(vs) - v(vn))
-meas tran across4 max across
-let across = abs(v(lx))
-meas tran across5 max across
-let max_vds_v = across1
-if across2 > max_vds_v
-  let max_vds_v = across2
-end
-if across3 > max_vds_v
-  let max_vds_v = across3
-end
-if across4 > max_vds_v
-  let max_vds_v = across4
-end
-if across5 > max_vds_v
-  let max_vds_v = across5
-end
-echo "max_vds_v = $&max_vds_v"
 .endc
 .end

@@ -1,5 +1,5 @@
 gustharvest one flip from rest, mode 2, VS held
-.param vstore=2.5 code=4 tstart=2u vdiode=0.5
+.param vstore=2.5 code=4 tstart=2u vdiode=0.5 width=20u
 
 * transducer at rest with its capacitance charged to the conduction level, no source current
 cpiezo VP VN 40n
@@ -49,14 +49,22 @@ xsshi LX VN pulse VDD VS 0 hold gh_sshi
 .ic v(xpulsegen.q)=0 v(xpulsegen.qb)=1.2
 .ic v(vref)=0.6 v(rdy)=1.2 v(rdy_vs)={vstore} v(hold)=0
 
-* loose absolute tolerances for the one-shot's fast edges. The step ceiling is 50 ns and the truncation error
-* shortens it at the edges, because a 5 ns ceiling took five minutes on the extracted core for a figure 0.15 pp away
+* Breakpoints every 2 ns over the START edge and over the pulse end's spread at this code (the pulse
+* generator's own width, plus and minus 1.25 us), because ngspice takes a latch flip inside one long step
+* and can cut the pulse short or stop there. The ceiling is 50 ns: with 100 ns the run stopped at tt as
+* the bridge's low diode came on at the end of the flip.
+vfine_start fine_start 0 pulse(0 1 {tstart - 0.2u} 2n 2n 0 4n {floor(1.2u / 4n)})
+vfine_end fine_end 0 pulse(0 1 {tstart + width - 1.25u} 2n 2n 0 4n {floor(2.5u / 4n)})
+rfine_start fine_start 0 1meg
+rfine_end fine_end 0 1meg
+
+* loose absolute tolerances for the one-shot's fast edges
 .option method=gear reltol=1e-3 vntol=1e-5 abstol=1e-10 chgtol=1e-15 klu
 .control
 set filetype=ascii
-save v(vp) v(vn) i(linductor)
+save v(vp) v(vn) i(linductor) v(pulse)
 tran 5n 35u 0 50n
 let vpn = v(vp) - v(vn)
-write flip.raw vpn i(linductor)
+write flip.raw vpn i(linductor) v(pulse)
 .endc
 .end

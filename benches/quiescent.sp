@@ -1,19 +1,19 @@
 gustharvest mode-2 quiescent power, VS held, vibration stopped
-.param vstore=2.5 voc=2 code=4
+.param vstore=2.5 voc=2 code=4 t0=0 tstill=1
 .param freq=200 cp=40n
 .param ipeak={voc*2*3.14159265*freq*cp}
 
-* four periods of vibration take the IP into mode 2, then the transducer is left alone
-btransducer VN VP i={ipeak * sin(2 * 3.14159265 * freq * time) * (time < 4 / freq ? 1 : 0)}
+* the transducer takes the IP into mode 2 and then stops at a zero of its current (tstill, set by the run)
+btransducer VN VP i={ipeak * sin(2 * 3.14159265 * freq * (time + t0)) * (time + t0 < tstill ? 1 : 0)}
 cpiezo VP VN {cp}
 rpiezo VP VN 100meg
 
-* off-chip parts, storage held through a real source impedance and brought up from zero
+* off-chip parts, storage held through a real source impedance and brought up from zero in 100 us
 ca VP X 100n
 cb X YB 100n
 cc M VS 100n
 cd R 0 100n
-vhold vsrc 0 pwl(0 0 100u {vstore})
+vhold vsrc 0 pwl(0 {vstore * min(1, t0 / 100u)} {max(100u - t0, 1n)} {vstore})
 rhold vsrc VS 10
 cstore VS 0 470n
 cvdd VDD 0 100n
@@ -32,22 +32,10 @@ rcode0_lo CODE0 0 {bit0 > 0.5 ? 1e12 : 10k}
 xip VP VN LX X YB M R VS VDD 0 CODE2 CODE1 CODE0 RDY gh_top
 .include $ROOT/spice/gh_top.spice
 
-.option method=gear
+.option method=gear reltol=1e-4
 .control
-save v(vs) i(vhold) v(rdy) v(xip.mode2_vs)
+save v(vs) i(vhold) v(rdy) v(vp) v(vn)
+save v(xip.mode2_vs) v(xip.linkoff_vs)
 tran 20u 60m 0 20u uic
-
-* the idle window must be in mode 2; a measure that fails leaves these at their flags and stops the run
-let mode2_v = -1
-let vs_idle = 1e9
-meas tran mode2_v find v(xip.mode2_vs) at=50m
-meas tran vs_idle avg v(vs) from=50m to=60m
-if mode2_v < vs_idle / 2
-  echo "quiescent: the IP is not in mode 2 at 50 ms (MODE2 at $&mode2_v V)"
-  quit 1
-end
-meas tran i_idle avg i(vhold) from=50m to=60m
-let p_q_uw = -1e6 * i_idle * vs_idle
-echo "p_q_uw = $&p_q_uw"
 .endc
 .end

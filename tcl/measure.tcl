@@ -140,3 +140,79 @@ proc measure::best {figures} {
     }
     return $bestKey
 }
+
+# Crossings of a threshold as {time rise|fall}, linearly interpolated
+proc measure::crossings {times values threshold} {
+    if {[llength $times] != [llength $values]} { error "crossings: ragged waveform" }
+    set found {}
+    set previousT ""
+    foreach time $times value $values {
+        if {$previousT ne "" && ($previousV - $threshold) * ($value - $threshold) < 0} {
+            set at [expr {$previousT + ($threshold - $previousV) * ($time - $previousT) / ($value - $previousV)}]
+            lappend found [list $at [expr {$value > $previousV ? "rise" : "fall"}]]
+        }
+        set previousT $time
+        set previousV $value
+    }
+    return $found
+}
+
+# High pulses of a waveform as {rise fall}; one still high at the end has no fall and raises an error
+proc measure::pulses {times values threshold} {
+    set found {}
+    set rise ""
+    if {[lindex $values 0] > $threshold} { set rise [lindex $times 0] }
+    foreach crossing [crossings $times $values $threshold] {
+        lassign $crossing at sense
+        if {$sense eq "rise"} {
+            set rise $at
+        } elseif {$rise ne ""} {
+            lappend found [list $rise $at]
+            set rise ""
+        }
+    }
+    if {$rise ne ""} { error "pulses: a pulse from $rise s has not ended by [lindex $times end] s" }
+    return $found
+}
+
+# Value at time t, linearly interpolated
+proc measure::value_at {times values t} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} { error "value_at: waveform is empty or ragged" }
+    if {$t < [lindex $times 0] || $t > [lindex $times end]} { error "value_at: $t s lies outside the waveform" }
+    set index [index_at $times $t]
+    if {$index == 0} { return [lindex $values 0] }
+    set t0 [lindex $times [expr {$index - 1}]]
+    set t1 [lindex $times $index]
+    set v0 [lindex $values [expr {$index - 1}]]
+    set v1 [lindex $values $index]
+    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+# Largest and smallest value over [t_from, t_to], samples inside the window and its two ends
+proc measure::extremes {times values t_from t_to} {
+    set low [value_at $times $values $t_from]
+    set high $low
+    foreach t $times v $values {
+        if {$t > $t_from && $t < $t_to} {
+            set low [expr {min($low, $v)}]
+            set high [expr {max($high, $v)}]
+        }
+    }
+    set last [value_at $times $values $t_to]
+    return [list [expr {min($low, $last)}] [expr {max($high, $last)}]]
+}
+
+# Pulse starts counted in each half period [k h, (k + 1) h) from t_from up to t_to, whole half periods only
+proc measure::per_half_period {starts half t_from t_to} {
+    set first [expr {int(ceil($t_from / $half - 1e-9))}]
+    set last [expr {int(floor($t_to / $half + 1e-9))}]
+    set counts {}
+    for {set k $first} {$k < $last} {incr k} {
+        set n 0
+        foreach start $starts {
+            if {$start >= $k * $half && $start < ($k + 1) * $half} { incr n }
+        }
+        lappend counts $n
+    }
+    return $counts
+}

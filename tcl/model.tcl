@@ -81,7 +81,9 @@ lassign [block rdy rdy [dict create vdd $vdd vstore $flipLevel] rdy_rise_v] read
 set quiescentCurrent [expr {$supplyCurrent + $pulseIdle / 1000.0}]
 
 # the core's flip at the same code, as the trim search takes it
-set coreEfficiency [run::one_flip model [file join $workDir flip] $header $includes $flipLevel $code $startTime $settleTime]
+if {[catch {run::one_flip [file join $workDir flip] $header $includes $flipLevel $code $startTime $settleTime \
+        [expr {$pulseWidth * 1e-6}]} flip]} { run::fail model "core flip: $flip" }
+set coreEfficiency [lindex $flip 0]
 
 # compile the model into the run folder
 set modelDir [file join $workDir model]

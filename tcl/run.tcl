@@ -108,31 +108,33 @@ proc run::spec_rows {paths} {
     return $rows
 }
 
-# One flip from rest (benches/flip_one.sp) at a code; its efficiency in percent, 0 for a code that does not flip
-proc run::one_flip {who dir header includes vstore code startTime settleTime} {
+# One flip from rest (benches/flip_one.sp) at a code, with short steps placed from the pulse generator's
+# width there. Returns {efficiency_pct width_s}, 0 for a code whose pulse rings the voltage back past
+# zero; a missing pulse, or one more than 5 % off the pulse generator's width, is an error.
+proc run::one_flip {dir header includes vstore code startTime settleTime width} {
     variable root
-    set params [dict create vstore $vstore code $code tstart $startTime]
+    set params [dict create vstore $vstore code $code tstart $startTime width $width]
     set deck [run::compose [file join $root benches flip_one.sp] $header $includes $params]
-
-    # ngspice now and then stops on a flip that a tighter tolerance runs through; one rerun, said aloud
-    if {[catch {run::ngspice $dir $deck} log]} {
-        puts "code $code: $log; rerun with reltol=1e-4"
-        set deck "[string range $deck 0 end-4].option reltol=1e-4\n.end"
-        if {[catch {run::ngspice $dir $deck} log]} { run::fail $who "code $code: $log" }
+    run::ngspice $dir $deck
+    set wave [measure::read_raw [file join $dir flip.raw]]
+    set times [measure::column $wave time]
+    set pulses [measure::pulses $times [measure::column $wave v(pulse)] 0.6]
+    if {[llength $pulses] != 1} { error "code $code: [llength $pulses] pulses where one was started" }
+    lassign [lindex $pulses 0] rise fall
+    set measured [expr {$fall - $rise}]
+    if {abs($measured - $width) > 0.05 * $width} {
+        error [format "code %d: a pulse of %.3f us where the pulse generator gives %.3f us" $code \
+            [expr {$measured * 1e6}] [expr {$width * 1e6}]]
     }
-
     if {[catch {
-        set wave [measure::read_raw [file join $dir flip.raw]]
-        set value [measure::flip_efficiency [measure::column $wave time] [measure::column $wave vpn] \
+        set value [measure::flip_efficiency $times [measure::column $wave vpn] \
             [expr {$startTime - 0.1e-6}] [expr {$startTime + $settleTime}]]
     } message]} {
         # a pulse so long that the voltage rings back past zero is a code that does not flip
-        if {![string match "flip: the voltage never changed sign*" $message]} { run::fail $who "code $code: $message" }
-        regexp {\((.*)\)} $message -> detail
-        puts "code $code: no flip ($detail)"
-        return 0.0
+        if {![string match "flip: the voltage never changed sign*" $message]} { error "code $code: $message" }
+        return [list 0.0 $measured]
     }
-    return $value
+    return [list $value $measured]
 }
 
 # name = number lines of a log
@@ -157,4 +159,38 @@ proc run::check_code {who value} {
     if {![string is integer -strict $value] || $value < 0 || $value > 7} {
         fail $who "CODE must be a whole number from 0 to 7, not '$value'"
     }
+}
+
+# The pulse generator's width at a code, from its own deck on the IP's reference and LDO (benches/model_pulse.sp)
+proc run::pulse_width {dir header includes vstore code} {
+    variable root
+    set deck [run::compose [file join $root benches model_pulse.sp] $header $includes [dict create vstore $vstore code $code]]
+    set figures [run::figures [run::ngspice $dir $deck]]
+    if {![dict exists $figures t_pulse_us]} { error "the pulse generator's deck printed no width" }
+    return [expr {[dict get $figures t_pulse_us] * 1e-6}]
+}
+
+# Where a bench command runs and what it simulates: from the SIGNOFF_ variables under sign-off, or from
+# a corner name for a hand run. Returns a dict of header, includes, dir, params (the corner's and the
+# signoff run's parameters, lower case) and corner.
+proc run::setting {who cornerName handDir} {
+    variable root
+    if {[info exists ::env(SIGNOFF_DIR)]} {
+        foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
+            if {![info exists ::env($name)]} { fail $who "$name is not set" }
+        }
+        set params [dict create]
+        foreach name [array names ::env SIGNOFF_*] {
+            set key [string tolower [string range $name 8 end]]
+            if {$key ni {header netlist dir corner process temp seed} && [string is double -strict $::env($name)]} {
+                dict set params $key $::env($name)
+            }
+        }
+        return [dict create header ".include $::env(SIGNOFF_HEADER)" includes ".include $::env(SIGNOFF_NETLIST)" \
+            dir [file normalize $::env(SIGNOFF_DIR)] params $params corner $::env(SIGNOFF_CORNER)]
+    }
+    if {[catch {corner::header $cornerName} header]} { fail $who $header }
+    if {[catch {netlist_includes} includes]} { fail $who $includes }
+    file delete -force $handDir
+    return [dict create header $header includes $includes dir $handDir params [corner::params $cornerName] corner $cornerName]
 }

@@ -1,9 +1,13 @@
 #!/usr/bin/env tclsh
 # Hand run of one bench deck at one corner: tclsh tcl/sim.tcl BENCH CORNER ?name=value ...?
+# A deck that instantiates the top runs in segments, as the whole-IP benches do.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl corner.tcl]
 source [file join $root tcl run.tcl]
+source [file join $root tcl measure.tcl]
+source [file join $root tcl segment.tcl]
+source [file join $root tcl wholeip.tcl]
 
 if {[llength $argv] < 2} { run::fail sim "usage: tclsh tcl/sim.tcl BENCH CORNER ?name=value ...?" }
 lassign $argv bench cornerName
@@ -22,6 +26,15 @@ if {[catch {run::netlist_includes} includes]} { run::fail sim $includes }
 set tag [join [concat $cornerName [lmap item [lrange $argv 2 end] {string map {= _} $item}]] _]
 set dir [file join $root build sim $bench $tag]
 file delete -force $dir
-if {[catch {run::ngspice $dir [run::compose $deck $header $includes $params]} log]} { run::fail sim $log }
+set text [run::compose $deck $header $includes $params]
+set ip [wholeip::instance $text]
+if {$ip eq ""} {
+    if {[catch {run::ngspice $dir $text} log]} { run::fail sim $log }
+} else {
+    if {[catch {
+        set result [segment::run $dir $text [wholeip::options $ip]]
+        set log [segment::post $dir $text [dict get $result record]]
+    } message]} { run::fail sim $message }
+}
 dict for {name value} [run::figures $log] { puts "$name = $value" }
-puts "log: $dir/run.log"
+puts "log: $dir"

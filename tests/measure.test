@@ -95,4 +95,46 @@ test best-not-number "a figure that is no number fails" -body {
     measure::best {3 68.2 4 nan?}
 } -returnCodes error -match glob -result "best: *no number"
 
+# edges and pulses
+test crossings-known "a rise through 0.6 V at 1.5 us and a fall at 3.5 us, in that order" -body {
+    lmap c [measure::crossings {0 1e-6 2e-6 3e-6 4e-6} {0 0 1.2 1.2 0} 0.6] {
+        list [format %.2f [expr {[lindex $c 0] * 1e6}]] [lindex $c 1]
+    }
+} -result {{1.50 rise} {3.50 fall}}
+
+test pulses-width "a 2 us pulse reads 2 us, not 4 or 1" -body {
+    set p [lindex [measure::pulses {0 1e-6 2e-6 3e-6 4e-6 5e-6} {0 0 1.2 1.2 0 0} 0.6] 0]
+    format %.2f [expr {([lindex $p 1] - [lindex $p 0]) * 1e6}]
+} -result 2.00
+
+test pulses-unended "a pulse still high at the end fails" -body {
+    measure::pulses {0 1e-6 2e-6} {0 1.2 1.2} 0.6
+} -returnCodes error -match glob -result "pulses: a pulse from * has not ended*"
+
+test pulses-high-at-start "a waveform high at its start has a pulse from its first sample" -body {
+    lmap t [lindex [measure::pulses {0 1e-6 2e-6 3e-6} {1.2 1.2 0 0} 0.6] 0] {format %.2f [expr {$t * 1e6}]}
+} -result {0.00 1.50}
+
+test value-at-interpolated "a value between two samples is interpolated" -body {
+    format %.3f [measure::value_at {0 1 2} {0.0 1.0 3.0} 1.5]
+} -result 2.000
+
+test value-at-outside "a time outside the waveform fails" -body {
+    measure::value_at {0 1 2} {0.0 1.0 3.0} 2.5
+} -returnCodes error -match glob -result "value_at: * outside*"
+
+test extremes-both-orders "the lowest and highest are found whichever comes first" -body {
+    list [measure::extremes {0 1 2 3 4} {1.20 1.10 1.30 1.20 1.20} 0 4] \
+        [measure::extremes {0 1 2 3 4} {1.20 1.30 1.10 1.20 1.20} 0 4]
+} -result {{1.1 1.3} {1.1 1.3}}
+
+test half-periods-count "one pulse per half period reads as ones, a doubled and a missing one as 2 and 0" -body {
+    list [measure::per_half_period {2.6e-3 5.1e-3 7.6e-3} 2.5e-3 2.5e-3 10e-3] \
+        [measure::per_half_period {2.6e-3 2.9e-3 7.6e-3} 2.5e-3 2.5e-3 10e-3]
+} -result {{1 1 1} {2 0 1}}
+
+test half-periods-whole "only whole half periods after the start are counted" -body {
+    measure::per_half_period {2.6e-3 5.1e-3} 2.5e-3 1.0e-3 6.0e-3
+} -result {1}
+
 cleanupTests

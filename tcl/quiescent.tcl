@@ -1,0 +1,70 @@
+#!/usr/bin/env tclsh
+# Mode-2 quiescent power: the whole IP in segments, taken into mode 2 by two periods of vibration after
+# Rdy, then left still, and its draw from the held storage averaged
+#   hand run:  tclsh tcl/quiescent.tcl CORNER
+#   sign-off:  tclsh tcl/quiescent.tcl   (corner, header, netlist and vstore from the SIGNOFF_ variables)
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+foreach name {corner run measure segment wholeip} { source [file join $root tcl $name.tcl] }
+
+set code 4
+set freq 200.0
+set vibrating 2
+set settle 5e-3
+set averaged 10e-3
+set rdyLevel 0.6
+
+if {![info exists ::env(SIGNOFF_DIR)] && [llength $argv] != 1} { run::fail quiescent "usage: tclsh tcl/quiescent.tcl CORNER" }
+set setting [run::setting quiescent [lindex $argv 0] [file join $root build quiescent [lindex $argv 0]]]
+dict with setting {}
+if {![dict exists $params vstore]} { run::fail quiescent "no storage level (vstore)" }
+dict set params code $code
+file mkdir $dir
+
+if {[catch {run::pulse_width [file join $dir width] $header $includes [dict get $params vstore] $code} width]} {
+    run::fail quiescent "pulse generator: $width"
+}
+
+# still from the first zero of the transducer current two periods after Rdy
+proc still_after_rdy {freq periods settle averaged level state t} {
+    if {![info exists ::tStill] && [dict exists $state rdy] && [dict get $state rdy] > $level} {
+        set half [expr {0.5 / $freq}]
+        set ::tStill [expr {ceil(($t + $periods / $freq) / $half) * $half}]
+        return [dict create tstop [expr {$::tStill + $settle + $averaged}] params [dict create tstill $::tStill]]
+    }
+    return {}
+}
+set deck [run::compose [file join $root benches quiescent.sp] $header $includes $params]
+set ip [wholeip::instance $deck]
+set options [wholeip::options $ip {20e-6 5e-3} $width]
+dict set options update [list still_after_rdy $freq $vibrating $settle $averaged $rdyLevel]
+if {[catch {segment::run [file join $dir segments] $deck $options} result]} { run::fail quiescent $result }
+if {![info exists ::tStill]} { run::fail quiescent "RDY never rose" }
+set record [dict get $result record]
+set times [measure::column $record time]
+set from [expr {$::tStill + $settle}]
+set to [lindex $times end]
+
+lassign [wholeip::sequence $record $ip $freq $width $::tStill] sequence faults
+if {[catch {
+    lassign [measure::extremes $times [measure::column $record v(xip.mode2_vs)] $from $to] modeLow modeHigh
+    set vs [measure::average_product $times [measure::column $record v(vs)] [lrepeat [llength $times] 1.0] $from $to]
+    set current [measure::average_product $times [measure::column $record i(vhold)] [lrepeat [llength $times] 1.0] $from $to]
+} message]} { run::fail quiescent $message }
+if {$modeLow < 0.5 * $vs} { lappend faults [format "the IP left mode 2 while still (MODE2_VS down to %.2f V)" $modeLow] }
+
+puts "segments = [dict get $result segments]"
+puts "tries = [dict get $result tries]"
+puts "windows = [dict get $result windows]"
+puts "steps = [dict get $result steps]"
+puts [format "cpu_s = %.1f" [dict get $result cpu]]
+puts "verified: [dict get $result verified]"
+puts "pulses per half period after mode 2: [dict get $sequence pulses_per_half_period]"
+puts "pulse widths (us): [dict get $sequence pulse_widths_us]"
+puts [format "t_still_s = %.6f" $::tStill]
+# the holding source sinks current from the storage when the IP draws, so its current is negative then
+puts [format "p_q_uw = %.4f" [expr {-1e6 * $current * $vs}]]
+if {[llength $faults]} {
+    foreach fault $faults { puts stderr "quiescent: $fault" }
+    exit 1
+}

@@ -1,0 +1,111 @@
+# Where the whole IP takes its decisions, for the segment stepper: the node that leads each decision,
+# the phase of short steps it needs, and the states that keep the steps short; and the checks that the
+# circuit did its job
+
+namespace eval wholeip {}
+
+# The instance name of the top in a deck, or "" for a deck without it
+proc wholeip::instance {deckText} {
+    foreach line [split $deckText \n] {
+        if {[regexp -nocase {^\s*(x\S+)\s.*\sgh_top\s*$} $line -> name]} { return [string tolower $name] }
+    }
+    return ""
+}
+
+# Stepper options for a deck whose top is instance ip. long: ceiling and length of the long steps;
+# width: the pulse generator's width at the deck's code, which each pulse must keep within 5 %
+proc wholeip::options {ip {long {20e-6 5e-3}} {width ""}} {
+    lassign $long ceiling length
+    set phases [dict create \
+        long  [list ceiling $ceiling length $length watch {zcd_p zcd_n rdy}] \
+        edge  {step 2e-9 length 3e-6} \
+        rdy   {step 10e-9 length 30e-6} \
+        pulse {ceiling 100e-9 length 30e-6 watch {pulse_end zcd_p zcd_n}} \
+        end   {step 2e-9 length 2.5e-6}]
+
+    # a detector edge follows its comparator by about 1.5 us, the pulse end its ramp by about 1.5 us
+    set enabled [list [list $ip.rdy_vs > 1.0]]
+    set watches [dict create \
+        zcd_p     [list when [list $ip.xzcd.cmp_p > 0.1] rest 0.05 phase edge if $enabled] \
+        zcd_n     [list when [list $ip.xzcd.cmp_n > 0.1] rest 0.05 phase edge if $enabled] \
+        rdy       [list when [list $ip.xldo.y > 0.15] rest 0.05 phase rdy] \
+        pulse_end [list when [list $ip.xpulsegen.vc > 0.5] rest 0.1 phase end]]
+
+    set modes [list \
+        [list [list [list $ip.pulse > 0.6]] pulse] \
+        [list [list [list $ip.xzcd.cmp_p > 0.1] [list $ip.xzcd.idle_p > 0.6]] edge] \
+        [list [list [list $ip.xzcd.cmp_n > 0.1] [list $ip.xzcd.idle_n > 0.6]] edge]]
+
+    set options [dict create phases $phases watches $watches modes $modes \
+        save [list $ip.pulse $ip.xsshi.a $ip.xsshi.cs] \
+        verify [list edge [list [list v($ip.start) 0.6] [list v($ip.pulse) 0.6]]]]
+    if {$width ne ""} {
+        dict set options group [list edge end [list wholeip::check_pulse $ip $width] {edge pulse end}]
+    }
+    return $options
+}
+
+# One decision from a detector edge to the pulse's end: a single whole pulse within 5 % of its width,
+# and the switch's latch back at rest. Returns "" or what went wrong.
+proc wholeip::check_pulse {ip width record} {
+    set times [measure::column $record time]
+    if {[catch {measure::pulses $times [measure::column $record v($ip.pulse)] 0.6} pulses]} { return $pulses }
+    if {[llength $pulses] != 1} { return "[llength $pulses] pulses" }
+    lassign [lindex $pulses 0] rise fall
+    set measured [expr {$fall - $rise}]
+    if {abs($measured - $width) > 0.05 * $width} {
+        return [format "a pulse of %.3f us where the pulse generator gives %.3f us" [expr {$measured * 1e6}] [expr {$width * 1e6}]]
+    }
+    set rest [expr {[lindex [measure::column $record v($ip.xsshi.a)] end] - [lindex [measure::column $record v($ip.xsshi.cs)] end]}]
+    if {$rest < 1.0} { return [format "the switch latch is not at rest after the pulse (a %.2f V over the common source)" $rest] }
+    return ""
+}
+
+# The circuit did its job over a record: MODE2_VS after LINKOFF_VS, one pulse in each half period of the
+# transducer current after mode 2 begins (up to until, or the record's end), each within 5 % of width,
+# and the switch latch at rest after each. Returns a dict of figures and a list of faults.
+proc wholeip::sequence {record ip freq width {until ""}} {
+    set times [measure::column $record time]
+    set faults {}
+    set figures [dict create]
+    set link [measure::crossings $times [measure::column $record v($ip.linkoff_vs)] 0.7]
+    set mode [measure::crossings $times [measure::column $record v($ip.mode2_vs)] 0.7]
+    set linkRise [lsearch -inline -index 1 $link rise]
+    set modeRise [lsearch -inline -index 1 $mode rise]
+    if {$modeRise eq ""} {
+        lappend faults "MODE2_VS never rose"
+        return [list $figures $faults]
+    }
+    set tMode [lindex $modeRise 0]
+    dict set figures t_mode2_s $tMode
+    if {$linkRise eq "" || [lindex $linkRise 0] > $tMode} { lappend faults "MODE2_VS rose before LINKOFF_VS" }
+
+    set pulses [measure::pulses $times [measure::column $record v($ip.pulse)] 0.6]
+    set starts [lmap pulse $pulses {lindex $pulse 0}]
+    set half [expr {0.5 / $freq}]
+    if {$until eq ""} { set until [lindex $times end] }
+    set counts [measure::per_half_period $starts $half $tMode $until]
+    dict set figures pulses_per_half_period $counts
+    set index 0
+    foreach n $counts {
+        if {$n != 1} { lappend faults "$n pulses in half period $index after mode 2 began" }
+        incr index
+    }
+    set widths {}
+    foreach pulse $pulses {
+        lassign $pulse rise fall
+        lappend widths [format %.3f [expr {($fall - $rise) * 1e6}]]
+        if {abs(($fall - $rise) - $width) > 0.05 * $width} {
+            lappend faults [format "the pulse at %.6f s lasts %.3f us, the pulse generator gives %.3f us" \
+                $rise [expr {($fall - $rise) * 1e6}] [expr {$width * 1e6}]]
+        }
+        set after [expr {$fall + 2e-6}]
+        if {$after < [lindex $times end]} {
+            set rest [expr {[measure::value_at $times [measure::column $record v($ip.xsshi.a)] $after] \
+                - [measure::value_at $times [measure::column $record v($ip.xsshi.cs)] $after]}]
+            if {$rest < 1.0} { lappend faults [format "the switch latch is not at rest 2 us after the pulse at %.6f s" $rise] }
+        }
+    }
+    dict set figures pulse_widths_us $widths
+    return [list $figures $faults]
+}
