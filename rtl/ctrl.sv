@@ -1,6 +1,7 @@
 // Mode sequencer and flip trigger of the rectifier, with no clock: every register is clocked by the event it
-// waits for, and every register is held reset while Rdy is low. Rdy opens the links at once (LINKOFF) and the
-// first zero-crossing event after it closes the mode switches (MODE2). In mode 2 a rising edge of ZP or ZN sets
+// waits for, and every register is held reset while Rdy is low. Rdy opens the links at once (LINKOFF), and the
+// first sign change of the slope after it, a rising edge of one detector output once the other has risen,
+// closes the mode switches (MODE2). In mode 2 a rising edge of ZP or ZN while the other output is low sets
 // START, and the pulse generator's own start (DONE low) clears it, so one edge gives one pulse.
 module ctrl (
     input  logic rdy,
@@ -12,20 +13,28 @@ module ctrl (
     output logic linkoff
 );
 
-    logic syn;
+    logic rose_p;
+    logic rose_n;
     logic arm_n;
     logic trigger_p;
     logic trigger_n;
 
-    // mode 2 entry on the first event after Rdy
-    assign syn = zp | zn;
+    // detector edges since Rdy
+    // The level an output takes when the detector is enabled shows up as a first edge, so an edge counts
+    // towards MODE2 only once the other output has also risen.
+    always_ff @(posedge zp or negedge rdy) begin
+        if (!rdy) rose_p <= 1'b0;
+        else rose_p <= 1'b1;
+    end
+
+    always_ff @(posedge zn or negedge rdy) begin
+        if (!rdy) rose_n <= 1'b0;
+        else rose_n <= 1'b1;
+    end
 
     // Rdy low clears MODE2 at once. The pulse generator is reset by the same Rdy, so a running pulse ends
     // together with MODE2 and waiting for DONE would add nothing.
-    always_ff @(posedge syn or negedge rdy) begin
-        if (!rdy) mode2 <= 1'b0;
-        else mode2 <= 1'b1;
-    end
+    assign mode2 = rose_p & rose_n;
 
     // links stay open until the switches have opened
     assign linkoff = rdy | mode2;
@@ -33,14 +42,16 @@ module ctrl (
     // one pulse per zero crossing, none while a pulse runs
     assign arm_n = rdy & mode2 & done;
 
+    // An edge while the other output is high is a common move of the pins, as at the hand-over, so it
+    // leaves the trigger clear.
     always_ff @(posedge zp or negedge arm_n) begin
         if (!arm_n) trigger_p <= 1'b0;
-        else trigger_p <= 1'b1;
+        else trigger_p <= !zn;
     end
 
     always_ff @(posedge zn or negedge arm_n) begin
         if (!arm_n) trigger_n <= 1'b0;
-        else trigger_n <= 1'b1;
+        else trigger_n <= !zp;
     end
 
     assign start = trigger_p | trigger_n;

@@ -48,6 +48,9 @@ module tb_ctrl;
     realtime rdy_rise = -1.0;
     realtime linkoff_rise = -1.0;
     realtime detector_edge = -1.0;
+    bit clean_edge = 1'b0;
+    bit zp_rose = 1'b0;
+    bit zn_rose = 1'b0;
 
     task automatic check(input bit ok, input string what);
         checks++;
@@ -62,6 +65,10 @@ module tb_ctrl;
         else zn = level;
     endtask
 
+    function automatic bit mode2_due();
+        return rdy === 1'b1 && zp_rose && zn_rose;
+    endfunction
+
     // mode sequence
     always @(posedge rdy) begin
         rdy_rise = $realtime;
@@ -72,20 +79,37 @@ module tb_ctrl;
 
     always @(posedge linkoff) linkoff_rise = $realtime;
 
+    always @(rdy) begin
+        if (rdy !== 1'b1) begin
+            zp_rose = 1'b0;
+            zn_rose = 1'b0;
+        end
+    end
+
     always @(posedge mode2) begin
         check(rdy === 1'b1, "MODE2 rose while RDY was low");
         check(linkoff === 1'b1 && linkoff_rise < $realtime, "MODE2 rose before LINKOFF");
-        check(detector_edge == $realtime && detector_edge > rdy_rise,
-              "MODE2 rose without a detector event after RDY");
+        check(detector_edge == $realtime && detector_edge > rdy_rise && zp_rose && zn_rose,
+              "MODE2 rose without a sign change of the detector after RDY");
     end
 
-    always @(posedge zp or posedge zn) begin
+    // A level an output holds when RDY rises is no edge, and MODE2 needs an edge of each output since RDY.
+    task automatic detector_rose(input bit positive);
+        bit due;
         detector_edge = $realtime;
-        if (rdy === 1'b1 && !(zp === 1'b1 && zn === 1'b1)) begin
-            #(Settle);
-            check(mode2 === 1'b1, "MODE2 did not follow a detector event after RDY");
+        clean_edge = positive ? zn === 1'b0 : zp === 1'b0;
+        if (rdy === 1'b1) begin
+            if (positive) zp_rose = 1'b1;
+            else zn_rose = 1'b1;
         end
-    end
+        due = mode2_due();
+        #(Settle);
+        if (due) check(mode2 === 1'b1, "MODE2 did not rise at the first sign change after RDY");
+        else check(mode2 === 1'b0, "MODE2 rose before a sign change of the detector after RDY");
+    endtask
+
+    always @(posedge zp) detector_rose(1'b1);
+    always @(posedge zn) detector_rose(1'b0);
 
     // RDY low ends mode 2 at once, even while a pulse runs (DONE low)
     always @(negedge rdy) begin
@@ -103,6 +127,7 @@ module tb_ctrl;
         check(done === 1'b1, "START rose while a pulse ran");
         check(mode2 === 1'b1 && rdy === 1'b1, "START rose outside mode 2");
         check(detector_edge == $realtime, "START rose without a detector edge");
+        check(clean_edge, "START rose on a detector edge while the other output was high");
         #(pulsegen.fire_delay + 10.0);
         check(!(start === 1'b1 && done === 1'b1), "START stayed high with the pulse generator idle");
     end
@@ -124,6 +149,7 @@ module tb_ctrl;
                       "START, MODE2 or LINKOFF not low while RDY is low");
             end else begin
                 check(linkoff === 1'b1, "LINKOFF not high while RDY is high");
+                check(mode2 === mode2_due(), "MODE2 does not match the detector edges since RDY");
                 check(mode2 === 1'b0 || mode2 === 1'b1, "MODE2 unknown");
                 check(start === 1'b0 || start === 1'b1, "START unknown");
             end
@@ -148,12 +174,16 @@ module tb_ctrl;
                 spent += 300;
             end
             Ring: begin
-                #8000 detector(!positive, 1'b1);
+                #8000 detector(positive, 1'b0);
+                #100 detector(!positive, 1'b1);
                 #1000 detector(!positive, 1'b0);
-                spent += 9000;
+                #100 detector(positive, 1'b1);
+                spent += 9200;
             end
             HoldoffBlip: begin
-                #(pulsegen.fire_delay + pulsegen.width + pulsegen.holdoff / 2);
+                #(pulsegen.fire_delay + pulsegen.width + pulsegen.holdoff / 2 - 100);
+                detector(positive, 1'b0);
+                #100;
                 check(pulse === 1'b0 && done === 1'b0, {what, ": the blip missed the hold-off"});
                 detector(!positive, 1'b1);
                 #1000 detector(!positive, 1'b0);
@@ -164,6 +194,22 @@ module tb_ctrl;
         #(HalfPeriod - spent);
         check(pulsegen.shots - shots_before == expected,
               $sformatf("%s: %0d pulses, %0d expected", what, pulsegen.shots - shots_before, expected));
+    endtask
+
+    // An edge of one output while the other is high, as when both pins move at the hand-over. The edge
+    // output falls back, or with other_falls the other output falls and the edge output stays high.
+    task automatic common_move(input bit positive, input bit other_falls, input string what);
+        int shots_before;
+        shots_before = pulsegen.shots;
+        check((positive ? zn : zp) === 1'b1 && (positive ? zp : zn) === 1'b0,
+              {what, ": the other output was not high alone before the edge"});
+        #(ReleaseLead) detector(positive, 1'b1);
+        #2000;
+        if (other_falls) detector(!positive, 1'b0);
+        else detector(positive, 1'b0);
+        #(HalfPeriod - ReleaseLead - 2000);
+        check(pulsegen.shots == shots_before,
+              $sformatf("%s: %0d pulses, none expected", what, pulsegen.shots - shots_before));
     endtask
 
     // a positive event, then a negative one that follows the return of DONE by lag
@@ -206,22 +252,24 @@ module tb_ctrl;
         crossing(1, Plain, 0, "positive crossing below Rdy");
         crossing(0, Plain, 0, "negative crossing below Rdy");
 
-        // Rdy while ZN is high, so mode 2 waits for the ZP edge
+        // Rdy while ZN is high. That level is no edge, so the ZP edge is only the first one after RDY and
+        // mode 2 waits for the next ZN edge.
         #(300e3) rdy = 1'b1;
         #(1e6);
         check(mode2 === 1'b0 && start === 1'b0, "mode 2 entered with no event after RDY");
-        crossing(1, Plain, 0, "entry into mode 2");
+        crossing(1, Plain, 0, "first ZP edge after RDY, ZN high at RDY");
+        crossing(0, Plain, 0, "entry into mode 2");
         repeat (3) begin
-            crossing(0, Plain, 1, "negative crossing");
             crossing(1, Plain, 1, "positive crossing");
+            crossing(0, Plain, 1, "negative crossing");
         end
 
         // edges that the running pulse blanks
-        crossing(0, Chatter, 1, "negative crossing with a chattering detector");
-        crossing(1, Ring, 1, "positive crossing, ZN trips during the pulse");
-        crossing(0, HoldoffBlip, 1, "negative crossing, ZP trips in the hold-off");
-        crossing(1, Plain, 1, "positive crossing after a blanked edge");
-        crossing(0, Plain, 1, "negative crossing before the recovery cases");
+        crossing(1, Chatter, 1, "positive crossing with a chattering detector");
+        crossing(0, Ring, 1, "negative crossing, ZP trips during the pulse");
+        crossing(1, HoldoffBlip, 1, "positive crossing, ZN trips in the hold-off");
+        crossing(0, Plain, 1, "negative crossing after a blanked edge");
+        crossing(1, Plain, 1, "positive crossing before the recovery cases");
 
         // START while DONE recovers
         recovery(1.0, "ZN edge 1 ns after DONE returns");
@@ -229,6 +277,14 @@ module tb_ctrl;
         recovery(100.0, "ZN edge 100 ns after DONE returns");
         recovery(10e3, "ZN edge 10 us after DONE returns");
         crossing(1, Plain, 1, "positive crossing after the recovery cases");
+
+        // edges while the other output is high
+        common_move(0, 0, "ZN edge while ZP is high");
+        crossing(0, Plain, 1, "negative crossing after a ZN edge with ZP high");
+        common_move(1, 0, "ZP edge while ZN is high");
+        crossing(1, Plain, 1, "positive crossing after a ZP edge with ZN high");
+        common_move(0, 1, "ZN edge while ZP is high, ZP falls first");
+        crossing(1, Plain, 1, "positive crossing after ZN was left high");
 
         // RDY lost during a pulse
         shots_before = pulsegen.shots;
@@ -245,7 +301,9 @@ module tb_ctrl;
 
         // Rdy again while ZN is high
         #(1e3) rdy = 1'b1;
-        crossing(1, Plain, 0, "second entry into mode 2");
+        crossing(1, Plain, 0, "first ZP edge after the second RDY");
+        crossing(0, Plain, 0, "second entry into mode 2");
+        crossing(1, Plain, 1, "positive crossing in the second mode 2");
         crossing(0, Plain, 1, "negative crossing in the second mode 2");
 
         // RDY falls 1 ns after a detector edge, while START waits for the one-shot
@@ -259,20 +317,45 @@ module tb_ctrl;
 
         // a short dip of RDY between crossings
         rdy = 1'b1;
-        crossing(0, Plain, 0, "third entry into mode 2");
-        crossing(1, Plain, 1, "positive crossing in the third mode 2");
+        crossing(0, Plain, 0, "first ZN edge after the third RDY");
+        crossing(1, Plain, 0, "third entry into mode 2");
+        crossing(0, Plain, 1, "negative crossing in the third mode 2");
         #(100e3) rdy = 1'b0;
         #(2e3) rdy = 1'b1;
         #(1e6);
         check(mode2 === 1'b0, "MODE2 back after the RDY dip with no event");
+        crossing(1, Plain, 0, "first ZP edge after the RDY dip");
         crossing(0, Plain, 0, "entry after the RDY dip");
         crossing(1, Plain, 1, "positive crossing after the RDY dip");
         crossing(0, Plain, 1, "negative crossing after the RDY dip");
 
+        // The detector is enabled after RDY, and ZN takes its level mid-slope. It drops out once before the
+        // peak, the first ZP edge sets MODE2, and the jump of the pins at the hand-over lifts ZN while ZP
+        // is still high.
+        rdy = 1'b0;
+        zn = 1'b0;
+        #(HalfPeriod);
+        rdy = 1'b1;
+        #(150e3) zn = 1'b1;
+        #(300e3) zn = 1'b0;
+        #(1e3) zn = 1'b1;
+        #(600e3);
+        check(mode2 === 1'b0, "MODE2 on the level ZN took at enable");
+        shots_before = pulsegen.shots;
+        zn = 1'b0;
+        #(ReleaseLead + TripLag) zp = 1'b1;
+        #(1.4e3) zn = 1'b1;
+        #(2e3) zn = 1'b0;
+        #(HalfPeriod - ReleaseLead - TripLag - 3.4e3);
+        check(mode2 === 1'b1, "no MODE2 at the first peak after enable");
+        check(pulsegen.shots == shots_before, "a pulse at the entry or the hand-over after enable");
+        crossing(0, Plain, 1, "negative crossing after the hand-over");
+        crossing(1, Plain, 1, "positive crossing after the hand-over");
+
         // storage under the falling threshold
         rdy = 1'b0;
-        crossing(1, Plain, 0, "positive crossing after the last RDY fall");
         crossing(0, Plain, 0, "negative crossing after the last RDY fall");
+        crossing(1, Plain, 0, "positive crossing after the last RDY fall");
 
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
