@@ -7,7 +7,7 @@ set load 0.010
 # The controller has no clock, so ZP and ZN stand in as 10 ns clocks. Zero crossings come at most 400 times
 # a second and DONE's hold-off is 0.25 us, so a 10 ns period is far shorter than any real interval and bounds
 # the event rate with a wide margin. Both clocks share one waveform, which also covers the case of ZP and ZN
-# rising together. MODE2's register sees both, through the OR gate on its clock.
+# rising together. Each clocks one of the two registers that set MODE2 and one trigger register.
 create_clock -name zp -period $period [get_ports zp]
 create_clock -name zn -period $period [get_ports zn]
 set_clock_uncertainty 0.1 [all_clocks]
@@ -17,6 +17,13 @@ set_clock_uncertainty 0.1 [all_clocks]
 # LINKOFF each drive a level shifter (MODE2 also the one-shot), and START the one-shot, 10 fF each.
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [all_inputs]
 set_load $load [all_outputs]
+
+# Cross reads
+# Each trigger register reads the other detector output as a level, which in the circuit settles microseconds
+# before the edge. When both rise together, a delay on that input does not remove the race but only moves
+# its window, so these two paths are not timed.
+set_false_path -from [get_ports zn] -to [get_clocks zp]
+set_false_path -from [get_ports zp] -to [get_clocks zn]
 
 # Asynchronous resets
 # RDY and DONE clear the registers asynchronously. Their release is timed for recovery and removal against
