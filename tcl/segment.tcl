@@ -80,11 +80,23 @@ proc segment::inductors {circuit} {
     return $names
 }
 
-# Does {node op value} hold in a state (missing nodes read as zero)?
-proc segment::holds {term state} {
-    lassign $term node op value
+# A node's voltage in a state, missing nodes at zero
+proc segment::voltage {state node} {
     set node [string tolower $node]
-    set v [expr {[dict exists $state $node] ? [dict get $state $node] : 0.0}]
+    return [expr {[dict exists $state $node] ? [dict get $state $node] : 0.0}]
+}
+
+# The level of a term {node op value ?reference?} in a state: value, or value above the reference node
+proc segment::level {term state} {
+    lassign $term node op value reference
+    return [expr {$reference eq "" ? $value : $value + [voltage $state $reference]}]
+}
+
+# Does {node op value ?reference?} hold in a state?
+proc segment::holds {term state} {
+    lassign $term node op
+    set value [level $term $state]
+    set v [voltage $state $node]
     switch -- $op {
         > { return [expr {$v > $value}] }
         < { return [expr {$v < $value}] }
@@ -241,17 +253,18 @@ proc segment::add {totalsName result} {
 
 # Run a composed whole-IP deck in segments. The options dict holds:
 #   phases   name -> {ceiling S | step S} length S ?watch {names}?   (step: breakpoints, a short-step window)
-#   watches  name -> {when {node op value} rest value phase name ?if {terms}?}: pauses a segment when its
-#            node passes the value coming from the rest side, and the named phase follows; it is armed
+#   watches  name -> {when {node op value ?reference?} rest value phase name ?if {terms}?}: pauses a
+#            segment when its node passes the value (above the reference node's voltage at the segment's
+#            start, if one is named) coming from the rest side, and the named phase follows; it is armed
 #            again once the node is back past rest, and only while its if terms hold at the segment's start
 #   modes    ordered list of {terms phase}: after each segment the first whose terms all hold in the
-#            state picks the next phase; otherwise "long" (terms are {node op value})
+#            state picks the next phase; otherwise "long" (terms are {node op value ?reference?})
 #   windows  most short-step windows in a row before the run is given up
 #   tstop    absolute end (default: the deck's tran)
 #   update   command called with the state (node voltages) and the time after each segment; it may
 #            return a dict with tstop, and with params (name -> value) for the segments that follow
-#   verify   {phase nodes}: the first segment of that phase is run again at half its step, and the
-#            crossings of each node {name threshold} must agree
+#   verify   {phase nodes}: the first segment of that phase in which the nodes {name threshold} cross
+#            is run again at half its step, and their crossings must agree
 #   save     more nodes to keep in every segment's record
 #   from     {time state currents}: start from a state file of an earlier run, in place of the deck's own
 #            initial conditions
@@ -273,12 +286,18 @@ proc segment::run {dir deckText options} {
     set tstop [expr {[dict exists $options tstop] ? [dict get $options tstop] : [dict get $plan tstop]}]
     set windowLimit [expr {[dict exists $options windows] ? [dict get $options windows] : 20}]
     set watched {}
-    dict for {name watch} $watches { lappend watched [lindex [dict get $watch when] 0] }
+    dict for {name watch} $watches {
+        lappend watched [lindex [dict get $watch when] 0]
+        if {[lindex [dict get $watch when] 3] ne ""} { lappend watched [lindex [dict get $watch when] 3] }
+    }
     dict for {name watch} $watches {
         if {[dict exists $watch if]} { foreach term [dict get $watch if] { lappend watched [lindex $term 0] } }
     }
     foreach mode $modes {
-        foreach term [lindex $mode 0] { lappend watched [lindex $term 0] }
+        foreach term [lindex $mode 0] {
+            lappend watched [lindex $term 0]
+            if {[lindex $term 3] ne ""} { lappend watched [lindex $term 3] }
+        }
     }
     if {[dict exists $options save]} { lappend watched {*}[dict get $options save] }
     if {[dict exists $options verify]} {
@@ -315,7 +334,7 @@ proc segment::run {dir deckText options} {
         set length [expr {min([dict get $settings length], $tstop - $t)}]
         set step [expr {[dict exists $settings step] ? [dict get $settings step] : 0}]
         set ceiling [expr {$step > 0 ? $step : [dict get $settings ceiling]}]
-        if {[llength $group] && $phase eq [lindex $group 0] && $fine == 1.0} {
+        if {[llength $group] && $phase eq [lindex $group 0] && [llength $mark] == 0} {
             set mark [list [llength $accepted] $t $start $state $currents]
         } elseif {[llength $mark] && [lsearch -exact [lindex $group 3] $phase] < 0} {
             # the decision went another way than through its last phase (an edge with no pulse)
@@ -340,12 +359,13 @@ proc segment::run {dir deckText options} {
         set stops {}
         foreach name [expr {[dict exists $settings watch] ? [dict get $settings watch] : {}}] {
             set watch [dict get $watches $name]
-            lassign [dict get $watch when] node op value
+            lassign [dict get $watch when] node op - reference
             if {[dict exists $watch if] && ![all_hold [dict get $watch if] $state]} continue
             if {![holds [dict get $watch when] $state]} {
-                lappend stops [list $name $node $op $value]
+                lappend stops [list $name $node $op [level [dict get $watch when] $state]]
             } else {
-                lappend stops [list rest:$name $node [expr {$op eq ">" ? "<" : ">"}] [dict get $watch rest]]
+                set rest [level [list $node $op [dict get $watch rest] $reference] $state]
+                lappend stops [list rest:$name $node [expr {$op eq ">" ? "<" : ">"}] $rest]
             }
         }
 
@@ -500,17 +520,24 @@ proc segment::rescue {dir plan name try t start currents ceiling step stopLocal 
     return $answer
 }
 
-# The first window of a phase once more at half its step; its crossings of each node must agree with the
-# window as run. Returns a line that says so, or raises an error.
+# A window of a phase once more at half its step; the crossings of each node must agree with the window
+# as run. Returns a line that says so, "" for a window in which no node crosses (not run again), or raises
+# an error.
 proc segment::verify {dir plan name t start currents step length stops folder nodes totalsName} {
     upvar 1 $totalsName totals
+    set first [measure::read_raw [file join $folder segment.raw]]
+    set any 0
+    foreach item $nodes {
+        lassign $item node threshold
+        incr any [llength [measure::crossings [measure::column $first time] [measure::column $first $node] $threshold]]
+    }
+    if {$any == 0} { return "" }
     set sub [file join $dir ${name}_half]
     set half [expr {$step / 2.0}]
     set result [ngspice $sub [deck $plan $t $start $currents $half $half $length $stops 0]]
     add totals $result
     dict incr totals windows
     if {[dict get $result status] eq "failed"} { error "segment $name at half step: [dict get $result message]" }
-    set first [measure::read_raw [file join $folder segment.raw]]
     set second [measure::read_raw [file join $sub segment.raw]]
     set tolerance [expr {max(20 * $step, 0.01 * $length)}]
     set edges 0

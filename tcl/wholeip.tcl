@@ -14,33 +14,52 @@ proc wholeip::instance {deckText} {
 
 # Stepper options for a deck whose top is instance ip. long: ceiling and length of the long steps;
 # width: the pulse generator's width at the deck's code, which each pulse must keep within 5 %
+#
+# A detector's comparator output (cmp) creeps up over microseconds to tens of microseconds as the slope of
+# VP - VN turns, and its idle node, resting at VS, falls to the trip in about half a microsecond once it
+# has sagged 0.1 V; the edge then runs through the controller, the one-shot and the switch driver in
+# nanoseconds. So cmp at 0.1 V starts medium steps and idle 0.1 V under VS a window of 2 ns steps. The one-shot's ramp (vc) reaches
+# VREF 1 to 3 us after 0.5 V, and 2 ns steps hold until PULSE has fallen and the driver has settled. An
+# idle node recharges through a few nA and is taken in 10 ns steps while it passes its inverter.
 proc wholeip::options {ip {long {20e-6 5e-3}} {width ""}} {
     lassign $long ceiling length
     set phases [dict create \
-        long  [list ceiling $ceiling length $length watch {zcd_p zcd_n rdy}] \
-        edge  {step 2e-9 length 3e-6} \
-        rdy   {step 10e-9 length 30e-6} \
-        pulse {ceiling 100e-9 length 30e-6 watch {pulse_end zcd_p zcd_n}} \
-        end   {step 2e-9 length 2.5e-6}]
+        long     [list ceiling $ceiling length $length watch {zcd_p zcd_n reset_p reset_n rdy}] \
+        approach {ceiling 50e-9 length 50e-6 watch {near_p near_n}} \
+        edge     {step 2e-9 length 3e-6} \
+        pulse    {ceiling 50e-9 length 40e-6 watch {pulse_end near_p near_n}} \
+        end      {step 2e-9 length 5e-6 watch {pulse_fall}} \
+        tail     {step 2e-9 length 1e-6} \
+        reset    {step 10e-9 length 10e-6} \
+        rdy      {step 10e-9 length 30e-6}]
 
-    # a detector edge follows its comparator by about 1.5 us, the pulse end its ramp by about 1.5 us
     set enabled [list [list $ip.rdy_vs > 1.0]]
-    set watches [dict create \
-        zcd_p     [list when [list $ip.xzcd.cmp_p > 0.1] rest 0.05 phase edge if $enabled] \
-        zcd_n     [list when [list $ip.xzcd.cmp_n > 0.1] rest 0.05 phase edge if $enabled] \
-        rdy       [list when [list $ip.xldo.y > 0.15] rest 0.05 phase rdy] \
-        pulse_end [list when [list $ip.xpulsegen.vc > 0.5] rest 0.1 phase end]]
+    set watches [dict create]
+    foreach side {p n} {
+        dict set watches zcd_$side [list when [list $ip.xzcd.cmp_$side > 0.1] rest 0.05 phase approach if $enabled]
+        dict set watches near_$side [list when [list $ip.xzcd.idle_$side < -0.1 vs] rest -0.02 phase edge if $enabled]
+        dict set watches reset_$side [list when [list $ip.xzcd.idle_$side > 0.35] rest 0.1 phase reset if $enabled]
+    }
+    dict set watches rdy [list when [list $ip.xldo.y > 0.15] rest 0.05 phase rdy]
+    dict set watches pulse_end [list when [list $ip.xpulsegen.vc > 0.5] rest 0.1 phase end]
+    dict set watches pulse_fall [list when [list $ip.pulse < 0.6] rest 0.9 phase tail]
 
+    # a state in the middle of a decision keeps its short steps
     set modes [list \
-        [list [list [list $ip.pulse > 0.6]] pulse] \
-        [list [list [list $ip.xzcd.cmp_p > 0.1] [list $ip.xzcd.idle_p > 0.6]] edge] \
-        [list [list [list $ip.xzcd.cmp_n > 0.1] [list $ip.xzcd.idle_n > 0.6]] edge]]
+        [list [list [list $ip.pulse > 0.6] [list $ip.xpulsegen.vc > 0.5]] end] \
+        [list [list [list $ip.pulse > 0.6]] pulse]]
+    foreach side {p n} {
+        lappend modes [list [list [list $ip.xzcd.cmp_$side > 0.35] [list $ip.xzcd.idle_$side < -0.1 vs] \
+            [list $ip.xzcd.idle_$side > 0.6]] edge]
+        lappend modes [list [list [list $ip.xzcd.cmp_$side > 0.1] [list $ip.xzcd.idle_$side > 0.6]] approach]
+        lappend modes [list [list [list $ip.xzcd.idle_$side > 0.35] [list $ip.xzcd.idle_$side < 0.9]] reset]
+    }
 
-    set options [dict create phases $phases watches $watches modes $modes \
+    set options [dict create phases $phases watches $watches modes $modes windows 40 \
         save [list $ip.pulse $ip.xsshi.a $ip.xsshi.cs] \
         verify [list edge [list [list v($ip.start) 0.6] [list v($ip.pulse) 0.6]]]]
     if {$width ne ""} {
-        dict set options group [list edge end [list wholeip::check_pulse $ip $width] {edge pulse end}]
+        dict set options group [list edge tail [list wholeip::check_pulse $ip $width] {approach edge pulse end tail}]
     }
     return $options
 }
