@@ -375,6 +375,9 @@ proc segment::run {dir deckText options} {
         set result [ngspice $folder [deck $plan $t $start $currents $ceiling $step $length $stops 0]]
         add totals $result
 
+        if {[dict get $result status] eq "failed" && ![string match "timestep too small*" [dict get $result message]]} {
+            error [format "segment %s (%s from %.9g s): %s" $name $phase $t [dict get $result message]]
+        }
         if {[dict get $result status] eq "failed"} {
             set stopAt [expr {$t + [dict get $result time]}]
             set reason [dict get $result message]
