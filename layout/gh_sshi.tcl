@@ -54,6 +54,9 @@ draw::resistor_chain RPB rhigh 586.0 2.0 46 80
 # reset from HOLD while VDD is not good
 draw::device MNBH sg13_hv_nmos 684.0 0.0 w 1 l 0.45 nf 1 guard 1
 
+# LX snubber resistor, two 19.5 um segments
+draw::resistor_chain RSN rppd 690.0 2.0 2 19.5
+
 # connections
 foreach {net side name term} {
     LX   low  MA_a D    LX   low  MA_b D    LX   low  MCL S     LX   low  MCH S
@@ -91,6 +94,7 @@ foreach {net side name term} {
     ab   high CAB C1    cs   low  CAB C2
     cs   low  MCS D     cs   high MCS G     GND  low  MCS S     GND  low  MCS B
     bst  high RPA_0 R1  a    high RPA_45 R1  ab   high RPB_0 R1  cs   high RPB_45 R1
+    snub high RSN_0 R1  GND  high RSN_1 R1
 } {
     draw::connect $net $side $name $term
 }
@@ -100,10 +104,12 @@ foreach {net side name term} {
 set resistors {RR}
 for {set k 0} {$k < 10} {incr k} { lappend resistors RP_$k }
 for {set k 0} {$k < 46} {incr k} { lappend resistors RPA_$k RPB_$k }
-draw::wire {GND cs LX VN VS bst g vr VDD a ab na nb pulse_b x y} \
-    {g a ab x y VS GND bst pulse_in pulse_b PULSE cs HOLD} \
+lappend resistors RSN_0 RSN_1
+draw::wire {GND cs LX VN VS bst g vr VDD a ab na nb pulse_b x y snub} \
+    {g a ab x y VS GND bst pulse_in pulse_b PULSE cs HOLD snub} \
     {LX VN PULSE VDD VS GND HOLD} \
     {LX 12.0 VN 12.0 cs 12.0 GND 6.0 VS 6.0 bst 2.0 g 2.0} $resistors
 
-# bootstrap capacitor: 64 units of 25 um, 40000 um2 in all
+# bootstrap capacitor: 64 units of 25 um, 40000 um2 in all; the LX snubber's 9 units beside it
 draw::cap_array CB 0.0 [expr {[draw::low_edge] - 6.0}] 8 8 25 bst cs
+draw::cap_array CSN 224.0 [expr {[draw::low_edge] - 6.0}] 3 3 25 LX snub

@@ -174,3 +174,11 @@ C {lab_pin.sym} 2760 40 0 0 {name=l106 lab=HOLD}
 C {lab_pin.sym} 2800 70 0 1 {name=l107 lab=GND}
 C {lab_pin.sym} 2800 40 0 1 {name=l108 lab=GND}
 T {reset from HOLD while VDD is not good, since pulse_b needs VDD} 2840 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3040 40 0 0 {name=CSN model=cap_cmim w=75u l=75u m=1 spiceprefix=X}
+C {lab_pin.sym} 3040 10 0 1 {name=l109 lab=LX}
+C {lab_pin.sym} 3040 70 0 1 {name=l110 lab=snub}
+T {LX snubber, about 8 pF: the pulse ends with up to a few mA left in the inductor, and LX then rang with the pins' few pF at about 4 MHz for tens of us; it costs under 0.1 uW} 3080 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3300 40 0 0 {name=RSN w=0.5u l=19.5u model=rppd body=GND spiceprefix=X b=1 m=1}
+C {lab_pin.sym} 3300 10 0 1 {name=l111 lab=snub}
+C {lab_pin.sym} 3300 70 0 1 {name=l112 lab=GND}
+T {about 20 kOhm, near the square root of L over the pin's own capacitance, so the ring dies in one cycle} 3340 -20 0 0 0.2 0.2 {}
