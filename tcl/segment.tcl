@@ -44,13 +44,27 @@ proc segment::split_deck {text} {
         }
     }
     if {$tran eq ""} { error "segment: the deck has no tran line in its control block" }
+
+    # a deck's own pauses end the whole run, not a segment
+    set ends {}
+    set kept {}
+    foreach line $pre {
+        if {[regexp -nocase {^\s*stop\s+when\s+v\(([^)]+)\)\s*([<>])\s*(\S+)\s*$} $line -> node op value]} {
+            lappend ends [list [string tolower $node] $op [number $value]]
+        } elseif {[regexp -nocase {^\s*stop\s} $line]} {
+            error "segment: '[string trim $line]' is not a pause the stepper can carry (stop when v(node) > or < value)"
+        } else {
+            lappend kept $line
+        }
+    }
+    set pre $kept
     set words [regexp -all -inline {\S+} $tran]
     set fields [lsearch -all -inline -not -exact [lrange $words 1 end] uic]
     if {[llength $fields] < 2} { error "segment: '$tran' gives no stop time" }
     if {[llength $fields] >= 3 && [number [lindex $fields 2]] != 0} { error "segment: a tran start time is not supported" }
     set tmax [expr {[llength $fields] >= 4 ? [number [lindex $fields 3]] : [number [lindex $fields 0]]}]
     return [dict create circuit $circuit pre $pre post $post tstop [number [lindex $fields 1]] tmax $tmax \
-        uic [expr {[lsearch -exact $words uic] >= 0}]]
+        uic [expr {[lsearch -exact $words uic] >= 0}] ends $ends]
 }
 
 # Node voltages of a wrnodev file, keyed by lower-case node name
@@ -306,6 +320,7 @@ proc segment::run {dir deckText options} {
             lappend watched $node
         }
     }
+    foreach end [dict get $plan ends] { lappend watched [lindex $end 0] }
     dict set plan watched [lsort -unique [string tolower $watched]]
 
     set t 0.0
@@ -367,6 +382,12 @@ proc segment::run {dir deckText options} {
                 set rest [level [list $node $op [dict get $watch rest] $reference] $state]
                 lappend stops [list rest:$name $node [expr {$op eq ">" ? "<" : ">"}] $rest]
             }
+        }
+
+        set index 0
+        foreach end [dict get $plan ends] {
+            if {![holds $end $state]} { set stops [linsert $stops 0 [list end:$index {*}$end]] }
+            incr index
         }
 
         incr count
@@ -443,7 +464,10 @@ proc segment::run {dir deckText options} {
         }
 
         set stop [dict get $result stop]
-        if {$stop ne "" && ![string match rest:* $stop]} {
+        if {[string match end:* $stop]} {
+            say [format "segment %s: the deck's own pause at %.9g s ends the run" $name $t]
+            break
+        } elseif {$stop ne "" && ![string match rest:* $stop]} {
             set phase [dict get $watches $stop phase]
         } else {
             set phase [pick $modes $state]
