@@ -21,7 +21,9 @@ Crdy rdy 0 5f
 .option method=gear reltol=1e-4
 .control
 save v(vs) v(vdd) v(rdy)
-tran 10u 44m
+
+* Rdy now decides within a few microseconds; with 10 us steps the slow corner stopped at the rising decision
+tran 10u 44m 0 2u
 
 * RDY is a VDD-level output, so it is read at half of VDD
 let rdy_rel = v(rdy) / v(vdd)

@@ -317,32 +317,24 @@ C {sg13g2_pr/cap_cmim.sym} 1200 2360 0 0 {name=CZ model=cap_cmim w=26e-6 l=26e-6
 C {lab_pin.sym} 1200 2330 0 1 {name=l9039 lab=Z}
 C {lab_pin.sym} 1200 2390 0 1 {name=l9040 lab=GND}
 T {1 pF, Z slews at 0.6 mV/us} 1260 2290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 2360 0 0 {name=MZBP l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 2330 0 1 {name=l9041 lab=HOLD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 2360 0 0 {name=MZBP l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 2330 0 1 {name=l9041 lab=VS}
 C {lab_pin.sym} 1480 2360 0 0 {name=l9042 lab=Z}
-C {lab_pin.sym} 1520 2390 0 1 {name=l9043 lab=VS}
+C {lab_pin.sym} 1520 2390 0 1 {name=l9043 lab=HP}
 C {lab_pin.sym} 1520 2360 0 1 {name=l9044 lab=VS}
-T {HOLD high while VDD is not good} 1560 2290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2620 0 0 {name=MZBN l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2590 0 1 {name=l9045 lab=HOLD}
+T {Schmitt trigger on the timer, HOLD high while VDD is not good. Long input devices hold the current to about 1 uA at 1.4 V while Z crosses (simulated alone)} 1560 2290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2620 0 0 {name=MZBN l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2590 0 1 {name=l9045 lab=HN}
 C {lab_pin.sym} -20 2620 0 0 {name=l9046 lab=Z}
 C {lab_pin.sym} 20 2650 0 1 {name=l9047 lab=GND}
 C {lab_pin.sym} 20 2620 0 1 {name=l9048 lab=GND}
-T {same size as MZBP} 60 2550 0 0 0.2 0.2 {}
+T {twice MZBP's W/L, so Z trips it at 0.79 V with VS at 1.4 V, near the 0.64 V of the inverter it replaced (simulated alone, tt)} 60 2550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 2620 0 0 {name=MYZ l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 2590 0 1 {name=l9049 lab=Y}
 C {lab_pin.sym} 280 2620 0 0 {name=l9050 lab=HOLD}
 C {lab_pin.sym} 320 2650 0 1 {name=l9051 lab=GND}
 C {lab_pin.sym} 320 2620 0 1 {name=l9052 lab=GND}
 T {Y also waits for VDD} 360 2550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 2620 0 0 {name=CY model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 600 2590 0 1 {name=l9053 lab=Y}
-C {lab_pin.sym} 600 2650 0 1 {name=l9054 lab=GND}
-T {1 pF, Y slews at 5 mV/us} 660 2550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 2620 0 0 {name=CCX model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 900 2590 0 1 {name=l9055 lab=CX}
-C {lab_pin.sym} 900 2650 0 1 {name=l9056 lab=GND}
-T {1 pF on the comparator output} 960 2550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2620 0 0 {name=MQP l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 2590 0 1 {name=l9057 lab=RDYVS}
 C {lab_pin.sym} 1180 2620 0 0 {name=l9058 lab=YB}
@@ -372,4 +364,50 @@ T {RDY held low from the VS domain, because MR1P cannot lift RDYB at low VDD} 66
 C {sg13g2_pr/cap_cmim.sym} 900 2880 0 0 {name=CVX model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 2850 0 1 {name=l9073 lab=VX}
 C {lab_pin.sym} 900 2910 0 1 {name=l9074 lab=GND}
-T {1 pF on the window comparator output, as on CX} 960 2810 0 0 0.2 0.2 {}
+T {1 pF, kept. VX only starts or clears the timer on Z, and the whole-IP run below Rdy stopped at its decision without it} 960 2810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2880 0 0 {name=MYS l=8u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2850 0 1 {name=l9075 lab=VS}
+C {lab_pin.sym} 1180 2880 0 0 {name=l9076 lab=IBIAS}
+C {lab_pin.sym} 1220 2910 0 1 {name=l9077 lab=YS}
+C {lab_pin.sym} 1220 2880 0 1 {name=l9078 lab=VS}
+T {40 nA boost into Y, so Y crosses its swing in 1.6 to 2.5 us. 20 nA gave 3.9 us at slow (simulated)} 1260 2810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 2880 0 0 {name=MYE l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 2850 0 1 {name=l9079 lab=YS}
+C {lab_pin.sym} 1480 2880 0 0 {name=l9080 lab=CX}
+C {lab_pin.sym} 1520 2910 0 1 {name=l9081 lab=YH}
+C {lab_pin.sym} 1520 2880 0 1 {name=l9082 lab=VS}
+T {boost on once the comparator reads ready, before Y moves} 1560 2810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 3140 0 0 {name=MYH l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3110 0 1 {name=l9083 lab=YH}
+C {lab_pin.sym} -20 3140 0 0 {name=l9084 lab=HOLD}
+C {lab_pin.sym} 20 3170 0 1 {name=l9085 lab=Y}
+C {lab_pin.sym} 20 3140 0 1 {name=l9086 lab=VS}
+T {no boost while HOLD holds Y low, so none flows before VDD is good} 60 3070 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 3140 0 0 {name=CYF model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 3110 0 1 {name=l9087 lab=Y}
+C {lab_pin.sym} 300 3170 0 1 {name=l9088 lab=CDG}
+T {20 fF from Y into the mirror gate. A move of Y pushes CX the same way, so the stage regenerates from its first millivolts. No DC path, so the thresholds stay (10 fF left a 4.3 us fall at fast, simulated)} 360 3070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 3140 0 0 {name=MZBP2 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 3110 0 1 {name=l9089 lab=HP}
+C {lab_pin.sym} 580 3140 0 0 {name=l9090 lab=Z}
+C {lab_pin.sym} 620 3170 0 1 {name=l9091 lab=HOLD}
+C {lab_pin.sym} 620 3140 0 1 {name=l9092 lab=VS}
+T {Schmitt output, pull-up} 660 3070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 3140 0 0 {name=MZBPF l=5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 3110 0 1 {name=l9093 lab=HP}
+C {lab_pin.sym} 880 3140 0 0 {name=l9094 lab=HOLD}
+C {lab_pin.sym} 920 3170 0 1 {name=l9095 lab=GND}
+C {lab_pin.sym} 920 3140 0 1 {name=l9096 lab=VS}
+T {feedback, 0.5/5 um for about 0.27 V of hysteresis at 1.4 V (simulated alone). HOLD turns in 0.1 to 0.6 us in rdy_decide} 960 3070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 3140 0 0 {name=MZBN2 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 3110 0 1 {name=l9097 lab=HOLD}
+C {lab_pin.sym} 1180 3140 0 0 {name=l9098 lab=Z}
+C {lab_pin.sym} 1220 3170 0 1 {name=l9099 lab=HN}
+C {lab_pin.sym} 1220 3140 0 1 {name=l9100 lab=GND}
+T {Schmitt output, pull-down} 1260 3070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 3140 0 0 {name=MZBNF l=5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 3110 0 1 {name=l9101 lab=VS}
+C {lab_pin.sym} 1480 3140 0 0 {name=l9102 lab=HOLD}
+C {lab_pin.sym} 1520 3170 0 1 {name=l9103 lab=HN}
+C {lab_pin.sym} 1520 3140 0 1 {name=l9104 lab=GND}
+T {same as MZBPF} 1560 3070 0 0 0.2 0.2 {}
