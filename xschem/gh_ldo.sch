@@ -392,7 +392,7 @@ C {lab_pin.sym} 620 3110 0 1 {name=l9089 lab=HP}
 C {lab_pin.sym} 580 3140 0 0 {name=l9090 lab=Z}
 C {lab_pin.sym} 620 3170 0 1 {name=l9091 lab=HOLD}
 C {lab_pin.sym} 620 3140 0 1 {name=l9092 lab=VS}
-T {Schmitt output, pull-up} 660 3070 0 0 0.2 0.2 {}
+T {Schmitt output, pull-up, 1/1 um as in the inverter it replaced} 660 3070 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 3140 0 0 {name=MZBPF l=5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 3110 0 1 {name=l9093 lab=HP}
 C {lab_pin.sym} 880 3140 0 0 {name=l9094 lab=HOLD}
@@ -404,7 +404,7 @@ C {lab_pin.sym} 1220 3110 0 1 {name=l9097 lab=HOLD}
 C {lab_pin.sym} 1180 3140 0 0 {name=l9098 lab=Z}
 C {lab_pin.sym} 1220 3170 0 1 {name=l9099 lab=HN}
 C {lab_pin.sym} 1220 3140 0 1 {name=l9100 lab=GND}
-T {Schmitt output, pull-down} 1260 3070 0 0 0.2 0.2 {}
+T {Schmitt output, pull-down, 1/1 um as in the inverter it replaced} 1260 3070 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 3140 0 0 {name=MZBNF l=5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 3110 0 1 {name=l9101 lab=VS}
 C {lab_pin.sym} 1480 3140 0 0 {name=l9102 lab=HOLD}
