@@ -6,7 +6,7 @@ The cold start at tt stops with "timestep too small" at 0.24706 s, at the Rdy de
 
 ## Attempts
 
-1. The probe's first wild iterate was in the Rdy comparator: `xldo.xmcpt` with its gate at -22.9 V after `xldo.xmct` drew 51 mA at a drain of -1.44 V (t = 0.247079 s). The comparator output CX and the decision node Y swung rail to rail within one 20 us step. We put 1 pF on CX and on Y (kept in the design as a deglitch, each slewing at about 5 mV/us). The comparator then decided over several steps, and the stop moved to the fan-out of RDY: the RDY shifter's input inverter (`xshift_rdy.xmiin`, drain at -11.2 V) and the controller's MODE2 flip-flop (`xctrl.x8.xp8`, gate at -63 V), 2 ms later.
+1. The probe's first wild iterate was in the Rdy comparator: `xldo.xmcpt` with its gate at -22.9 V after `xldo.xmct` drew 51 mA at a drain of -1.44 V (t = 0.247079 s). The comparator output CX and the decision node Y swung rail to rail within one 20 us step. We put 1 pF on CX and on Y (kept as a deglitch, each slewing at about 5 mV/us, until `gh_ldo-creeping-decisions.md` replaced them with positive feedback). The comparator then decided over several steps, and the stop moved to the fan-out of RDY: the RDY shifter's input inverter (`xshift_rdy.xmiin`, drain at -11.2 V) and the controller's MODE2 flip-flop (`xctrl.x8.xp8`, gate at -63 V), 2 ms later.
 2. RDY is now decided in the VS domain with VDD in its window, the detector enable comes straight from the LDO, and the two remaining shifters are held from the VS domain until VDD is good (see `gh_ldo-rdy-before-vdd.md` and `gh_levelshift-floating-inputs.md`). The stop stayed at the RDY edge, now first in the LINKOFF shifter's latch (`xshift_link.xmpx`, gate at -341 V).
 3. As a test of whether slower edges would carry it, the MODE2 and LINKOFF shifter inputs and the controller's RDY input were fed through 100 us filters (ideal parts in a hand-run netlist only). The stop stayed at the same instant, in the controller's MODE2 flip-flop (`xctrl.x8.xp8`, gate at -23 V). With the detector held off as well, the first wild iterate was again in that flip-flop's reset path (`xctrl.x8.xn13`, drain at -35 V) and then in the LINKOFF shifter's latch.
 
