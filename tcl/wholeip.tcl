@@ -24,7 +24,7 @@ proc wholeip::instance {deckText} {
 proc wholeip::options {ip {long {20e-6 5e-3}} {width ""}} {
     lassign $long ceiling length
     set phases [dict create \
-        long     [list ceiling $ceiling length $length watch {zcd_p zcd_n reset_p reset_n rdy}] \
+        long     [list ceiling $ceiling length $length watch {zcd_p zcd_n reset_p reset_n rdy hold}] \
         approach {ceiling 50e-9 length 50e-6 watch {near_p near_n}} \
         edge     {step 2e-9 length 3e-6} \
         pulse    {ceiling 50e-9 length 40e-6 watch {pulse_end near_p near_n}} \
@@ -40,7 +40,11 @@ proc wholeip::options {ip {long {20e-6 5e-3}} {width ""}} {
         dict set watches near_$side [list when [list $ip.xzcd.idle_$side < -0.1 vs] rest -0.02 phase edge if $enabled]
         dict set watches reset_$side [list when [list $ip.xzcd.idle_$side > 0.35] rest 0.1 phase reset if $enabled]
     }
-    dict set watches rdy [list when [list $ip.xldo.y > 0.15] rest 0.05 phase rdy]
+    # Rdy: the comparator's decision node, and HOLD, which sags a few tens of mV over about 20 us before
+    # its Schmitt trigger turns and, at a held storage level, lets the decision follow at once
+    set charged [list [list vs > 1.3]]
+    dict set watches rdy [list when [list $ip.xldo.y > 0.15] rest 0.05 phase rdy if $charged]
+    dict set watches hold [list when [list $ip.hold < -0.03 vs] rest -0.005 phase rdy if $charged]
     dict set watches pulse_end [list when [list $ip.xpulsegen.vc > 0.5] rest 0.1 phase end]
     dict set watches pulse_fall [list when [list $ip.pulse < 0.6] rest 0.9 phase tail]
 
