@@ -375,13 +375,34 @@ proc segment::run {dir deckText options} {
         foreach name [expr {[dict exists $settings watch] ? [dict get $settings watch] : {}}] {
             set watch [dict get $watches $name]
             lassign [dict get $watch when] node op - reference
-            if {[dict exists $watch if] && ![all_hold [dict get $watch if] $state]} continue
+            if {[dict exists $watch if] && ![all_hold [dict get $watch if] $state]} {
+                # the segment ends once the watch may be armed
+                foreach term [dict get $watch if] {
+                    if {![holds $term $state]} {
+                        lappend stops [list arm:$name [lindex $term 0] [lindex $term 1] [level $term $state]]
+                    }
+                }
+                continue
+            }
             if {![holds [dict get $watch when] $state]} {
                 lappend stops [list $name $node $op [level [dict get $watch when] $state]]
             } else {
                 set rest [level [list $node $op [dict get $watch rest] $reference] $state]
                 lappend stops [list rest:$name $node [expr {$op eq ">" ? "<" : ">"}] $rest]
             }
+        }
+
+        # a level above a reference node is fixed when the segment starts, so the segment ends once that
+        # node has moved 50 mV
+        set references {}
+        foreach name [expr {[dict exists $settings watch] ? [dict get $settings watch] : {}}] {
+            set reference [lindex [dict get $watches $name when] 3]
+            if {$reference ne ""} { lappend references [string tolower $reference] }
+        }
+        foreach reference [lsort -unique $references] {
+            set v [voltage $state $reference]
+            lappend stops [list drift:$reference $reference > [expr {$v + 0.05}]]
+            lappend stops [list drift:$reference $reference < [expr {$v - 0.05}]]
         }
 
         set index 0
@@ -467,7 +488,7 @@ proc segment::run {dir deckText options} {
         if {[string match end:* $stop]} {
             say [format "segment %s: the deck's own pause at %.9g s ends the run" $name $t]
             break
-        } elseif {$stop ne "" && ![string match rest:* $stop]} {
+        } elseif {$stop ne "" && ![regexp {^(rest|arm|drift):} $stop]} {
             set phase [dict get $watches $stop phase]
         } else {
             set phase [pick $modes $state]
@@ -534,7 +555,7 @@ proc segment::rescue {dir plan name try t start currents ceiling step stopLocal 
     set t1 [expr {$t + $tLocal}]
     set sub [file join $dir ${name}_try${try}_window]
     set windowLength [expr {min($back + 10e-6 * $try, $length - $tLocal)}]
-    set result [ngspice $sub [deck $plan $t1 $startNow $currentsNow $windowStep $windowStep $windowLength {} 0]]
+    set result [ngspice $sub [deck $plan $t1 $startNow $currentsNow $windowStep $windowStep $windowLength $stops 0]]
     add totals $result
     dict incr totals windows
     if {[dict get $result status] eq "failed"} {
@@ -646,8 +667,21 @@ proc segment::post {dir deckText record} {
     set title [lindex [dict get $plan circuit] 0]
     write_raw [file join $dir stitched.raw] $record $title
     set lines [list "$title, measures on the stitched record" "rsegment_post segment_post 0 1" ".control"]
-    lappend lines "load ../stitched.raw"
+    lappend lines "op" "load ../stitched.raw"
     foreach line [dict get $plan post] { lappend lines $line }
     lappend lines ".endc" ".end"
-    return [run::ngspice [file join $dir post] [join $lines \n]]
+
+    # a deck with no analysis of its own draws one complaint from batch mode, which is no fault here
+    set folder [file join $dir post]
+    run::prepare $folder [join $lines \n]
+    set status [catch {exec -ignorestderr sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"}]
+    set handle [open [file join $folder run.log]]
+    set log [read $handle]
+    close $handle
+    regsub -all {Error: incomplete or empty netlist\s+or no "\.plot", "\.print", or "\.fourier" lines in batch mode;\s+no simulations run!} $log "" checked
+    set found [run::problems $checked]
+    if {$status || [llength $found]} {
+        error "measures on the stitched record failed in $folder: [expr {[llength $found] ? [lindex $found 0] : {ngspice exited with an error}}]"
+    }
+    return $log
 }

@@ -32,7 +32,7 @@ if {$ip eq ""} {
     if {[catch {run::ngspice $dir $text} log]} { run::fail sim $log }
 } else {
     if {[catch {
-        set result [segment::run $dir $text [wholeip::options $ip]]
+        set result [segment::run $dir $text [wholeip::options $ip [list [dict get [segment::split_deck $text] tmax] 20e-3]]]
         set log [segment::post $dir $text [dict get $result record]]
     } message]} { run::fail sim $message }
 }

@@ -16,7 +16,7 @@ set text [run::compose $deck $header $includes $params]
 set ip [wholeip::instance $text]
 if {$ip eq ""} { run::fail stepped "benches/$bench.sp does not instantiate the top" }
 if {[catch {
-    set result [segment::run [file join $dir segments] $text [wholeip::options $ip]]
+    set result [segment::run [file join $dir segments] $text [wholeip::options $ip [list [dict get [segment::split_deck $text] tmax] 20e-3]]]
     set log [segment::post $dir $text [dict get $result record]]
 } message]} { run::fail stepped $message }
 dict for {name value} [run::figures $log] { puts "$name = $value" }

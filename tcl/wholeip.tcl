@@ -24,7 +24,9 @@ proc wholeip::instance {deckText} {
 proc wholeip::options {ip {long {20e-6 5e-3}} {width ""}} {
     lassign $long ceiling length
     set phases [dict create \
-        long     [list ceiling $ceiling length $length watch {zcd_p zcd_n reset_p reset_n rdy hold}] \
+        long     [list ceiling $ceiling length $length watch {zcd_p zcd_n reset_p reset_n rdy_near rdy hold hold_near}] \
+        rdy_approach {ceiling 1e-6 length 1e-3 watch {rdy hold hold_snap}} \
+        hold_approach {ceiling 1e-6 length 2e-3 watch {hold_snap hold rdy_near rdy}} \
         approach {ceiling 50e-9 length 50e-6 watch {near_p near_n}} \
         edge     {step 2e-9 length 3e-6} \
         pulse    {ceiling 50e-9 length 40e-6 watch {pulse_end near_p near_n}} \
@@ -40,23 +42,33 @@ proc wholeip::options {ip {long {20e-6 5e-3}} {width ""}} {
         dict set watches near_$side [list when [list $ip.xzcd.idle_$side < -0.1 vs] rest -0.02 phase edge if $enabled]
         dict set watches reset_$side [list when [list $ip.xzcd.idle_$side > 0.35] rest 0.1 phase reset if $enabled]
     }
-    # Rdy: the comparator's decision node, and HOLD, which sags a few tens of mV over about 20 us before
-    # its Schmitt trigger turns and, at a held storage level, lets the decision follow at once
-    set charged [list [list vs > 1.3]]
-    dict set watches rdy [list when [list $ip.xldo.y > 0.15] rest 0.05 phase rdy if $charged]
+    # Rdy: the comparator's decision node creeps from 1 to 40 mV over 100 us to 1 ms as the storage rises
+    # and then regenerates in about 2 us; HOLD sags a few tens of mV over about 20 us before its Schmitt
+    # trigger turns and, at a held storage level, lets the decision follow at once
+    set charged [list [list vs > 1.0]]
+    dict set watches rdy_near [list when [list $ip.xldo.y > 0.01] rest 0.005 phase rdy_approach if $charged]
+    dict set watches rdy [list when [list $ip.xldo.y > 0.04] rest 0.02 phase rdy if $charged]
     dict set watches hold [list when [list $ip.hold < -0.03 vs] rest -0.005 phase rdy if $charged]
+
+    # HOLD's Schmitt trigger: its lower internal node (hn) rests about 0.4 to 0.6 V under VS and falls
+    # over a few hundred us as the timer node rises, and the trigger turns once hn is near 0.4 V
+    dict set watches hold_near [list when [list $ip.xldo.hn < -0.8 vs] rest -0.7 phase hold_approach if $charged]
+    dict set watches hold_snap [list when [list $ip.xldo.hn < 0.55] rest 0.7 phase rdy if $charged]
     dict set watches pulse_end [list when [list $ip.xpulsegen.vc > 0.5] rest 0.1 phase end]
     dict set watches pulse_fall [list when [list $ip.pulse < 0.6] rest 0.9 phase tail]
 
     # a state in the middle of a decision keeps its short steps
     set modes [list \
         [list [list [list $ip.pulse > 0.6] [list $ip.xpulsegen.vc > 0.5]] end] \
-        [list [list [list $ip.pulse > 0.6]] pulse]]
+        [list [list [list $ip.pulse > 0.6]] pulse] \
+        [list [concat $charged [list [list $ip.xldo.hn < 0.55] [list $ip.hold > -0.3 vs]]] rdy] \
+        [list [concat $charged [list [list $ip.xldo.hn < -0.8 vs] [list $ip.hold > -0.3 vs]]] hold_approach] \
+        [list [concat $charged [list [list $ip.xldo.y > 0.01] [list $ip.xldo.y < 0.04]]] rdy_approach]]
     foreach side {p n} {
-        lappend modes [list [list [list $ip.xzcd.cmp_$side > 0.35] [list $ip.xzcd.idle_$side < -0.1 vs] \
-            [list $ip.xzcd.idle_$side > 0.6]] edge]
-        lappend modes [list [list [list $ip.xzcd.cmp_$side > 0.1] [list $ip.xzcd.idle_$side > 0.6]] approach]
-        lappend modes [list [list [list $ip.xzcd.idle_$side > 0.35] [list $ip.xzcd.idle_$side < 0.9]] reset]
+        lappend modes [list [concat $enabled [list [list $ip.xzcd.cmp_$side > 0.35] \
+            [list $ip.xzcd.idle_$side < -0.1 vs] [list $ip.xzcd.idle_$side > 0.6]]] edge]
+        lappend modes [list [concat $enabled [list [list $ip.xzcd.cmp_$side > 0.1] [list $ip.xzcd.idle_$side > 0.6]]] approach]
+        lappend modes [list [concat $enabled [list [list $ip.xzcd.idle_$side > 0.35] [list $ip.xzcd.idle_$side < 0.9]]] reset]
     }
 
     set options [dict create phases $phases watches $watches modes $modes windows 40 \
