@@ -1,8 +1,9 @@
 // Mode sequencer and flip trigger of the rectifier, with no clock: every register is clocked by the event it
 // waits for, and every register is held reset while Rdy is low. Rdy opens the links at once (LINKOFF), and the
 // first sign change of the slope after it, a rising edge of one detector output once the other has risen,
-// closes the mode switches (MODE2). In mode 2 a rising edge of ZP or ZN while the other output is low sets
-// START, and the pulse generator's own start (DONE low) clears it, so one edge gives one pulse.
+// closes the mode switches (MODE2). In mode 2 a rising edge of ZP or ZN sets START while the other output is
+// low, if the other output has risen since the last flip from the same side. The pulse generator's own start
+// (DONE low) clears START, so one edge gives one pulse.
 module ctrl (
     input  logic rdy,
     input  logic zp,
@@ -16,6 +17,10 @@ module ctrl (
     logic rose_p;
     logic rose_n;
     logic arm_n;
+    logic enable_p;
+    logic enable_n;
+    logic keep_p;
+    logic keep_n;
     logic trigger_p;
     logic trigger_n;
 
@@ -42,16 +47,33 @@ module ctrl (
     // one pulse per zero crossing, none while a pulse runs
     assign arm_n = rdy & mode2 & done;
 
+    // side enables
+    // The output that started a flip falls right after it and rises again in the same half period, so each
+    // side is disarmed by its own trigger until the other output rises. The enable clears only after the
+    // trigger's clock-to-output delay, which is the trigger's hold margin.
+    assign keep_p = rdy & !trigger_p;
+    assign keep_n = rdy & !trigger_n;
+
+    always_ff @(posedge zn or negedge keep_p) begin
+        if (!keep_p) enable_p <= 1'b0;
+        else enable_p <= 1'b1;
+    end
+
+    always_ff @(posedge zp or negedge keep_n) begin
+        if (!keep_n) enable_n <= 1'b0;
+        else enable_n <= 1'b1;
+    end
+
     // An edge while the other output is high is a common move of the pins, as at the hand-over, so it
     // leaves the trigger clear.
     always_ff @(posedge zp or negedge arm_n) begin
         if (!arm_n) trigger_p <= 1'b0;
-        else trigger_p <= !zn;
+        else trigger_p <= !zn & enable_p;
     end
 
     always_ff @(posedge zn or negedge arm_n) begin
         if (!arm_n) trigger_n <= 1'b0;
-        else trigger_n <= !zp;
+        else trigger_n <= !zp & enable_n;
     end
 
     assign start = trigger_p | trigger_n;
