@@ -51,6 +51,10 @@ module tb_ctrl;
     bit clean_edge = 1'b0;
     bit zp_rose = 1'b0;
     bit zn_rose = 1'b0;
+    bit armed_p = 1'b0;
+    bit armed_n = 1'b0;
+    bit edge_positive = 1'b0;
+    bit edge_armed = 1'b0;
 
     task automatic check(input bit ok, input string what);
         checks++;
@@ -83,6 +87,8 @@ module tb_ctrl;
         if (rdy !== 1'b1) begin
             zp_rose = 1'b0;
             zn_rose = 1'b0;
+            armed_p = 1'b0;
+            armed_n = 1'b0;
         end
     end
 
@@ -94,13 +100,21 @@ module tb_ctrl;
     end
 
     // A level an output holds when RDY rises is no edge, and MODE2 needs an edge of each output since RDY.
+    // An edge of one output arms the other side for its next flip.
     task automatic detector_rose(input bit positive);
         bit due;
         detector_edge = $realtime;
         clean_edge = positive ? zn === 1'b0 : zp === 1'b0;
+        edge_positive = positive;
+        edge_armed = positive ? armed_p : armed_n;
         if (rdy === 1'b1) begin
-            if (positive) zp_rose = 1'b1;
-            else zn_rose = 1'b1;
+            if (positive) begin
+                zp_rose = 1'b1;
+                armed_n = 1'b1;
+            end else begin
+                zn_rose = 1'b1;
+                armed_p = 1'b1;
+            end
         end
         due = mode2_due();
         #(Settle);
@@ -128,6 +142,9 @@ module tb_ctrl;
         check(mode2 === 1'b1 && rdy === 1'b1, "START rose outside mode 2");
         check(detector_edge == $realtime, "START rose without a detector edge");
         check(clean_edge, "START rose on a detector edge while the other output was high");
+        check(edge_armed, "START rose on the side of the last flip with no edge of the other output since");
+        if (edge_positive) armed_p = 1'b0;
+        else armed_n = 1'b0;
         #(pulsegen.fire_delay + 10.0);
         check(!(start === 1'b1 && done === 1'b1), "START stayed high with the pulse generator idle");
     end
@@ -212,6 +229,26 @@ module tb_ctrl;
               $sformatf("%s: %0d pulses, none expected", what, pulsegen.shots - shots_before));
     endtask
 
+    // A flip, then the edge output falls as the slope drops below the detector's offset and rises again in the
+    // same half period as the transducer current grows. That second edge must not flip back.
+    task automatic second_edge(input bit positive, input string what);
+        int shots_before;
+        realtime spent;
+        shots_before = pulsegen.shots;
+        detector(!positive, 1'b0);
+        #(ReleaseLead + TripLag);
+        detector(positive, 1'b1);
+        #(pulsegen.fire_delay + pulsegen.width + pulsegen.holdoff + 1000);
+        check(done === 1'b1 && start === 1'b0, {what, ": DONE had not returned before the output fell"});
+        detector(positive, 1'b0);
+        #(100e3);
+        detector(positive, 1'b1);
+        spent = ReleaseLead + TripLag + pulsegen.fire_delay + pulsegen.width + pulsegen.holdoff + 101e3;
+        #(HalfPeriod - spent);
+        check(pulsegen.shots - shots_before == 1,
+              $sformatf("%s: %0d pulses, 1 expected", what, pulsegen.shots - shots_before));
+    endtask
+
     // a positive event, then a negative one that follows the return of DONE by lag
     task automatic recovery(input realtime lag, input string what);
         int shots_before;
@@ -264,14 +301,18 @@ module tb_ctrl;
             crossing(0, Plain, 1, "negative crossing");
         end
 
+        // an output that rises again after its own flip, then the other output's edge
+        second_edge(1, "ZP flip and a second ZP edge");
+        second_edge(0, "ZN edge after a second ZP edge, and a second ZN edge");
+
         // edges that the running pulse blanks
         crossing(1, Chatter, 1, "positive crossing with a chattering detector");
         crossing(0, Ring, 1, "negative crossing, ZP trips during the pulse");
         crossing(1, HoldoffBlip, 1, "positive crossing, ZN trips in the hold-off");
         crossing(0, Plain, 1, "negative crossing after a blanked edge");
-        crossing(1, Plain, 1, "positive crossing before the recovery cases");
 
         // START while DONE recovers
+        // Each case starts with a ZP edge, so the first one follows a negative crossing.
         recovery(1.0, "ZN edge 1 ns after DONE returns");
         recovery(10.0, "ZN edge 10 ns after DONE returns");
         recovery(100.0, "ZN edge 100 ns after DONE returns");
