@@ -5,15 +5,17 @@ rref vref_src vref 10k
 
 * RDY, ZP and ZN with 1 ns edges through 1 kOhm
 * ZN takes its level 10 us after RDY, as from a detector enabled mid-slope, and rises again 1.4 us after the
-* entry while ZP is still high, as the pins jump at the hand-over. At 110 us ZP rises while ZN is high, and
-* the second RDY comes with ZN already high.
+* entry while ZP is still high, as the pins jump at the hand-over. At 110 us ZP rises while ZN is high. At
+* 188 us ZN rises a second time after its own flip, with ZP low, as when the slope dips below the detector's
+* offset right after a flip. The second RDY comes with ZN already high.
 vrdy rdysrc 0 pwl(0 0 20u 0 20.001u {vdd} 200u {vdd} 200.001u 0 300u 0 300.001u {vdd} 500u {vdd} 500.001u 0)
 vzp zpsrc 0 pwl(0 0 40u 0 40.001u {vdd} 60u {vdd} 60.001u 0 95u 0 95.001u {vdd} 97u {vdd} 97.001u 0
 + 110u 0 110.001u {vdd} 113u {vdd} 113.001u 0 150u 0 150.001u {vdd} 154u {vdd} 154.001u 0
 + 195u 0 195.001u {vdd} 197u {vdd} 197.001u 0 340u 0 340.001u {vdd} 360u {vdd} 360.001u 0)
 vzn znsrc 0 pwl(0 0 30u 0 30.001u {vdd} 38u {vdd} 38.001u 0 41.4u 0 41.401u {vdd} 45u {vdd} 45.001u 0
 + 90u 0 90.001u {vdd} 93u {vdd} 93.001u 0 98u 0 98.001u {vdd} 112u {vdd} 112.001u 0
-+ 280u 0 280.001u {vdd} 320u {vdd} 320.001u 0 380u 0 380.001u {vdd} 400u {vdd} 400.001u 0)
++ 188u 0 188.001u {vdd} 190u {vdd} 190.001u 0 280u 0 280.001u {vdd} 320u {vdd} 320.001u 0
++ 380u 0 380.001u {vdd} 400u {vdd} 400.001u 0)
 rrdy rdysrc RDY 1k
 rzp zpsrc ZP 1k
 rzn znsrc zn_sched 1k
@@ -27,23 +29,29 @@ clag done_late 0 100f
 xzn ZN done_late window zn_sched VDD 0 sg13g2_a21o_1
 
 * ngspice accepts a latch flip inside one long step without rejecting it, and after such a step a
-* flip-flop once came out set. Breakpoints every 2 ns keep the steps short where the pulses start and end,
-* the ends over their spread at code 0 (10.6 to 16.2 us, corners and crossings), and at every other
-* detector edge that clocks a flip-flop out of reset.
+* flip-flop once came out set. Breakpoints keep the steps short where the pulses start and end, the ends
+* over their spread at code 0 (10.6 to 16.2 us, corners and crossings), and at every other detector edge
+* that clocks a flip-flop out of reset.
+* A trigger clears its enable within 0.3 ns of its clock edge. With 2 ns breakpoints the deck stopped with
+* "timestep too small" 0.3 to 0.5 ns into such an edge (fast at 90 us, tt at 150 us), so the windows at
+* source edges step every 0.5 ns and open 20 ns before the edge.
 .param fine=8n
-vfine1 fine1 0 pulse(0 1 30u 2n 2n 2n {fine} 13)
-vfine2 fine2 0 pulse(0 1 40u 2n 2n 2n {fine} 13)
-vfine3 fine3 0 pulse(0 1 41.4u 2n 2n 2n {fine} 13)
-vfine4 fine4 0 pulse(0 1 90u 2n 2n 2n {fine} 13)
+.param edge=2n
+.param lead=20n
+vfine1 fine1 0 pulse(0 1 {30u-lead} 0.5n 0.5n 0.5n {edge} 64)
+vfine2 fine2 0 pulse(0 1 {40u-lead} 0.5n 0.5n 0.5n {edge} 64)
+vfine3 fine3 0 pulse(0 1 {41.4u-lead} 0.5n 0.5n 0.5n {edge} 64)
+vfine4 fine4 0 pulse(0 1 {90u-lead} 0.5n 0.5n 0.5n {edge} 64)
 vfine5 fine5 0 pulse(0 1 99.5u 2n 2n 2n {fine} {floor(8u/fine)})
-vfine6 fine6 0 pulse(0 1 110u 2n 2n 2n {fine} 13)
-vfine7 fine7 0 pulse(0 1 150u 2n 2n 2n {fine} 13)
+vfine6 fine6 0 pulse(0 1 {110u-lead} 0.5n 0.5n 0.5n {edge} 64)
+vfine7 fine7 0 pulse(0 1 {150u-lead} 0.5n 0.5n 0.5n {edge} 64)
 vfine8 fine8 0 pulse(0 1 159.5u 2n 2n 2n {fine} {floor(9u/fine)})
 vfine9 fine9 0 pulse(0 1 170u 2n 2n 2n {fine} {floor(15u/fine)})
-vfine10 fine10 0 pulse(0 1 195u 2n 2n 2n {fine} 13)
-vfine11 fine11 0 pulse(0 1 200u 2n 2n 2n {fine} 13)
-vfine12 fine12 0 pulse(0 1 340u 2n 2n 2n {fine} 13)
-vfine13 fine13 0 pulse(0 1 380u 2n 2n 2n {fine} 13)
+vfine10 fine10 0 pulse(0 1 {188u-lead} 0.5n 0.5n 0.5n {edge} 64)
+vfine11 fine11 0 pulse(0 1 {195u-lead} 0.5n 0.5n 0.5n {edge} 64)
+vfine12 fine12 0 pulse(0 1 {200u-lead} 0.5n 0.5n 0.5n {edge} 64)
+vfine13 fine13 0 pulse(0 1 {340u-lead} 0.5n 0.5n 0.5n {edge} 64)
+vfine14 fine14 0 pulse(0 1 {380u-lead} 0.5n 0.5n 0.5n {edge} 64)
 rfine1 fine1 0 1meg
 rfine2 fine2 0 1meg
 rfine3 fine3 0 1meg
@@ -57,6 +65,7 @@ rfine10 fine10 0 1meg
 rfine11 fine11 0 1meg
 rfine12 fine12 0 1meg
 rfine13 fine13 0 1meg
+rfine14 fine14 0 1meg
 
 xctrl RDY ZP ZN DONE START MODE2 LINKOFF VDD 0 ctrl
 xpg START 0 0 0 VDD 0 vref RDY MODE2 PULSE DONE gh_pulsegen
@@ -70,8 +79,9 @@ cpulse PULSE 0 20f
 
 * wake with every flip-flop and the one-shot's latch set, as a cold start may leave them; the flip-flops
 * are named as in spice/ctrl.spice, and the first check below stops the deck if the names move
-.ic v(xctrl.x09.net5)={vdd} v(xctrl.x09.net1)=0 v(xctrl.x10.net5)={vdd} v(xctrl.x10.net1)=0
 .ic v(xctrl.x11.net5)={vdd} v(xctrl.x11.net1)=0 v(xctrl.x12.net5)={vdd} v(xctrl.x12.net1)=0
+.ic v(xctrl.x13.net5)={vdd} v(xctrl.x13.net1)=0 v(xctrl.x14.net5)={vdd} v(xctrl.x14.net1)=0
+.ic v(xctrl.x15.net5)={vdd} v(xctrl.x15.net1)=0 v(xctrl.x16.net5)={vdd} v(xctrl.x16.net1)=0
 .ic v(xpg.q)={vdd} v(xpg.qb)=0
 .option method=gear reltol=1e-4
 .csparam vdd={vdd}
@@ -123,6 +133,7 @@ let t_linkoff2 = -1
 let t_mode2_second = -1
 let t_mode2_fall2 = -1
 let t_done1 = -1
+let t_done3 = -1
 meas tran t_linkoff when v(linkoff)=0.6 rise=1 td=1u
 meas tran t_mode2 when v(mode2)=0.6 rise=1 td=1u
 meas tran t_start1 when v(start)=0.6 rise=1 td=1u
@@ -142,6 +153,7 @@ meas tran t_linkoff2 when v(linkoff)=0.6 rise=2 td=1u
 meas tran t_mode2_second when v(mode2)=0.6 rise=2 td=1u
 meas tran t_mode2_fall2 when v(mode2)=0.6 fall=2 td=1u
 meas tran t_done1 when v(done)=0.6 rise=1 td=91u
+meas tran t_done3 when v(done)=0.6 rise=1 td=170u
 if t_linkoff < 0 or t_mode2 < 0 or t_start1 < 0 or t_start_clear1 < 0 or t_pulse1 < 0 or t_end1 < 0
   echo "ctrl: an edge of the first pulse is missing"
   quit 1
@@ -158,17 +170,23 @@ if t_done1 < 0 or t_done1 > 109.9u
   echo "ctrl: DONE had not returned before the ZP edge at 110 us"
   quit 1
 end
+if t_done3 < 0 or t_done3 > 187.9u
+  echo "ctrl: DONE had not returned before the second ZN edge at 188 us"
+  quit 1
+end
 
 * levels between the edges
 let mode2_first_v = -1
 let start_entry_v = -1
 let start_common_v = -1
+let start_second_v = -1
 let mode2_second_first_v = -1
 meas tran mode2_first_v max v(mode2) from=20.1u to=39.9u
 meas tran start_entry_v max v(start) from=39.9u to=89.9u
 meas tran start_common_v max v(start) from=109.9u to=149.9u
+meas tran start_second_v max v(start) from=187.9u to=194.9u
 meas tran mode2_second_first_v max v(mode2) from=300.1u to=379.9u
-if mode2_first_v < 0 or start_entry_v < 0 or start_common_v < 0 or mode2_second_first_v < 0
+if mode2_first_v < 0 or start_entry_v < 0 or start_common_v < 0 or start_second_v < 0 or mode2_second_first_v < 0
   echo "ctrl: no levels between the edges"
   quit 1
 end
@@ -234,6 +252,10 @@ if start3_lag_ns < 0 or start3_lag_ns > 100
 end
 if refire_ns > 1000 or abs(width3_err_pct) > 1
   echo "ctrl: the START that arrived during the recovery got no full pulse"
+  let errors = errors + 1
+end
+if start_second_v > 0.1*vdd
+  echo "ctrl: START on the second ZN edge after a ZN flip"
   let errors = errors + 1
 end
 if abs(t_pulse4 - 195u) > 0.2u
