@@ -18,7 +18,10 @@ proc wholeip::instance {deckText} {
 # A detector's comparator output (cmp) creeps up over microseconds to tens of microseconds as the slope of
 # VP - VN turns, and its idle node, resting at VS, falls to the trip in about half a microsecond once it
 # has sagged 0.1 V; the edge then runs through the controller, the one-shot and the switch driver in
-# nanoseconds. So cmp at 0.1 V starts medium steps and idle 0.1 V under VS a window of 2 ns steps. The one-shot's ramp (vc) reaches
+# nanoseconds. So cmp at 0.1 V starts medium steps and idle 0.1 V under VS a window of 2 ns steps. Once
+# the level node leaves ground the controller's registers clock and clear one another within a few
+# hundred ps, which 2 ns steps did not carry in the controller's own bench, so 0.5 ns steps take the
+# next 300 ns. The one-shot's ramp (vc) reaches
 # VREF 1 to 3 us after 0.5 V, and 2 ns steps hold until PULSE has fallen and the driver has settled. An
 # idle node recharges through a few nA and is taken in 10 ns steps while it passes its inverter.
 proc wholeip::options {ip {long {20e-6 5e-3}} {width ""}} {
@@ -28,7 +31,8 @@ proc wholeip::options {ip {long {20e-6 5e-3}} {width ""}} {
         rdy_approach {ceiling 1e-6 length 1e-3 watch {rdy hold hold_snap}} \
         hold_approach {ceiling 1e-6 length 2e-3 watch {hold_snap hold rdy_near rdy}} \
         approach {ceiling 50e-9 length 50e-6 watch {near_p near_n}} \
-        edge     {step 2e-9 length 3e-6} \
+        edge     {step 2e-9 length 3e-6 watch {fire_p fire_n}} \
+        fine     {step 0.5e-9 length 0.3e-6} \
         pulse    {ceiling 50e-9 length 40e-6 watch {pulse_end near_p near_n}} \
         end      {step 2e-9 length 5e-6 watch {pulse_fall}} \
         tail     {step 2e-9 length 1e-6} \
@@ -41,6 +45,7 @@ proc wholeip::options {ip {long {20e-6 5e-3}} {width ""}} {
         dict set watches zcd_$side [list when [list $ip.xzcd.cmp_$side > 0.1] rest 0.05 phase approach if $enabled]
         dict set watches near_$side [list when [list $ip.xzcd.idle_$side < -0.1 vs] rest -0.02 phase edge if $enabled]
         dict set watches reset_$side [list when [list $ip.xzcd.idle_$side > 0.35] rest 0.1 phase reset if $enabled]
+        dict set watches fire_$side [list when [list $ip.xzcd.level_$side > 0.3] rest 0.1 phase fine]
     }
     # Rdy: the comparator's decision node creeps from 1 to 40 mV over 100 us to 1 ms as the storage rises
     # and then regenerates in about 2 us; HOLD sags a few tens of mV over about 20 us before its Schmitt
@@ -73,9 +78,9 @@ proc wholeip::options {ip {long {20e-6 5e-3}} {width ""}} {
 
     set options [dict create phases $phases watches $watches modes $modes windows 40 \
         save [list $ip.pulse $ip.xsshi.a $ip.xsshi.cs] \
-        verify [list edge [list [list v($ip.start) 0.6] [list v($ip.pulse) 0.6]]]]
+        verify [list fine [list [list v($ip.start) 0.6] [list v($ip.pulse) 0.6]]]]
     if {$width ne ""} {
-        dict set options group [list edge tail [list wholeip::check_pulse $ip $width] {approach edge pulse end tail}]
+        dict set options group [list edge tail [list wholeip::check_pulse $ip $width] {approach edge fine pulse end tail}]
     }
     return $options
 }
