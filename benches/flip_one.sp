@@ -1,5 +1,5 @@
 gustharvest one flip from rest, mode 2, VS held
-.param vstore=2.5 code=4 tstart=2u vdiode=0.5 width=20u
+.param vstore=2.5 code=4 tstart=2u vdiode=0.5 t0=0
 
 * transducer at rest with its capacitance charged to the conduction level, no source current
 cpiezo VP VN 40n
@@ -36,7 +36,7 @@ xbridge VP VN X YB M R VS 0 mode2_vs mode2_vs_b linkoff_vs linkoff_vs_b gh_bridg
 vcode2 code2 0 {1.2*bit2}
 vcode1 code1 0 {1.2*bit1}
 vcode0 code0 0 {1.2*bit0}
-vstart startsrc 0 pulse(0 1.2 {tstart} 1n 1n 1u 1)
+bstart startsrc 0 v={1.2 * (min(1, max(0, (time + t0 - tstart) / 1n)) - min(1, max(0, (time + t0 - tstart - 1u) / 1n)))}
 rstart startsrc start 1k
 xpulsegen start code2 code1 code0 VDD 0 vref rdy mode2 pulse done gh_pulsegen
 xsshi LX VN pulse VDD VS 0 hold gh_sshi
@@ -49,22 +49,10 @@ xsshi LX VN pulse VDD VS 0 hold gh_sshi
 .ic v(xpulsegen.q)=0 v(xpulsegen.qb)=1.2
 .ic v(vref)=0.6 v(rdy)=1.2 v(rdy_vs)={vstore} v(hold)=0
 
-* Breakpoints every 2 ns over the START edge and over the pulse end's spread at this code (the pulse
-* generator's own width, plus and minus 1.25 us), because ngspice takes a latch flip inside one long step
-* and can cut the pulse short or stop there. The ceiling is 50 ns: with 100 ns the run stopped at tt as
-* the bridge's low diode came on at the end of the flip.
-vfine_start fine_start 0 pulse(0 1 {tstart - 0.2u} 2n 2n 0 4n {floor(1.2u / 4n)})
-vfine_end fine_end 0 pulse(0 1 {tstart + width - 1.25u} 2n 2n 0 4n {floor(2.5u / 4n)})
-rfine_start fine_start 0 1meg
-rfine_end fine_end 0 1meg
-
 * loose absolute tolerances for the one-shot's fast edges
 .option method=gear reltol=1e-3 vntol=1e-5 abstol=1e-10 chgtol=1e-15 klu
 .control
-set filetype=ascii
 save v(vp) v(vn) i(linductor) v(pulse)
 tran 5n 35u 0 50n
-let vpn = v(vp) - v(vn)
-write flip.raw vpn i(linductor) v(pulse)
 .endc
 .end

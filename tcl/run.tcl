@@ -111,13 +111,31 @@ proc run::spec_rows {paths} {
 # One flip from rest (benches/flip_one.sp) at a code, with short steps placed from the pulse generator's
 # width there. Returns {efficiency_pct width_s}, 0 for a code whose pulse rings the voltage back past
 # zero; a missing pulse, or one more than 5 % off the pulse generator's width, is an error.
+#
+# The run is taken in segments: 50 ns steps, 2 ns over the START edge, and from the one-shot's ramp at
+# 0.56 V to PULSE's fall 2 ns, then 0.5 ns while the switch turns off, because ngspice takes a latch flip
+# inside one long step and can cut the pulse short or stop there.
 proc run::one_flip {dir header includes vstore code startTime settleTime width} {
     variable root
-    set params [dict create vstore $vstore code $code tstart $startTime width $width]
+    set params [dict create vstore $vstore code $code tstart $startTime]
     set deck [run::compose [file join $root benches flip_one.sp] $header $includes $params]
-    run::ngspice $dir $deck
-    set wave [measure::read_raw [file join $dir flip.raw]]
+    set options [dict create \
+        phases {
+            long   {ceiling 50e-9 length 40e-6 watch {pulse_end}}
+            start  {step 2e-9 length 1.2e-6}
+            end    {step 2e-9 length 5e-6 watch {pulse_fall}}
+            tail   {step 0.5e-9 length 0.3e-6 next settle}
+            settle {step 2e-9 length 1.5e-6 next long}
+        } \
+        watches {
+            pulse_end  {when {xpulsegen.vc > 0.56} rest 0.1 phase end}
+            pulse_fall {when {pulse < 0.6} rest 0.9 phase tail}
+        } \
+        schedule [list [list 0.0 long] [list [expr {$startTime - 0.2e-6}] start] [list [expr {$startTime + 1e-6}] long]]]
+    set result [segment::run $dir $deck $options]
+    set wave [dict get $result record]
     set times [measure::column $wave time]
+    dict set wave vpn [lmap a [measure::column $wave v(vp)] b [measure::column $wave v(vn)] {expr {$a - $b}}]
     set pulses [measure::pulses $times [measure::column $wave v(pulse)] 0.6]
     if {[llength $pulses] != 1} { error "code $code: [llength $pulses] pulses where one was started" }
     lassign [lindex $pulses 0] rise fall

@@ -127,7 +127,7 @@ proc segment::all_hold {terms state} {
 
 # The text of one segment deck.
 #   start: state file, or "" for the deck's own initial conditions; currents: inductor -> current
-#   ceiling: largest step; step: breakpoint spacing, or 0 for none; length: local stop time
+#   ceiling: largest step; step: the step of a short-step window (its ceiling), or 0; length: local stop time
 #   stops: list of {name node op value} that pause the run; until: local time that pauses it, or 0
 proc segment::deck {plan t0 start currents ceiling step length stops until} {
     set lines {}
@@ -161,10 +161,6 @@ proc segment::deck {plan t0 start currents ceiling step length stops until} {
             if {[regexp -nocase {^\.ic\s} $line]} { lappend lines $line }
         }
         close $handle
-    }
-    if {$step > 0} {
-        lappend lines "vsegment_break segment_break 0 pulse(0 1 0 $step $step 0 [expr {2 * $step}])"
-        lappend lines "rsegment_break segment_break 0 1k"
     }
     lappend lines ".control"
     foreach line [dict get $plan pre] { lappend lines $line }
@@ -266,7 +262,8 @@ proc segment::add {totalsName result} {
 }
 
 # Run a composed whole-IP deck in segments. The options dict holds:
-#   phases   name -> {ceiling S | step S} length S ?watch {names}?   (step: breakpoints, a short-step window)
+#   phases   name -> {ceiling S | step S} length S ?watch {names}? ?next phase?   (step: a window of
+#            short steps; next: the phase after one that ran its length, in place of the modes)
 #   watches  name -> {when {node op value ?reference?} rest value phase name ?if {terms}?}: pauses a
 #            segment when its node passes the value (above the reference node's voltage at the segment's
 #            start, if one is named) coming from the rest side, and the named phase follows; it is armed
@@ -280,6 +277,8 @@ proc segment::add {totalsName result} {
 #   verify   {phase nodes}: the first segment of that phase in which the nodes {name threshold} cross
 #            is run again at half its step, and their crossings must agree
 #   save     more nodes to keep in every segment's record
+#   schedule list of {time phase}: the phase that starts at a given absolute time, for decisions a bench
+#            starts itself at known times
 #   from     {time state currents}: start from a state file of an earlier run, in place of the deck's own
 #            initial conditions
 #   group    {first last check members}: the segments from a phase first to a phase last, through the
@@ -343,10 +342,18 @@ proc segment::run {dir deckText options} {
     set fine 1.0
     set groupTries 0
 
+    set schedule [expr {[dict exists $options schedule] ? [dict get $options schedule] : {}}]
     while {$t < $tstop * (1 - 1e-9)} {
+        # a scheduled phase takes over at its time, and a segment ends at the next scheduled time
+        set seam $tstop
+        foreach item $schedule {
+            lassign $item at scheduled
+            if {abs($t - $at) <= 1e-12 + 1e-9 * $at} { set phase $scheduled }
+            if {$at > $t + 1e-12 && $at < $seam} { set seam $at }
+        }
         if {![dict exists $phases $phase]} { error "segment: no phase '$phase'" }
         set settings [dict get $phases $phase]
-        set length [expr {min([dict get $settings length], $tstop - $t)}]
+        set length [expr {min([dict get $settings length], $seam - $t)}]
         set step [expr {[dict exists $settings step] ? [dict get $settings step] : 0}]
         set ceiling [expr {$step > 0 ? $step : [dict get $settings ceiling]}]
         if {[llength $group] && $phase eq [lindex $group 0] && [llength $mark] == 0} {
@@ -490,6 +497,8 @@ proc segment::run {dir deckText options} {
             break
         } elseif {$stop ne "" && ![regexp {^(rest|arm|drift):} $stop]} {
             set phase [dict get $watches $stop phase]
+        } elseif {$stop eq "" && [dict exists $settings next]} {
+            set phase [dict get $settings next]
         } else {
             set phase [pick $modes $state]
         }

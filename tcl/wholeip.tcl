@@ -22,8 +22,10 @@ proc wholeip::instance {deckText} {
 # the level node leaves ground the controller's registers clock and clear one another within a few
 # hundred ps, which 2 ns steps did not carry in the controller's own bench, so 0.5 ns steps take the
 # next 300 ns. The one-shot's ramp (vc) reaches
-# VREF 1 to 3 us after 0.5 V, and 2 ns steps hold until PULSE has fallen and the driver has settled. An
-# idle node recharges through a few nA and is taken in 10 ns steps while it passes its inverter.
+# VREF 0.5 to 2.5 us after 0.56 V, and 2 ns steps hold until PULSE has fallen. An
+# idle node recharges through a few nA and is taken in 10 ns steps while it passes its inverter. The
+# switch's floating latch and driver turn off within a few ns of PULSE falling, with the inductor's
+# remaining current throwing LX onto a catch diode, so 0.5 ns steps follow PULSE's fall.
 proc wholeip::options {ip {long {20e-6 5e-3}} {width ""}} {
     lassign $long ceiling length
     set phases [dict create \
@@ -35,7 +37,8 @@ proc wholeip::options {ip {long {20e-6 5e-3}} {width ""}} {
         fine     {step 0.5e-9 length 0.3e-6} \
         pulse    {ceiling 50e-9 length 40e-6 watch {pulse_end near_p near_n}} \
         end      {step 2e-9 length 5e-6 watch {pulse_fall}} \
-        tail     {step 2e-9 length 1e-6} \
+        tail     {step 0.5e-9 length 0.3e-6 next settle} \
+        settle   {step 2e-9 length 1.5e-6} \
         reset    {step 10e-9 length 10e-6} \
         rdy      {step 10e-9 length 30e-6}]
 
@@ -59,12 +62,12 @@ proc wholeip::options {ip {long {20e-6 5e-3}} {width ""}} {
     # over a few hundred us as the timer node rises, and the trigger turns once hn is near 0.4 V
     dict set watches hold_near [list when [list $ip.xldo.hn < -0.8 vs] rest -0.7 phase hold_approach if $charged]
     dict set watches hold_snap [list when [list $ip.xldo.hn < 0.55] rest 0.7 phase rdy if $charged]
-    dict set watches pulse_end [list when [list $ip.xpulsegen.vc > 0.5] rest 0.1 phase end]
+    dict set watches pulse_end [list when [list $ip.xpulsegen.vc > 0.56] rest 0.1 phase end]
     dict set watches pulse_fall [list when [list $ip.pulse < 0.6] rest 0.9 phase tail]
 
     # a state in the middle of a decision keeps its short steps
     set modes [list \
-        [list [list [list $ip.pulse > 0.6] [list $ip.xpulsegen.vc > 0.5]] end] \
+        [list [list [list $ip.pulse > 0.6] [list $ip.xpulsegen.vc > 0.56]] end] \
         [list [list [list $ip.pulse > 0.6]] pulse] \
         [list [concat $charged [list [list $ip.xldo.hn < 0.55] [list $ip.hold > -0.3 vs]]] rdy] \
         [list [concat $charged [list [list $ip.xldo.hn < -0.8 vs] [list $ip.hold > -0.3 vs]]] hold_approach] \
@@ -80,7 +83,7 @@ proc wholeip::options {ip {long {20e-6 5e-3}} {width ""}} {
         save [list $ip.pulse $ip.xsshi.a $ip.xsshi.cs] \
         verify [list fine [list [list v($ip.start) 0.6] [list v($ip.pulse) 0.6]]]]
     if {$width ne ""} {
-        dict set options group [list edge tail [list wholeip::check_pulse $ip $width] {approach edge fine pulse end tail}]
+        dict set options group [list edge settle [list wholeip::check_pulse $ip $width] {approach edge fine pulse end tail settle}]
     }
     return $options
 }
