@@ -402,7 +402,9 @@ proc segment::run {dir deckText options} {
         # a level above a reference node is fixed when the segment starts, so the segment ends once that
         # node has moved 50 mV
         set references {}
-        foreach name [expr {[dict exists $settings watch] ? [dict get $settings watch] : {}}] {
+        foreach stop $stops {
+            set name [lindex [split [lindex $stop 0] :] end]
+            if {![dict exists $watches $name] || [string match arm:* [lindex $stop 0]]} continue
             set reference [lindex [dict get $watches $name when] 3]
             if {$reference ne ""} { lappend references [string tolower $reference] }
         }

@@ -54,8 +54,9 @@ proc wholeip::options {ip {long {20e-6 5e-3}} {width ""}} {
     # and then regenerates in about 2 us; HOLD sags a few tens of mV over about 20 us before its Schmitt
     # trigger turns and, at a held storage level, lets the decision follow at once
     set charged [list [list vs > 1.0]]
-    dict set watches rdy_near [list when [list $ip.xldo.y > 0.01] rest 0.005 phase rdy_approach if $charged]
-    dict set watches rdy [list when [list $ip.xldo.y > 0.04] rest 0.02 phase rdy if $charged]
+    set released [list [list vs > 1.0] [list $ip.hold < 0.3]]
+    dict set watches rdy_near [list when [list $ip.xldo.y > 0.01] rest 0.005 phase rdy_approach if $released]
+    dict set watches rdy [list when [list $ip.xldo.y > 0.04] rest 0.02 phase rdy if $released]
     dict set watches hold [list when [list $ip.hold < -0.03 vs] rest -0.005 phase rdy if $charged]
 
     # HOLD's Schmitt trigger: its lower internal node (hn) rests about 0.4 to 0.6 V under VS and falls
@@ -71,7 +72,7 @@ proc wholeip::options {ip {long {20e-6 5e-3}} {width ""}} {
         [list [list [list $ip.pulse > 0.6]] pulse] \
         [list [concat $charged [list [list $ip.xldo.hn < 0.55] [list $ip.hold > -0.3 vs]]] rdy] \
         [list [concat $charged [list [list $ip.xldo.hn < -0.8 vs] [list $ip.hold > -0.3 vs]]] hold_approach] \
-        [list [concat $charged [list [list $ip.xldo.y > 0.01] [list $ip.xldo.y < 0.04]]] rdy_approach]]
+        [list [concat $released [list [list $ip.xldo.y > 0.01] [list $ip.xldo.y < 0.04]]] rdy_approach]]
     foreach side {p n} {
         lappend modes [list [concat $enabled [list [list $ip.xzcd.cmp_$side > 0.35] \
             [list $ip.xzcd.idle_$side < -0.1 vs] [list $ip.xzcd.idle_$side > 0.6]]] edge]
