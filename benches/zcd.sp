@@ -22,16 +22,17 @@ venable enable 0 pwl(0 0 300u 0 300.1u {vstore} 62m {vstore} 62.0001m 0)
 renable enable en 1k
 xwire_en en 0 cparasitic c=20f
 
-* transducer: two antiphase sources behind C_P for seven periods from 2 ms, common-mode motion from 38 ms,
+* transducer: two antiphase sources behind C_P for six periods from 7 ms, common-mode motion from 38 ms,
 * and two more periods from 62.5 ms with EN low
 * Each burst is a source pair, the second starting a whole number of periods later in opposite phase, so that
-* VP - VN stops at a zero crossing and stays constant until the next burst.
+* VP - VN stops at a zero crossing and stays constant until the next burst. The first period settles the pins
+* on their clamps, and the rows read the five after it.
 vcommon common 0 pwl(0 0 40m 0 40.2m 1 41m 1 41.2m 0 42m 0 52m 0.1 62m 0)
-vdrivep drivep common sin(0 {voc/2} {freq} 2m)
+vdrivep drivep common sin(0 {voc/2} {freq} 7m)
 vstopp stopp drivep sin(0 {-voc/2} {freq} 37m)
 vagainp againp stopp sin(0 {voc/2} {freq} 62.5m)
 vendp sourcep againp sin(0 {-voc/2} {freq} 72.5m)
-vdriven driven common sin(0 {-voc/2} {freq} 2m)
+vdriven driven common sin(0 {-voc/2} {freq} 7m)
 vstopn stopn driven sin(0 {voc/2} {freq} 37m)
 vagainn againn stopn sin(0 {-voc/2} {freq} 62.5m)
 vendn sourcen againn sin(0 {voc/2} {freq} 72.5m)
@@ -60,13 +61,38 @@ xloadn3 loadn1 zn 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 xloadp4 loadn2 zn vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 xloadn4 loadn2 zn 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 
+* short steps where the detector decides
+* Breakpoints every 2.5 us keep the step at about 1 us over EN's edges and from 120 us before each turn of
+* VP - VN (the start of the burst and every peak) to 230 us after it, and to 450 us after the stop, where the
+* outputs switch through high-gain stages. With 2 us steps there one of twenty mismatch runs stopped with NaN
+* from PSP (no voltage limiting in ngspice). The outputs switch up to 160 us after a peak, up to 70 us before
+* it where the clamps flatten the peak (fast and hot, storage at 1.4 V), and 230 us after the stop. Each train
+* has equal rise, width and fall, because ngspice 45 sets no breakpoint after the first pulse of a train with
+* zero width.
+.param fine_gap=2.5u fine_count=47
+vfine_en_on fine1 0 pulse(0 1 250u {fine_gap} {fine_gap} {fine_gap} {3*fine_gap} {fine_count})
+vfine_start fine2 fine1 pulse(0 1 {7m - 120u} {fine_gap} {fine_gap} {fine_gap} {3*fine_gap} {fine_count})
+vfine_peak1 fine3 fine2 pulse(0 1 {8.25m - 120u} {fine_gap} {fine_gap} {fine_gap} {3*fine_gap} {fine_count})
+vfine_peak2 fine4 fine3 pulse(0 1 {10.75m - 120u} {fine_gap} {fine_gap} {fine_gap} {3*fine_gap} {fine_count})
+vfine_peak3 fine5 fine4 pulse(0 1 {13.25m - 120u} {fine_gap} {fine_gap} {fine_gap} {3*fine_gap} {fine_count})
+vfine_peak4 fine6 fine5 pulse(0 1 {15.75m - 120u} {fine_gap} {fine_gap} {fine_gap} {3*fine_gap} {fine_count})
+vfine_peak5 fine7 fine6 pulse(0 1 {18.25m - 120u} {fine_gap} {fine_gap} {fine_gap} {3*fine_gap} {fine_count})
+vfine_peak6 fine8 fine7 pulse(0 1 {20.75m - 120u} {fine_gap} {fine_gap} {fine_gap} {3*fine_gap} {fine_count})
+vfine_peak7 fine9 fine8 pulse(0 1 {23.25m - 120u} {fine_gap} {fine_gap} {fine_gap} {3*fine_gap} {fine_count})
+vfine_peak8 fine10 fine9 pulse(0 1 {25.75m - 120u} {fine_gap} {fine_gap} {fine_gap} {3*fine_gap} {fine_count})
+vfine_peak9 fine11 fine10 pulse(0 1 {28.25m - 120u} {fine_gap} {fine_gap} {fine_gap} {3*fine_gap} {fine_count})
+vfine_peak10 fine12 fine11 pulse(0 1 {30.75m - 120u} {fine_gap} {fine_gap} {fine_gap} {3*fine_gap} {fine_count})
+vfine_peak11 fine13 fine12 pulse(0 1 {33.25m - 120u} {fine_gap} {fine_gap} {fine_gap} {3*fine_gap} {fine_count})
+vfine_peak12 fine14 fine13 pulse(0 1 {35.75m - 120u} {fine_gap} {fine_gap} {fine_gap} {3*fine_gap} {fine_count})
+vfine_stop fine15 fine14 pulse(0 1 {37m - 120u} {fine_gap} {fine_gap} {fine_gap} {3*fine_gap} {fine_count + 30})
+vfine_en_off fine16 fine15 pulse(0 1 {62m - 120u} {fine_gap} {fine_gap} {fine_gap} {3*fine_gap} {fine_count})
+rfine fine16 0 1meg
+
 .option method=gear
 .control
 save v(vp) v(vn) v(zp) v(zn) v(vdd) i(vstore)
 
-* The maximum step is 1 us because the detector's outputs switch through high-gain stages, and with 2 us
-* steps one of twenty mismatch runs stopped there with NaN from PSP (no voltage limiting in ngspice).
-tran 1u 73m 0 1u
+tran 1u 73m 0 20u
 if time[length(time) - 1] < 72.9m
   echo "zcd: transient stopped early"
   quit 1
