@@ -23,10 +23,22 @@ Crdy rdy 0 5f
 * the load value as a node, for the figures
 Vpar ipar 0 {iload}
 
+* short steps where the LDO decides
+* Breakpoints every 35 us keep the step at 14 us or less over the load step and over the ramp from VS = 0.3 V,
+* below which nothing conducts, to 4 ms after VS passes 1.7 V or ends lower. That spans the reference's start,
+* the Rdy comparator, the VDD window and the 2 ms hold that follows it. The flat parts take steps of up to
+* 100 us. Each train has equal rise, width and fall, because ngspice 45 sets no breakpoint after the first pulse
+* of a train with zero width.
+.param fine_gap=35u
+Vfine_ramp fine1 0 pulse(0 1 {3m / vstore} {fine_gap} {fine_gap} {fine_gap} {3*fine_gap}
++ {ceil((min(17m / vstore, 10m) + 4m - 3m / vstore) / (3*fine_gap))})
+Vfine_load fine2 fine1 pulse(0 1 19.95m {fine_gap} {fine_gap} {fine_gap} {3*fine_gap} 8)
+Rfine fine2 0 1meg
+
 .option method=gear reltol=1e-4
 .control
 save v(vdd) v(vs) i(vsrc) v(rdy) v(vref) v(ipar)
-tran 5u 28m
+tran 5u 28m 0 100u
 
 let vdd_max = -1
 let vdd_min = -1
