@@ -19,8 +19,16 @@ Xdut lx vn pulse vdd vs 0 hold gh_sshi
 
 .control
 save v(lx) v(vn) v(pulse) i(vvn)
+
+* operating point: dynamic gmin stepping, source stepping, else 10 us of transient
+* The figure depends on which operating point the switch starts from, so the search keeps ngspice's order and
+* leaves out only true gmin stepping, which never found one here and took a third of the run.
+set dyngmin
+optran 1 1 1 100n 10u 0
+
 * steps up to 200 ns on the flat parts; the truncation error shortens them at the edges
-tran 10n 45u 0 200n
+* The run ends at the reading, just before PULSE falls and the switch opens on its 1 mA.
+tran 10n 40u 0 200n
 
 meas tran v_lx find v(lx) at=40u
 meas tran i_vn find i(vvn) at=40u
