@@ -19,10 +19,11 @@ iload X GND pwl(0 0 10u {iload})
 
 .option method=gear
 .control
-tran 1u 200u 0 1u uic
+* the drop settles within 2 us of the end of the ramp
+tran 1u 40u 0 1u uic
 let vd = -v(x)
 let vd_v = -1
-meas tran vd_v find vd at=200u
+meas tran vd_v find vd at=40u
 if vd_v lt 0.1
   echo "bridge: D1 does not conduct, V(X) = $&v(x)[length(time) - 1]"
   quit 1

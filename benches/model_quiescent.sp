@@ -25,10 +25,21 @@ xwire_rdy_vs rdy_vs 0 cparasitic c=20f
 xwire_hold hold 0 cparasitic c=20f
 xwire_rdy rdy 0 cparasitic c=10f
 
+* short steps where the blocks decide
+* Breakpoints keep the step at 14 us or less from VS = 0.3 V to the second ramp, over the reference's start and
+* the VDD window and its 2 ms hold, and at 10 us or less over the second ramp, where Rdy enables the detector.
+* With 20 us steps there the run stopped with 'timestep too small' at that enable. The flat end takes steps of
+* up to 100 us. Each train has equal rise, width and fall, because ngspice 45 sets no breakpoint after the
+* first pulse of a train with zero width.
+.param start_gap=35u ramp_gap=25u
+vfine_start fine1 0 pulse(0 1 0.8m {start_gap} {start_gap} {start_gap} {3*start_gap} {ceil(7.2m / (3*start_gap))})
+vfine_ramp fine2 fine1 pulse(0 1 8m {ramp_gap} {ramp_gap} {ramp_gap} {3*ramp_gap} {ceil(5.5m / (3*ramp_gap))})
+rfine fine2 0 1meg
+
 .option method=gear reltol=1e-4
 .control
 save v(vs) v(vdd) v(rdy) v(rdy_vs) i(vhold)
-tran 5u 20m 0 5u
+tran 5u 20m 0 100u
 if time[length(time) - 1] < 19.9m
   echo "model_quiescent: transient stopped early"
   quit 1
