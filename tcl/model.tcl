@@ -7,6 +7,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl corner.tcl]
 source [file join $root tcl run.tcl]
 source [file join $root tcl measure.tcl]
+source [file join $root tcl segment.tcl]
 
 # circuit facts
 set facts [dict create inductance 1e-3 quality 10 transducer_capacitance 40e-9 frequency 200 pump_capacitance 100e-9]

@@ -204,11 +204,66 @@ proc run::setting {who cornerName handDir} {
                 dict set params $key $::env($name)
             }
         }
-        return [dict create header ".include $::env(SIGNOFF_HEADER)" includes ".include $::env(SIGNOFF_NETLIST)" \
-            dir [file normalize $::env(SIGNOFF_DIR)] params $params corner $::env(SIGNOFF_CORNER)]
+        set dir [file normalize $::env(SIGNOFF_DIR)]
+        file mkdir $dir
+        set folded [file join $dir folded.spice]
+        if {[catch {fold_fingers $::env(SIGNOFF_NETLIST) $folded} message]} { fail $who $message }
+        return [dict create header ".include $::env(SIGNOFF_HEADER)" includes ".include $folded" \
+            dir $dir params $params corner $::env(SIGNOFF_CORNER)]
     }
     if {[catch {corner::header $cornerName} header]} { fail $who $header }
     if {[catch {netlist_includes} includes]} { fail $who $includes }
     file delete -force $handDir
     return [dict create header $header includes $includes dir $handDir params [corner::params $cornerName] corner $cornerName]
+}
+
+# An extracted netlist with each drawn device's identical fingers folded into one instance with m. Magic
+# writes every finger of a multi-finger device as an instance of its own (the bridge's four diodes alone
+# are over 400), and the fingers of one device share their nets, so the fold loses nothing and saves
+# most of the time of a step. A finger whose drain and source are swapped is the same device when its
+# drain and source geometry are equal.
+proc run::fold_fingers {in out} {
+    if {[catch {open $in} handle]} { error "cannot read $in" }
+    set lines [split [read $handle] \n]
+    close $handle
+    set kept {}
+    set groups [dict create]
+    set order {}
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] < 6 || ![string match -nocase x* [lindex $fields 0]] \
+                || ![regexp {^sg13_(hv|lv)_(n|p)mos$} [lindex $fields 5]] || [regexp -nocase {(^|\s)m=} $line]} {
+            lappend kept [list line $line]
+            continue
+        }
+        lassign $fields name drain gate source bulk model
+        set params [lrange $fields 6 end]
+        set values [dict create]
+        foreach item $params {
+            if {[regexp {^([^=]+)=(.*)$} $item -> key value]} { dict set values $key $value }
+        }
+        if {$drain > $source && [dict exists $values ad] && [dict exists $values as] && [dict exists $values pd] \
+                && [dict exists $values ps] && [dict get $values ad] eq [dict get $values as] \
+                && [dict get $values pd] eq [dict get $values ps]} {
+            lassign [list $source $drain] drain source
+        }
+        set key [list $drain $gate $source $bulk $model $params]
+        if {![dict exists $groups $key]} {
+            dict set groups $key [list $name 0]
+            lappend kept [list group $key]
+        }
+        dict set groups $key [list [lindex [dict get $groups $key] 0] [expr {[lindex [dict get $groups $key] 1] + 1}]]
+    }
+    set handle [open $out w]
+    foreach item $kept {
+        lassign $item kind value
+        if {$kind eq "line"} {
+            puts $handle $value
+        } else {
+            lassign [dict get $groups $value] name count
+            lassign $value drain gate source bulk model params
+            puts $handle [join [concat $name $drain $gate $source $bulk $model $params [list m=$count]] " "]
+        }
+    }
+    close $handle
 }
