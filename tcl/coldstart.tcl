@@ -22,8 +22,19 @@ dict with setting {}
 if {[dict exists $params voc]} { set voc [dict get $params voc] }
 run::check_number coldstart VOC $voc
 dict set params voc $voc
+
+# Only V_OC = 1.2 V has rows after Rdy. At any other amplitude the row is the time to Rdy, so the run ends
+# 1 ms after it and leaves mode 2 out.
+set full [expr {$voc == 1.2}]
+if {!$full} { set after 0.0 }
 dict set params code $code
 file mkdir $dir
+
+# the plain full bridge of the same diodes never wakes, run first because it is short
+set plainDeck [run::compose [file join $root benches plain_bridge.sp] $header $includes [dict create voc $voc]]
+if {[catch {run::figures [run::ngspice [file join $dir plain_bridge] $plainDeck]} plain]} { run::fail coldstart "plain bridge: $plain" }
+if {![dict exists $plain plain_bridge_vs_v]} { run::fail coldstart "the plain bridge printed no plain_bridge_vs_v" }
+puts [format "plain_bridge_vs_v = %.4f" [dict get $plain plain_bridge_vs_v]]
 
 # the pulse generator's width at the code, which every pulse of the run must keep
 if {[catch {run::pulse_width [file join $dir width] $header $includes 1.6 $code} width]} {
@@ -53,6 +64,12 @@ if {[catch {
     set last [lindex [measure::column $record v(vs)] end]
     run::fail coldstart [format "no Rdy within %.2f s, VS reached %.3f V" [lindex $times end] $last]
 }
+if {!$full} {
+    foreach key {segments tries windows steps} { puts "$key = [dict get $result $key]" }
+    puts [format "cpu_s = %.1f" [dict get $result cpu]]
+    puts [format "t_rdy_s = %.6f" $tRdy]
+    exit 0
+}
 set tEnd [expr {$tRdy + $after}]
 if {[catch {
     set vsRdy [measure::value_at $times [measure::column $record v(vs)] $tRdy]
@@ -81,11 +98,6 @@ foreach t $times vs [measure::column $record v(vs)] vdd [measure::column $record
 }
 close $handle
 
-# the plain full bridge of the same diodes never wakes
-set plainDeck [run::compose [file join $root benches plain_bridge.sp] $header $includes [dict create voc $voc]]
-if {[catch {run::figures [run::ngspice [file join $dir plain_bridge] $plainDeck]} plain]} { run::fail coldstart "plain bridge: $plain" }
-if {![dict exists $plain plain_bridge_vs_v]} { run::fail coldstart "the plain bridge printed no plain_bridge_vs_v" }
-
 puts "segments = [dict get $result segments]"
 puts "tries = [dict get $result tries]"
 puts "windows = [dict get $result windows]"
@@ -99,7 +111,6 @@ puts [format "vdd_err_pct = %.3f" $vddError]
 puts [format "mode2_rise_v = %.4f" [expr {$vsEnd - $vsRdy}]]
 puts [format "vs_rdy_v = %.4f" $vsRdy]
 puts [format "max_vds_v = %.3f" $across]
-puts [format "plain_bridge_vs_v = %.4f" [dict get $plain plain_bridge_vs_v]]
 if {[llength $faults]} {
     foreach fault $faults { puts stderr "coldstart: $fault" }
     exit 1

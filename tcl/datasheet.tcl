@@ -137,17 +137,31 @@ file mkdir $outDir $workDir
 set plots {}
 set missing {}
 
-# cold start at tt: VS, VDD and RDY
-set raw [file join $runDir spec coldstart tt coldstart.raw]
-if {[file exists $raw]} {
-    set wave [measure::read_raw $raw]
-    set times [measure::column $wave time]
-    set data [write_columns coldstart [list $times [measure::column $wave v(vs)] [measure::column $wave v(vdd)] [measure::column $wave v(rdy)]]]
-    set end [lindex $times end]
-    plot coldstart "set xlabel 'time (s)'\nset ylabel 'V'\nset key top left\nset title 'Cold start at tt, V_OC = 1.2 V, whole IP (schematic and extracted core), stops at [format %.4f $end] s'\nplot '$data' u 1:2 w l t 'VS', '' u 1:3 w l t 'VDD', '' u 1:4 w l t 'RDY'"
-    lappend plots coldstart "Cold start at tt from zero charge at V_OC = 1.2 V (VS, VDD and RDY), from the coldstart bench of the run. ngspice stops at [format %.4f $end] s, at the Rdy decision, which is on the pending list."
+# cold start at tt: VS, VDD and RDY, as the coldstart bench wrote them from its stitched record
+proc read_csv {path} {
+    set rows [lrange [split [string trim [read_file $path]] \n] 1 end]
+    set columns {}
+    foreach row $rows {
+        set values [split $row ,]
+        if {[llength $columns] == 0} { set columns [lrepeat [llength $values] {}] }
+        if {[llength $values] != [llength $columns]} { fail "$path: '$row'" }
+        set i 0
+        foreach value $values {
+            if {![string is double -strict $value]} { fail "$path: '$row'" }
+            lset columns $i [concat [lindex $columns $i] [list $value]]
+            incr i
+        }
+    }
+    if {[llength $columns] == 0} { fail "$path holds no rows" }
+    return $columns
+}
+set csv [file join $runDir spec coldstart tt coldstart.csv]
+if {[file exists $csv]} {
+    set data [write_columns coldstart [read_csv $csv]]
+    plot coldstart "set xlabel 'time (s)'\nset ylabel 'V'\nset key top left\nset title 'Cold start at tt, V_OC = 1.2 V, whole IP (schematic and extracted core)'\nplot '$data' u 1:2 w l t 'VS', '' u 1:3 w l t 'VDD', '' u 1:4 w l t 'RDY'"
+    lappend plots coldstart "Cold start at tt from zero charge at V_OC = 1.2 V (VS, VDD and RDY) to 20 ms after Rdy, from the coldstart bench of the run."
 } else {
-    lappend missing "cold start: the run left no coldstart.raw at tt"
+    lappend missing "cold start: the run left no coldstart.csv at tt"
 }
 
 # one flip and efficiency against code, from the trim search, whose folders carry the row's storage level
@@ -184,16 +198,16 @@ if {[llength $codeRows] > 0} {
     plot flip_codes "set xlabel 'code'\nset ylabel 'flip efficiency (%)'\nset yrange \[0:100\]\nset title 'Flip efficiency against code, VS = 2.5 V, extracted core'\nplot [join $series {, }], 70 w l dt 2 t 'limit'"
     lappend plots flip_codes "Flip efficiency against code at each corner, one flip from rest with VS held at 2.5 V, extracted core, from the trim search of the run."
 }
-set flipRaw [file join [flip_dir $runDir tt] code4 flip.raw]
-if {[file exists $flipRaw]} {
-    set wave [measure::read_raw $flipRaw]
-    set times [lmap t [measure::column $wave time] {expr {$t * 1e6}}]
-    set current [lmap i [measure::column $wave i(linductor)] {expr {$i * 1e3}}]
-    set data [write_columns flip [list $times [measure::column $wave vpn] $current]]
+set flipCsv [file join [flip_dir $runDir tt] code4 flip.csv]
+if {[file exists $flipCsv]} {
+    lassign [read_csv $flipCsv] times vpn current
+    set times [lmap t $times {expr {$t * 1e6}}]
+    set current [lmap i $current {expr {$i * 1e3}}]
+    set data [write_columns flip [list $times $vpn $current]]
     plot flip "set xlabel 'time (us)'\nset ylabel 'VP - VN (V)'\nset y2label 'inductor current (mA)'\nset y2tics\nset ytics nomirror\nset title 'One flip at tt, code 4, VS = 2.5 V, extracted core'\nplot '$data' u 1:2 w l t 'VP - VN', '' u 1:3 axes x1y2 w l t 'I(L)'"
     lappend plots flip "One flip at tt, code 4, from rest with VS held at 2.5 V (VP - VN and the inductor current), extracted core, from the trim search of the run."
 } else {
-    lappend missing "one flip: the trim search left no flip.raw at tt, code 4"
+    lappend missing "one flip: the trim search left no flip.csv at tt, code 4"
 }
 
 # harvested power against V_OC and the start-up, from make model, which draws its own plots

@@ -31,8 +31,11 @@ if {[info exists ::env(SIGNOFF_DIR)]} {
         if {![info exists ::env($name)]} { run::fail model "$name is not set" }
     }
     set header ".include $::env(SIGNOFF_HEADER)"
-    set includes ".include $::env(SIGNOFF_NETLIST)"
     set workDir $::env(SIGNOFF_DIR)
+    file mkdir $workDir
+    set folded [file join $workDir folded.spice]
+    if {[catch {run::fold_fingers $::env(SIGNOFF_NETLIST) $folded} message]} { run::fail model $message }
+    set includes ".include $folded"
     set cornerName $::env(SIGNOFF_CORNER)
     set vdd $::env(SIGNOFF_VDD)
     set record 0
@@ -82,9 +85,14 @@ lassign [block rdy rdy [dict create vdd $vdd vstore $flipLevel] rdy_rise_v] read
 set quiescentCurrent [expr {$supplyCurrent + $pulseIdle / 1000.0}]
 
 # the core's flip at the same code, as the trim search takes it
-if {[catch {run::one_flip [file join $workDir flip] $header $includes $flipLevel $code $startTime $settleTime \
-        [expr {$pulseWidth * 1e-6}]} flip]} { run::fail model "core flip: $flip" }
-set coreEfficiency [lindex $flip 0]
+# The agreement row is held at 2.5 V of storage. A sign-off run at another storage level is there for the
+# gain alone, which the core's flip does not enter, so it skips the flip.
+set coreEfficiency ""
+if {$record || ![info exists ::env(SIGNOFF_VSTORE)] || $::env(SIGNOFF_VSTORE) == $flipLevel} {
+    if {[catch {run::one_flip [file join $workDir flip] $header $includes $flipLevel $code $startTime $settleTime \
+            [expr {$pulseWidth * 1e-6}]} flip]} { run::fail model "core flip: $flip" }
+    set coreEfficiency [lindex $flip 0]
+}
 
 # compile the model into the run folder
 set modelDir [file join $workDir model]
@@ -154,13 +162,15 @@ puts [format "iq_ua = %.4f" $quiescentCurrent]
 puts [format "standby_ua = %.4f" $standbyCurrent]
 puts [format "rdy_rise_v = %.4f" $readyLevel]
 puts [format "eff_model_pct = %.3f" $modelEfficiency]
-puts [format "eff_core_pct = %.3f" $coreEfficiency]
 puts [format "p_sshi_uw = %.3f" [expr {$pSshi * 1e6}]]
 puts [format "vs_sshi_v = %.3f" $vsSshi]
 puts [format "p_bridge_uw = %.3f" [expr {$pBridge * 1e6}]]
 puts [format "vs_bridge_v = %.3f" $vsBridge]
 puts [format "gain = %.3f" [expr {$pSshi / $pBridge}]]
-puts [format "agreement_pp = %.3f" [expr {abs($modelEfficiency - $coreEfficiency)}]]
+if {$coreEfficiency ne ""} {
+    puts [format "eff_core_pct = %.3f" $coreEfficiency]
+    puts [format "agreement_pp = %.3f" [expr {abs($modelEfficiency - $coreEfficiency)}]]
+}
 
 if {!$record} { exit 0 }
 

@@ -124,8 +124,8 @@ proc run::one_flip {dir header includes vstore code startTime settleTime width} 
             long   {ceiling 50e-9 length 40e-6 watch {pulse_end}}
             start  {step 2e-9 length 1.2e-6}
             end    {step 2e-9 length 5e-6 watch {pulse_fall}}
-            tail   {step 0.5e-9 length 0.3e-6 next settle}
-            settle {step 2e-9 length 1.5e-6 next long}
+            tail   {step 1e-9 length 0.15e-6 next settle}
+            settle {ceiling 20e-9 length 1.5e-6 next long}
         } \
         watches {
             pulse_end  {when {xpulsegen.vc > 0.56} rest 0.1 phase end}
@@ -136,6 +136,10 @@ proc run::one_flip {dir header includes vstore code startTime settleTime width} 
     set wave [dict get $result record]
     set times [measure::column $wave time]
     dict set wave vpn [lmap a [measure::column $wave v(vp)] b [measure::column $wave v(vn)] {expr {$a - $b}}]
+    set handle [open [file join $dir flip.csv] w]
+    puts $handle "time_s,vpn_v,il_a"
+    foreach t $times vpn [dict get $wave vpn] current [measure::column $wave i(linductor)] { puts $handle "$t,$vpn,$current" }
+    close $handle
     set pulses [measure::pulses $times [measure::column $wave v(pulse)] 0.6]
     if {[llength $pulses] != 1} { error "code $code: [llength $pulses] pulses where one was started" }
     lassign [lindex $pulses 0] rise fall

@@ -25,7 +25,9 @@ proc wholeip::instance {deckText} {
 # VREF 0.5 to 2.5 us after 0.56 V, and 2 ns steps hold until PULSE has fallen. An
 # idle node recharges through a few nA and is taken in 10 ns steps while it passes its inverter. The
 # switch's floating latch and driver turn off within a few ns of PULSE falling, with the inductor's
-# remaining current throwing LX onto a catch diode, so 0.5 ns steps follow PULSE's fall.
+# remaining current throwing LX onto a catch diode, so 1 ns steps follow PULSE's fall for 150 ns and at
+# most 20 ns for 1.5 us more (one flip at code 4 read the same to 0.0002 pp as with 0.5 ns for 300 ns and
+# 2 ns for 1.5 us, at tt, slow and fast, schematic, with a quarter fewer steps).
 proc wholeip::options {ip {long {20e-6 5e-3}} {width ""}} {
     lassign $long ceiling length
     set phases [dict create \
@@ -37,8 +39,8 @@ proc wholeip::options {ip {long {20e-6 5e-3}} {width ""}} {
         fine     {step 0.5e-9 length 0.3e-6} \
         pulse    {ceiling 50e-9 length 40e-6 watch {pulse_end near_p near_n}} \
         end      {step 2e-9 length 5e-6 watch {pulse_fall}} \
-        tail     {step 0.5e-9 length 0.3e-6 next settle} \
-        settle   {step 2e-9 length 1.5e-6} \
+        tail     {step 1e-9 length 0.15e-6 next settle} \
+        settle   {ceiling 20e-9 length 1.5e-6} \
         reset    {step 10e-9 length 10e-6} \
         rdy      {step 10e-9 length 30e-6}]
 
