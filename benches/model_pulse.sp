@@ -1,5 +1,5 @@
 gustharvest one-shot width at a code and its idle draw, on the IP's own reference and LDO
-.param vstore=2.5 code=4 tstart=2u
+.param vstore=2.5 code=4 tstart=20u
 
 * storage held, the reference and LDO make VREF and VDD from it
 vhold vsrc 0 {vstore}
@@ -20,6 +20,12 @@ vcode0 code0 0 {1.2*bit0}
 vstart startsrc 0 pulse(0 1.2 {tstart} 1n 1n 1u 1)
 rstart startsrc start 1k
 
+* a breakpoint every 2 ns from 0.2 us before START to 1 us after it
+* The one-shot's comparator powers up with the latch, and in 50 ns steps it sometimes read the ramp as
+* done and cut PULSE to START's own width (tt code 5, slow code 0, fast code 0 at 2.5 V).
+vfine fine 0 pulse(0 1 {tstart - 0.2u} 2n 2n 2n 8n 150)
+rfine fine 0 1meg
+
 * the one-shot's own supply current through a sense source
 vsense VDD vdd_pulse 0
 xpulsegen start code2 code1 code0 vdd_pulse 0 vref rdy mode2 pulse done gh_pulsegen
@@ -37,13 +43,13 @@ xwire_start start 0 cparasitic c=10f
 .csparam tstart={tstart}
 .control
 save v(pulse) i(vsense)
-tran 5n 80u 0 50n
-if time[length(time) - 1] < 79.9u
+tran 5n 100u 0 10n
+if time[length(time) - 1] < 99.9u
   echo "model_pulse: transient stopped early"
   quit 1
 end
 
-* one pulse from the START edge; the highest PULSE level after it shows a repeat, idle from 70 us
+* one pulse from the START edge; the highest PULSE level after it shows a repeat, idle from 90 us
 let t_rise = -1
 let t_fall = -1
 meas tran t_rise when v(pulse)=0.6 rise=1 td=tstart
@@ -54,12 +60,12 @@ if t_rise < 0 or t_fall < 0
 end
 let t_after = t_fall + 0.1u
 let repeat_v = -1
-meas tran repeat_v max v(pulse) from=t_after to=70u
+meas tran repeat_v max v(pulse) from=t_after to=90u
 if repeat_v < 0
   echo "model_pulse: no PULSE level after the pulse"
   quit 1
 end
-meas tran i_idle avg i(vsense) from=70u to=80u
+meas tran i_idle avg i(vsense) from=90u to=100u
 let t_pulse_us = (t_fall - t_rise) * 1e6
 let iq_na = i_idle * 1e9
 echo "t_pulse_us = $&t_pulse_us"

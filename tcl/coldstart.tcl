@@ -37,7 +37,10 @@ if {![dict exists $plain plain_bridge_vs_v]} { run::fail coldstart "the plain br
 puts [format "plain_bridge_vs_v = %.4f" [dict get $plain plain_bridge_vs_v]]
 
 # the pulse generator's width at the code, which every pulse of the run must keep
-if {[catch {run::pulse_width [file join $dir width] $header $includes 1.6 $code} width]} {
+# Taken at 2.5 V of storage, since the one-shot runs from VDD: at 1.8 V the width is the same to 0.03 %.
+# Below 2.5 V the deck's START at 2 us can come before the one-shot's bias has settled from the operating
+# point (slow, 1.8 V: a 0.81 us pulse, and 25.3985 us with START at 20 us, against 25.3983 us at 2.5 V).
+if {[catch {run::pulse_width [file join $dir width] $header $includes 2.5 $code} width]} {
     run::fail coldstart "pulse generator: $width"
 }
 puts [format "pulse_width_us = %.4f" [expr {$width * 1e6}]]
@@ -52,7 +55,8 @@ proc until_after_rdy {after level state t} {
 }
 set deck [run::compose [file join $root benches coldstart.sp] $header $includes $params]
 set ip [wholeip::instance $deck]
-set options [wholeip::options $ip {20e-6 20e-3} $width]
+# Steps of up to 50 us before Rdy: at tt the Rdy decision came 34 us (0.015 %) later than with 20 us, for 12 % less CPU
+set options [wholeip::options $ip {20e-6 20e-3} $width 50e-6]
 dict set options update [list until_after_rdy $after $rdyLevel]
 if {[catch {segment::run [file join $dir segments] $deck $options} result]} { run::fail coldstart $result }
 set record [dict get $result record]

@@ -28,7 +28,9 @@ proc wholeip::instance {deckText} {
 # remaining current throwing LX onto a catch diode, so 1 ns steps follow PULSE's fall for 150 ns and at
 # most 20 ns for 1.5 us more (one flip at code 4 read the same to 0.0002 pp as with 0.5 ns for 300 ns and
 # 2 ns for 1.5 us, at tt, slow and fast, schematic, with a quarter fewer steps).
-proc wholeip::options {ip {long {20e-6 5e-3}} {width ""}} {
+#
+# mode1: a longer ceiling for the long steps before Rdy, where only the pump's diodes move
+proc wholeip::options {ip {long {20e-6 5e-3}} {width ""} {mode1 ""}} {
     lassign $long ceiling length
     set phases [dict create \
         long     [list ceiling $ceiling length $length watch {zcd_p zcd_n reset_p reset_n rdy_near rdy hold hold_near}] \
@@ -80,6 +82,11 @@ proc wholeip::options {ip {long {20e-6 5e-3}} {width ""}} {
             [list $ip.xzcd.idle_$side < -0.1 vs] [list $ip.xzcd.idle_$side > 0.6]]] edge]
         lappend modes [list [concat $enabled [list [list $ip.xzcd.cmp_$side > 0.1] [list $ip.xzcd.idle_$side > 0.6]]] approach]
         lappend modes [list [concat $enabled [list [list $ip.xzcd.idle_$side > 0.35] [list $ip.xzcd.idle_$side < 0.9]]] reset]
+    }
+
+    if {$mode1 ne ""} {
+        dict set phases mode1 [dict merge [dict get $phases long] [dict create ceiling $mode1]]
+        lappend modes [list [list [list $ip.rdy_vs < 0.5]] mode1]
     }
 
     set options [dict create phases $phases watches $watches modes $modes windows 40 \
