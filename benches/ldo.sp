@@ -24,15 +24,16 @@ Crdy rdy 0 5f
 Vpar ipar 0 {iload}
 
 * short steps where the LDO decides
-* Breakpoints every 35 us keep the step at 14 us or less over the load step and over the ramp from VS = 0.3 V,
+* Breakpoints every 10 us keep the step at 4 us or less over the load step and over the ramp from VS = 0.3 V,
 * below which nothing conducts, to 4 ms after VS passes 1.7 V or ends lower. That spans the reference's start,
-* the Rdy comparator, the VDD window and the 2 ms hold that follows it. The flat parts take steps of up to
-* 100 us. Each train has equal rise, width and fall, because ngspice 45 sets no breakpoint after the first pulse
-* of a train with zero width.
-.param fine_gap=35u
+* the Rdy comparator, the VDD window, the 2 ms hold that follows it and the settling timer before RDY. With
+* 14 us steps the fast corner at 3.0 V stopped where RDY's Schmitt trigger turned. The flat parts take steps
+* of up to 100 us. Each train has equal rise, width and fall, because ngspice 45 sets no breakpoint after the
+* first pulse of a train with zero width.
+.param fine_gap=10u
 Vfine_ramp fine1 0 pulse(0 1 {3m / vstore} {fine_gap} {fine_gap} {fine_gap} {3*fine_gap}
 + {ceil((min(17m / vstore, 10m) + 4m - 3m / vstore) / (3*fine_gap))})
-Vfine_load fine2 fine1 pulse(0 1 19.95m {fine_gap} {fine_gap} {fine_gap} {3*fine_gap} 8)
+Vfine_load fine2 fine1 pulse(0 1 19.95m {fine_gap} {fine_gap} {fine_gap} {3*fine_gap} {ceil(0.84m / (3*fine_gap))})
 Rfine fine2 0 1meg
 
 .option method=gear reltol=1e-4

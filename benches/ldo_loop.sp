@@ -38,6 +38,7 @@ Cbreak inj xldo.fb 1
 .nodeset v(xldo.cx)={ready ? 0.1 : vstore} v(xldo.y)={ready*vstore} v(xldo.yb)={(1-ready)*vstore}
 .nodeset v(xldo.tap)={ready ? vstore*3/7 : vstore*3/8} v(xldo.topx)={ready ? vstore : vstore*7/8}
 .nodeset v(rdy)={ready*1.2} v(xldo.rdyb)={(1-ready)*1.2} v(rdyvs)={ready*vstore}
+.nodeset v(xldo.timer)={ready*vstore} v(xldo.trip)={(1-ready)*0.7}
 
 .option method=gear reltol=1e-4 itl1=2000 gminsteps=100 srcsteps=100
 .control

@@ -20,33 +20,47 @@ Crdy rdy 0 5f
 
 .option method=gear reltol=1e-4
 .control
-save v(vs) v(vdd) v(rdy)
+save v(vs) v(vdd) v(rdy) v(rdyvs)
 
 * Rdy now decides within a few microseconds; with 10 us steps the slow corner stopped at the rising decision
 tran 10u 44m 0 2u
 
-* RDY is a VDD-level output, so it is read at half of VDD
+* The thresholds are read on RDYVS at half of VS. RDY, at half of VDD, rises a settling time later, which
+* this ramp turns into tens of millivolts, and falls with RDYVS.
+let rdyvs_rel = v(rdyvs) / v(vs)
 let rdy_rel = v(rdy) / v(vdd)
+let t_decide = -1
 let t_rise = -1
 let t_fall = -1
+meas tran t_decide when rdyvs_rel=0.5 rise=1 from=4m
 meas tran t_rise when rdy_rel=0.5 rise=1 from=4m
-meas tran t_fall when rdy_rel=0.5 fall=1 from=24m
-if t_rise < 0
-  echo "rdy: RDY never rose on the up-ramp"
+meas tran t_fall when rdyvs_rel=0.5 fall=1 from=24m
+if (t_decide < 0) | (t_rise < 0)
+  echo "rdy: RDYVS or RDY never rose on the up-ramp"
   quit 1
 end
 if t_fall < 0
+  echo "rdy: RDYVS never fell on the down-ramp"
+  quit 1
+end
+let t_out_fall = -1
+meas tran t_out_fall when rdy_rel=0.5 fall=1 from=24m
+if t_out_fall < 0
   echo "rdy: RDY never fell on the down-ramp"
   quit 1
 end
-meas tran rdy_rise_v find v(vs) at=t_rise
+meas tran rdy_rise_v find v(vs) at=t_decide
 meas tran rdy_fall_v find v(vs) at=t_fall
+meas tran rdy_out_rise_v find v(vs) at=t_rise
+meas tran rdy_out_fall_v find v(vs) at=t_out_fall
 
 * RDY must stay low while VS comes up from zero
 let t_early = t_rise - 100u
 meas tran rdy_early_v max v(rdy) from=0 to=t_early
 echo "rdy_rise_v = $&rdy_rise_v"
 echo "rdy_fall_v = $&rdy_fall_v"
+echo "rdy_out_rise_v = $&rdy_out_rise_v"
+echo "rdy_out_fall_v = $&rdy_out_fall_v"
 echo "rdy_early_v = $&rdy_early_v"
 .endc
 .end

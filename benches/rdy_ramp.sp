@@ -1,8 +1,8 @@
 gustharvest Rdy on a fast storage ramp, RDY must wait for VDD
 .param vstore=2.5
 
-* storage brought up from zero to 2.5 V in 100 us
-Vsrc src 0 PWL(0 0 100u 2.5 3m 2.5)
+* storage brought up from zero to 2.5 V in 100 us; at slow RDY rises near 2.9 ms
+Vsrc src 0 PWL(0 0 100u 2.5 4m 2.5)
 Rsrc src vs 10
 
 Xref vs 0 vref ibl ibz gh_reference
@@ -23,7 +23,7 @@ Xloadsw loadsw rdy 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 .option method=gear reltol=1e-4
 .control
 save v(vs) v(vdd) v(rdy) v(rdyvs) v(hold) v(vref)
-tran 2u 3m 0 2u
+tran 2u 4m 0 2u
 
 * VDD when RDY first passes half of the lowest good VDD
 let t_rise = -1
@@ -40,11 +40,13 @@ if t_vs < 0
   quit 1
 end
 meas tran rdyvs_vdd_v find v(vdd) at=t_vs
-meas tran hold_end_v find v(hold) at=2.9m
+let rdy_delay_ms = (t_rise - t_vs) * 1e3
+meas tran hold_end_v find v(hold) at=3.9m
 meas tran vref_peak_v max v(vref)
 meas tran vdd_peak_v max v(vdd)
 echo "rdy_vdd_v = $&rdy_vdd_v"
 echo "rdyvs_vdd_v = $&rdyvs_vdd_v"
+echo "rdy_delay_ms = $&rdy_delay_ms"
 echo "hold_end_v = $&hold_end_v"
 echo "vref_peak_v = $&vref_peak_v"
 echo "vdd_peak_v = $&vdd_peak_v"

@@ -173,17 +173,18 @@ C {lab_pin.sym} 1220 1010 0 1 {name=l101 lab=YB}
 C {lab_pin.sym} 1180 1040 0 0 {name=l102 lab=Y}
 C {lab_pin.sym} 1220 1070 0 1 {name=l103 lab=GND}
 C {lab_pin.sym} 1220 1040 0 1 {name=l104 lab=GND}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1040 0 0 {name=MR1P l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1040 0 0 {name=MR1P l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 1010 0 1 {name=l105 lab=VDD}
-C {lab_pin.sym} 1480 1040 0 0 {name=l106 lab=Y}
+C {lab_pin.sym} 1480 1040 0 0 {name=l106 lab=TIMER}
 C {lab_pin.sym} 1520 1070 0 1 {name=l107 lab=RDYB}
 C {lab_pin.sym} 1520 1040 0 1 {name=l108 lab=VDD}
-T {VS-level Y into a VDD inverter, hv gates} 1560 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1300 0 0 {name=MR1N l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {Schmitt trigger on the settling timer, pull-up, as MZBP. In the VDD domain, so TIMER trips it at 0.66 to 0.72 V whatever VS is (simulated)} 1560 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1300 0 0 {name=MR1N l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 1 {name=l109 lab=RDYB}
-C {lab_pin.sym} -20 1300 0 0 {name=l110 lab=Y}
-C {lab_pin.sym} 20 1330 0 1 {name=l111 lab=GND}
+C {lab_pin.sym} -20 1300 0 0 {name=l110 lab=TIMER}
+C {lab_pin.sym} 20 1330 0 1 {name=l111 lab=TRIP}
 C {lab_pin.sym} 20 1300 0 1 {name=l112 lab=GND}
+T {Schmitt output, pull-down, 1/1 um as MZBN2} 60 1230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 1300 0 0 {name=MR2P l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 1270 0 1 {name=l113 lab=VDD}
 C {lab_pin.sym} 280 1300 0 0 {name=l114 lab=RDYB}
@@ -411,3 +412,31 @@ C {lab_pin.sym} 1480 3140 0 0 {name=l9102 lab=HOLD}
 C {lab_pin.sym} 1520 3170 0 1 {name=l9103 lab=HN}
 C {lab_pin.sym} 1520 3140 0 1 {name=l9104 lab=GND}
 T {same as MZBPF} 1560 3070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 3400 0 0 {name=MTP l=16u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3370 0 1 {name=l9105 lab=RDYVS}
+C {lab_pin.sym} -20 3400 0 0 {name=l9106 lab=IBIAS}
+C {lab_pin.sym} 20 3430 0 1 {name=l9107 lab=TIMER}
+C {lab_pin.sym} 20 3400 0 1 {name=l9108 lab=VS}
+T {settling timer, about 0.5 nA mirrored from IBIAS and fed from RDYVS, so it runs only once Rdy is decided and draws nothing below it} 60 3330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 3400 0 0 {name=MTR l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 3370 0 1 {name=l9109 lab=TIMER}
+C {lab_pin.sym} 280 3400 0 0 {name=l9110 lab=YB}
+C {lab_pin.sym} 320 3430 0 1 {name=l9111 lab=GND}
+C {lab_pin.sym} 320 3400 0 1 {name=l9112 lab=GND}
+T {clears TIMER while Y is low. 2/0.5 um empties CT from VS in tens of ns, so RDY falls with RDYVS} 360 3330 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 3400 0 0 {name=CT model=cap_cmim w=19e-6 l=19e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 3370 0 1 {name=l9113 lab=TIMER}
+C {lab_pin.sym} 600 3430 0 1 {name=l9114 lab=GND}
+T {0.53 pF, RDY rises 0.55 to 0.93 ms after RDYVS over the corners (rdy_decide), long after the detector's enable transient of a few tens of us} 660 3330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 3400 0 0 {name=MTN l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 3370 0 1 {name=l9115 lab=TRIP}
+C {lab_pin.sym} 880 3400 0 0 {name=l9116 lab=TIMER}
+C {lab_pin.sym} 920 3430 0 1 {name=l9117 lab=GND}
+C {lab_pin.sym} 920 3400 0 1 {name=l9118 lab=GND}
+T {Schmitt input, twice MR1P's W/L as MZBN} 960 3330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 3400 0 0 {name=MTF l=5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 3370 0 1 {name=l9119 lab=VDD}
+C {lab_pin.sym} 1180 3400 0 0 {name=l9120 lab=RDYB}
+C {lab_pin.sym} 1220 3430 0 1 {name=l9121 lab=TRIP}
+C {lab_pin.sym} 1220 3400 0 1 {name=l9122 lab=GND}
+T {feedback, 0.5/5 um as MZBNF. RDYB falls in 46 to 353 ns (rdy_decide)} 1260 3330 0 0 0.2 0.2 {}
