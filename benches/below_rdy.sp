@@ -33,11 +33,15 @@ rcode0_lo CODE0 0 {bit0 > 0.5 ? 1e12 : 10k}
 xip VP VN LX X YB M R vs_pin vdd_pin 0 CODE2 CODE1 CODE0 RDY gh_top
 .include $ROOT/spice/gh_top.spice
 
-* The run ends where the Rdy comparator's decision node starts to rise, microseconds before RDY.
+* The run ends where the Rdy comparator's decision node starts to rise, microseconds before RDY. The node is
+* read only once the storage is past 1 V, because at 0 C Y follows VS to 0.2 V in the first milliseconds.
+bdecide decide 0 v={v(vs) > 1 ? v(xip.xldo.y) : 0}
+rdecide decide 0 1k
+
 .option method=gear reltol=1e-4
 .control
 save v(vs) v(vdd) v(rdy) i(vsense_vs) i(vsense_vdd) v(xip.vref) v(xip.xldo.y)
-stop when v(xip.xldo.y) > 0.15
+stop when v(decide) > 0.15
 tran 50u 0.5 0 50u
 
 * the last millisecond before the decision

@@ -52,19 +52,19 @@ Chold_hold hold_hold 0 10f
 
 * short steps where the references and LDOs decide
 * Breakpoint trains keep the steps short where any of the four copies decides, at times set by their ramps:
-* every 25 us over the 100 us ramp and the 400 us after it, every 100 us from the start to 4.5 ms after the
-* 1.4 V copy reaches its level (the start-up ramp and the hold ramp, each to past its VDD window's 2 ms hold)
-* and over the step to 2.5 V, and every 400 us over the 100 ms ramp from VS = 0.4 to 1.4 V (the reference's
-* start and the VDD window's hold) and from 1.5 to 1.86 V (Rdy). That bounds the step to 10, 40 and 160 us,
-* in which the three ramps move VS by at most 0.3 V, 12 mV and 5 mV. The flat parts take steps of up to
-* 500 us. Each train has equal rise, width and fall, because ngspice 45 sets no breakpoint after the first
-* pulse of a train with zero width.
-.param fast_gap=25u fine_gap=100u slow_gap=400u
-Vfine_fast fine0 0 pulse(0 1 0 {fast_gap} {fast_gap} {fast_gap} {3*fast_gap} {ceil(0.5m / (3*fast_gap))})
+* every 10 us over the 100 us ramp and the 3.4 ms after it, from the start to 4.5 ms after the 1.4 V copy
+* reaches its level (the start-up ramp and the hold ramp, each to past its VDD window's 2 ms hold) and over
+* the step to 2.5 V, and over the 1.5 to 1.86 V part of the 100 ms ramp (Rdy), and every 400 us over its
+* 0.4 to 1.4 V part (the reference's start and the VDD window's hold). That bounds the step to 4 and 160 us.
+* Every window that holds a Rdy decision runs on past RDY's settling timer, because RDY's Schmitt trigger
+* stopped the run inside 40 us steps at tt. The flat parts take steps of up to 500 us. Each train has equal
+* rise, width and fall, because ngspice 45 sets no breakpoint after the first pulse of a train with zero width.
+.param fine_gap=10u slow_gap=400u
+Vfine_fast fine0 0 pulse(0 1 0 {fine_gap} {fine_gap} {fine_gap} {3*fine_gap} {ceil(3.5m / (3*fine_gap))})
 Vfine_start fine1 fine0 pulse(0 1 0 {fine_gap} {fine_gap} {fine_gap} {3*fine_gap} {ceil(14.5m / (3*fine_gap))})
 Vfine_hold fine2 fine1 pulse(0 1 29.9m {fine_gap} {fine_gap} {fine_gap} {3*fine_gap} {ceil(2.6m / (3*fine_gap))})
 Vfine_slow fine3 fine2 pulse(0 1 13m {slow_gap} {slow_gap} {slow_gap} {3*slow_gap} {ceil(34m / (3*slow_gap))})
-Vfine_rdy fine4 fine3 pulse(0 1 50m {slow_gap} {slow_gap} {slow_gap} {3*slow_gap} {ceil(12m / (3*slow_gap))})
+Vfine_rdy fine4 fine3 pulse(0 1 50m {fine_gap} {fine_gap} {fine_gap} {3*fine_gap} {ceil(12m / (3*fine_gap))})
 Rfine fine4 0 1meg
 
 .option method=gear reltol=1e-4

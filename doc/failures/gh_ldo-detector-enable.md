@@ -19,7 +19,7 @@ RDY now waits for a settling timer in the LDO. RDYVS, LINKOFF and the mode hand-
 | MTR | hv NMOS 2/0.5 um | clears TIMER while YB is high, so RDY falls with RDYVS |
 | MR1P, MR1N, MTN, MTF | 0.5/2, 1/1, 1/2 and 0.5/5 um | Schmitt trigger on TIMER in the VDD domain, drawn like HOLD's, driving RDYB in place of the old inverter on Y |
 
-Because the Schmitt trigger runs from VDD, its trip point does not move with VS. The fall of Rdy at 1.4 V still opens the mode switches at once, because Y's fall empties CT in tens of nanoseconds and MRH still holds RDY low from HOLD.
+Because the Schmitt trigger runs from VDD, its trip point does not move with VS. The fall of Rdy at 1.4 V still reaches the controller at once, because YB's rise empties CT through MTR within tens of nanoseconds. MRH still holds RDY low from HOLD while VDD is not good.
 
 ## Runs
 
@@ -37,4 +37,8 @@ Because the Schmitt trigger runs from VDD, its trip point does not move with VS.
 
 The timer draws nothing below Rdy. The block split of the whole IP at VS = 1.585 V at fast gave 307.1 nA with and without it (`benches/below_rdy_split.sp`).
 
-`benches/ldo.sp` stopped with the timer at fast, VS = 3.0 V and no load, at 7.16 ms where RDY's Schmitt trigger turned inside a 14 us step. Its breakpoints now come every 10 us (steps of 4 us at most), and the twelve runs give a worst vdd_err_pct of 1.44 % (fast, 1.4 V, 10 uA). ldo_loop gives a worst phase margin of 58.6 degrees (slow, 3.0 V, 10 uA). The mismatch row was not run here, and the whole-IP run that showed the enable transient was not repeated with the fix.
+`benches/ldo.sp` stopped with the timer at fast, VS = 3.0 V and no load, at 7.16 ms where RDY's Schmitt trigger turned inside a 14 us step. Its breakpoints now come every 10 us (steps of 4 us at most), and the twelve runs give a worst vdd_err_pct of 1.44 % (fast, 1.4 V, 10 uA). ldo_loop gives a worst phase margin of 58.6 degrees (slow, 3.0 V, 10 uA).
+
+`benches/ref_start.sp` with the timer and only its fast-ramp window made finer stopped at tt at 30.7 ms, in the hold copy, where RDY's Schmitt trigger turned inside a 40 us step. Every window that holds a Rdy decision now steps at most 4 us and runs on past the timer, and the bench runs through at every corner (150, 174 and 156 s of CPU at tt, slow and fast). Its VREF peaks are 0.603, 0.602 and 0.604 V. Its v_start_v reads 2.28, 2.53 and 2.15 V at tt, slow and fast, over the 1.4 V of reference_startup. That is not the timer. The LDO from before the timer gives the same 2.149 V at fast on the same bench, and the bench as it was before this change stopped at fast and slow with that LDO, so the row had no figure in this tree before either. The cause was not found.
+
+The mismatch row was not run here, and the whole-IP run that showed the enable transient was not repeated with the fix.
