@@ -36,4 +36,4 @@ None of these was kept. With the W gate the LDO benches no longer ran through: b
 
 ## below_rdy at slow
 
-At 0 C the decision node Y follows VS to about 0.2 V in the first milliseconds of the ramp, so the bench stopped at 3.25 ms (VS 0.24 V) and failed. Hand runs of the first 6 ms showed the same with the LDO from before the settling timer (Y peak 0.207 V) and with every variant above. The bench now reads Y only once VS is past 1 V.
+At 0 C the decision node Y follows VS to about 0.2 V in the first milliseconds of the ramp, so the bench stopped at 3.25 ms (VS 0.24 V) and failed. Hand runs of the first 6 ms showed the same with the LDO from before the settling timer (Y peak 0.207 V) and with every variant above. The bench now reads Y only once VS is past 1 V, and gives 0.1137 uA at slow (VS 1.5951 V). That run took 628 s of CPU, because HOLD's Schmitt trigger held the stepper in seven 30 us windows of 10 ns steps from 21.51 ms.
