@@ -86,10 +86,12 @@ if ibz_final < 5n
   quit 1
 end
 
-* the last upward crossing, so a start-up kick that overshoots early does not count
+* the last upward crossing, so a start-up kick that overshoots early does not count, and before VS
+* reaches the Rdy level at 5.33 ms: later, at 2.28 V at tt, an edge in the LDO pulls IBL through zero
+* for a few ns, and the last crossing would read that edge
 let target = 0.9 * ibl_final
 let t90 = -1
-meas tran t90 when i(vibl)=target rise=last
+meas tran t90 when i(vibl)=target rise=last to=5.3m
 if t90 < 0
   echo "ref_start: IBL never reached 90% of its final value"
   quit 1

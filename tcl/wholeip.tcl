@@ -33,7 +33,7 @@ proc wholeip::instance {deckText} {
 proc wholeip::options {ip {long {20e-6 5e-3}} {width ""} {mode1 ""}} {
     lassign $long ceiling length
     set phases [dict create \
-        long     [list ceiling $ceiling length $length watch {zcd_p zcd_n reset_p reset_n rdy_near rdy hold hold_near}] \
+        long     [list ceiling $ceiling length $length watch {zcd_p zcd_n reset_p reset_n rdy_near rdy hold hold_near timer_near}] \
         rdy_approach {ceiling 1e-6 length 1e-3 watch {rdy hold hold_snap}} \
         hold_approach {ceiling 1e-6 length 2e-3 watch {hold_snap hold rdy_near rdy}} \
         approach {ceiling 50e-9 length 50e-6 watch {near_p near_n}} \
@@ -44,7 +44,8 @@ proc wholeip::options {ip {long {20e-6 5e-3}} {width ""} {mode1 ""}} {
         tail     {step 1e-9 length 0.15e-6 next settle} \
         settle   {ceiling 20e-9 length 1.5e-6} \
         reset    {step 10e-9 length 10e-6} \
-        rdy      {step 10e-9 length 30e-6}]
+        rdy      {step 10e-9 length 30e-6} \
+        timer    {ceiling 50e-9 length 200e-6 watch {rdy_edge}}]
 
     set enabled [list [list $ip.rdy_vs > 1.0]]
     set watches [dict create]
@@ -67,6 +68,11 @@ proc wholeip::options {ip {long {20e-6 5e-3}} {width ""} {mode1 ""}} {
     # over a few hundred us as the timer node rises, and the trigger turns once hn is near 0.4 V
     dict set watches hold_near [list when [list $ip.xldo.hn < -0.8 vs] rest -0.7 phase hold_approach if $charged]
     dict set watches hold_snap [list when [list $ip.xldo.hn < 0.55] rest 0.7 phase rdy if $charged]
+    # RDY follows RDYVS by 0.5 to 1 ms: the settling timer climbs about 1 mV/us to its Schmitt trigger at
+    # 0.66 to 0.72 V, RDYB then falls in 50 to 350 ns and RDY releases the controller and the one-shot
+    set timing [list [list $ip.xldo.timer > 0.55]]
+    dict set watches timer_near [list when [list $ip.xldo.timer > 0.62] rest 0.3 phase timer if $charged]
+    dict set watches rdy_edge [list when [list $ip.xldo.rdyb < 1.0] rest 1.1 phase rdy if $timing]
     dict set watches pulse_end [list when [list $ip.xpulsegen.vc > 0.56] rest 0.1 phase end]
     dict set watches pulse_fall [list when [list $ip.pulse < 0.6] rest 0.9 phase tail]
 
@@ -76,7 +82,8 @@ proc wholeip::options {ip {long {20e-6 5e-3}} {width ""} {mode1 ""}} {
         [list [list [list $ip.pulse > 0.6]] pulse] \
         [list [concat $charged [list [list $ip.xldo.hn < 0.55] [list $ip.hold > -0.3 vs]]] rdy] \
         [list [concat $charged [list [list $ip.xldo.hn < -0.8 vs] [list $ip.hold > -0.3 vs]]] hold_approach] \
-        [list [concat $released [list [list $ip.xldo.y > 0.01] [list $ip.xldo.y < 0.04]]] rdy_approach]]
+        [list [concat $released [list [list $ip.xldo.y > 0.01] [list $ip.xldo.y < 0.04]]] rdy_approach] \
+        [list [concat $charged [list [list $ip.xldo.timer > 0.62] [list $ip.xldo.rdyb > 1.0]]] timer]]
     foreach side {p n} {
         lappend modes [list [concat $enabled [list [list $ip.xzcd.cmp_$side > 0.35] \
             [list $ip.xzcd.idle_$side < -0.1 vs] [list $ip.xzcd.idle_$side > 0.6]]] edge]
