@@ -97,55 +97,55 @@ xloadp4 loadn2 zn vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 xloadn4 loadn2 zn 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 
 * short steps where the detector decides
-* Breakpoints every 2.5 us keep the step at about 1 us over EN's edges, the start of the drive and from 250 us
+* Breakpoints every 2.5 us keep the step at about 1 us over EN's edges, the start of the drive and from 400 us
 * before each turn of the drive (and each early flip) to 240 us after it, where an output rises and falls again,
 * and to 850 us after the stop, where the parking of the pins moves both slope paths. The comparator of a pin on
-* its clamp rises with the droop from about 250 us before the turn, and at slow ngspice stopped there in 20 us
-* steps. Breakpoints every 1 us cover each trip, from 30 us before a turn to 30 us after it (from 10 us before an
+* its clamp rises with the droop from about 300 us before the turn, and at slow and in two mismatch samples at
+* tt ngspice stopped there in 20 us steps. Breakpoints every 1 us cover each trip, from 30 us before a turn to 30 us after it (from 10 us before an
 * early flip to 50 us after it), and each start of conduction, which comes 0.71 to 0.78 ms after a
 * flip and 1.26 to 1.33 ms after an early one at the three corners. A side arms there through three gain
 * stages as its clamp current rises, and with steps of 2.5 to 5 us ngspice stopped at one such start at tt.
 * Each train has equal rise, width and fall, because ngspice 45 sets no breakpoint after the first pulse of a
 * train with zero width.
-.param fine_gap=2.5u fine_count=65 trip_gap=1u arm_gap=1u
+.param fine_gap=2.5u fine_count=85 trip_gap=1u arm_gap=1u
 vfine_en_on fine1 0 pulse(0 1 250u {fine_gap} {fine_gap} {fine_gap} {3*fine_gap} {47})
-vfine_3_25m fine2a fine1 pulse(0 1 {3.25m - 250u} {fine_gap} {fine_gap} {fine_gap} {3*fine_gap} {fine_count})
-vfine_5_75m fine2b fine2a pulse(0 1 {5.75m - 250u} {fine_gap} {fine_gap} {fine_gap} {3*fine_gap} {fine_count})
+vfine_3_25m fine2a fine1 pulse(0 1 {3.25m - 400u} {fine_gap} {fine_gap} {fine_gap} {3*fine_gap} {fine_count})
+vfine_5_75m fine2b fine2a pulse(0 1 {5.75m - 400u} {fine_gap} {fine_gap} {fine_gap} {3*fine_gap} {fine_count})
 vfine_start fine2 fine2b pulse(0 1 {2m - 120u} {fine_gap} {fine_gap} {fine_gap} {3*fine_gap} {47})
-vfine_8_25m fine3 fine2 pulse(0 1 {8.25m - 250u} {fine_gap} {fine_gap} {fine_gap} {3*fine_gap} {fine_count})
+vfine_8_25m fine3 fine2 pulse(0 1 {8.25m - 400u} {fine_gap} {fine_gap} {fine_gap} {3*fine_gap} {fine_count})
 vtrip_8_25m fine4 fine3 pulse(0 1 {8.25m - 30u} {trip_gap} {trip_gap} {trip_gap} {3*trip_gap} {20})
 varm_8_25m fine5 fine4 pulse(0 1 {8.45m + 0.64m} {arm_gap} {arm_gap} {arm_gap} {3*arm_gap} {60})
-vfine_10_75m fine6 fine5 pulse(0 1 {10.75m - 250u} {fine_gap} {fine_gap} {fine_gap} {3*fine_gap} {fine_count})
+vfine_10_75m fine6 fine5 pulse(0 1 {10.75m - 400u} {fine_gap} {fine_gap} {fine_gap} {3*fine_gap} {fine_count})
 vtrip_10_75m fine7 fine6 pulse(0 1 {10.75m - 30u} {trip_gap} {trip_gap} {trip_gap} {3*trip_gap} {20})
 varm_10_75m fine8 fine7 pulse(0 1 {10.85m + 0.64m} {arm_gap} {arm_gap} {arm_gap} {3*arm_gap} {60})
-vfine_13_25m fine9 fine8 pulse(0 1 {13.25m - 250u} {fine_gap} {fine_gap} {fine_gap} {3*fine_gap} {fine_count})
+vfine_13_25m fine9 fine8 pulse(0 1 {13.25m - 400u} {fine_gap} {fine_gap} {fine_gap} {3*fine_gap} {fine_count})
 vtrip_13_25m fine10 fine9 pulse(0 1 {13.25m - 30u} {trip_gap} {trip_gap} {trip_gap} {3*trip_gap} {20})
 varm_13_25m fine11 fine10 pulse(0 1 {13.35m + 0.64m} {arm_gap} {arm_gap} {arm_gap} {3*arm_gap} {60})
-vfine_15_75m fine12 fine11 pulse(0 1 {15.75m - 250u} {fine_gap} {fine_gap} {fine_gap} {3*fine_gap} {fine_count})
+vfine_15_75m fine12 fine11 pulse(0 1 {15.75m - 400u} {fine_gap} {fine_gap} {fine_gap} {3*fine_gap} {fine_count})
 vtrip_15_75m fine13 fine12 pulse(0 1 {15.75m - 30u} {trip_gap} {trip_gap} {trip_gap} {3*trip_gap} {20})
 varm_15_75m fine14 fine13 pulse(0 1 {15.85m + 0.64m} {arm_gap} {arm_gap} {arm_gap} {3*arm_gap} {60})
-vfine_18_25m fine15 fine14 pulse(0 1 {18.25m - 250u} {fine_gap} {fine_gap} {fine_gap} {3*fine_gap} {fine_count})
+vfine_18_25m fine15 fine14 pulse(0 1 {18.25m - 400u} {fine_gap} {fine_gap} {fine_gap} {3*fine_gap} {fine_count})
 vtrip_18_25m fine16 fine15 pulse(0 1 {18.25m - 30u} {trip_gap} {trip_gap} {trip_gap} {3*trip_gap} {20})
 varm_18_25m fine17 fine16 pulse(0 1 {18.35m + 0.64m} {arm_gap} {arm_gap} {arm_gap} {3*arm_gap} {60})
-vfine_20_75m fine18 fine17 pulse(0 1 {20.75m - 250u} {fine_gap} {fine_gap} {fine_gap} {3*fine_gap} {fine_count})
+vfine_20_75m fine18 fine17 pulse(0 1 {20.75m - 400u} {fine_gap} {fine_gap} {fine_gap} {3*fine_gap} {fine_count})
 vtrip_20_75m fine19 fine18 pulse(0 1 {20.75m - 30u} {trip_gap} {trip_gap} {trip_gap} {3*trip_gap} {20})
 varm_20_75m fine20 fine19 pulse(0 1 {20.85m + 0.64m} {arm_gap} {arm_gap} {arm_gap} {3*arm_gap} {60})
-vfine_22_92m fine21 fine20 pulse(0 1 {22.92m - 250u} {fine_gap} {fine_gap} {fine_gap} {3*fine_gap} {fine_count})
+vfine_22_92m fine21 fine20 pulse(0 1 {22.92m - 400u} {fine_gap} {fine_gap} {fine_gap} {3*fine_gap} {fine_count})
 vtrip_22_92m fine22 fine21 pulse(0 1 {22.92m - 10u} {trip_gap} {trip_gap} {trip_gap} {3*trip_gap} {20})
 varm_22_92m fine23 fine22 pulse(0 1 {22.92m + 1.19m} {arm_gap} {arm_gap} {arm_gap} {3*arm_gap} {60})
-vfine_25_75m fine24 fine23 pulse(0 1 {25.75m - 250u} {fine_gap} {fine_gap} {fine_gap} {3*fine_gap} {fine_count})
+vfine_25_75m fine24 fine23 pulse(0 1 {25.75m - 400u} {fine_gap} {fine_gap} {fine_gap} {3*fine_gap} {fine_count})
 vtrip_25_75m fine25 fine24 pulse(0 1 {25.75m - 30u} {trip_gap} {trip_gap} {trip_gap} {3*trip_gap} {20})
 varm_25_75m fine26 fine25 pulse(0 1 {25.85m + 0.64m} {arm_gap} {arm_gap} {arm_gap} {3*arm_gap} {60})
-vfine_28_25m fine27 fine26 pulse(0 1 {28.25m - 250u} {fine_gap} {fine_gap} {fine_gap} {3*fine_gap} {fine_count})
+vfine_28_25m fine27 fine26 pulse(0 1 {28.25m - 400u} {fine_gap} {fine_gap} {fine_gap} {3*fine_gap} {fine_count})
 vtrip_28_25m fine28 fine27 pulse(0 1 {28.25m - 30u} {trip_gap} {trip_gap} {trip_gap} {3*trip_gap} {20})
 varm_28_25m fine29 fine28 pulse(0 1 {28.35m + 0.64m} {arm_gap} {arm_gap} {arm_gap} {3*arm_gap} {60})
-vfine_30_42m fine30 fine29 pulse(0 1 {30.42m - 250u} {fine_gap} {fine_gap} {fine_gap} {3*fine_gap} {fine_count})
+vfine_30_42m fine30 fine29 pulse(0 1 {30.42m - 400u} {fine_gap} {fine_gap} {fine_gap} {3*fine_gap} {fine_count})
 vtrip_30_42m fine31 fine30 pulse(0 1 {30.42m - 10u} {trip_gap} {trip_gap} {trip_gap} {3*trip_gap} {20})
 varm_30_42m fine32 fine31 pulse(0 1 {30.42m + 1.19m} {arm_gap} {arm_gap} {arm_gap} {3*arm_gap} {60})
-vfine_33_25m fine33 fine32 pulse(0 1 {33.25m - 250u} {fine_gap} {fine_gap} {fine_gap} {3*fine_gap} {fine_count})
+vfine_33_25m fine33 fine32 pulse(0 1 {33.25m - 400u} {fine_gap} {fine_gap} {fine_gap} {3*fine_gap} {fine_count})
 vtrip_33_25m fine34 fine33 pulse(0 1 {33.25m - 30u} {trip_gap} {trip_gap} {trip_gap} {3*trip_gap} {20})
 varm_33_25m fine35 fine34 pulse(0 1 {33.35m + 0.64m} {arm_gap} {arm_gap} {arm_gap} {3*arm_gap} {60})
-vfine_35_75m fine36 fine35 pulse(0 1 {35.75m - 250u} {fine_gap} {fine_gap} {fine_gap} {3*fine_gap} {fine_count})
+vfine_35_75m fine36 fine35 pulse(0 1 {35.75m - 400u} {fine_gap} {fine_gap} {fine_gap} {3*fine_gap} {fine_count})
 vtrip_35_75m fine37 fine36 pulse(0 1 {35.75m - 30u} {trip_gap} {trip_gap} {trip_gap} {3*trip_gap} {20})
 varm_35_75m fine38 fine37 pulse(0 1 {35.85m + 0.64m} {arm_gap} {arm_gap} {arm_gap} {3*arm_gap} {60})
 vfine_stop fine39 fine38 pulse(0 1 {37m - 120u} {fine_gap} {fine_gap} {fine_gap} {3*fine_gap} {130})
