@@ -15,10 +15,12 @@ proc wholeip::instance {deckText} {
 # Stepper options for a deck whose top is instance ip. long: ceiling and length of the long steps;
 # width: the pulse generator's width at the deck's code, which each pulse must keep within 5 %
 #
-# A detector's comparator output (cmp) creeps up over microseconds to tens of microseconds as the slope of
-# VP - VN turns, and its idle node, resting at VS, falls to the trip in about half a microsecond once it
-# has sagged 0.1 V; the edge then runs through the controller, the one-shot and the switch driver in
-# nanoseconds. So cmp at 0.1 V starts medium steps and idle 0.1 V under VS a window of 2 ns steps. Once
+# Each side of the detector trips on one of two paths. Off its clamp, the slope comparator's output (cmp)
+# rises 25 to 31 us before the trip while the side is free (free above 0.6 V); on its clamp, quiet rises
+# about 10 us before it as the clamp current falls through 13.5 uA, with the side armed. Either way the
+# idle node, resting at VS, is 0.1 V down 2 to 5 us before the edge, which then runs through the
+# controller, the one-shot and the switch driver in nanoseconds. So cmp or quiet at 0.1 V starts medium
+# steps and idle 0.1 V under VS a window of 2 ns steps. Once
 # the level node leaves ground the controller's registers clock and clear one another within a few
 # hundred ps, which 2 ns steps did not carry in the controller's own bench, so 0.5 ns steps take the
 # next 300 ns. The one-shot's ramp (vc) reaches
@@ -33,7 +35,7 @@ proc wholeip::instance {deckText} {
 proc wholeip::options {ip {long {20e-6 5e-3}} {width ""} {mode1 ""}} {
     lassign $long ceiling length
     set phases [dict create \
-        long     [list ceiling $ceiling length $length watch {zcd_p zcd_n reset_p reset_n rdy_near rdy hold hold_near timer_near}] \
+        long     [list ceiling $ceiling length $length watch {zcd_p zcd_n quiet_p quiet_n reset_p reset_n rdy_near rdy hold hold_near timer_near}] \
         rdy_approach {ceiling 1e-6 length 1e-3 watch {rdy hold hold_snap}} \
         hold_approach {ceiling 1e-6 length 2e-3 watch {hold_snap hold rdy_near rdy}} \
         approach {ceiling 50e-9 length 50e-6 watch {near_p near_n}} \
@@ -50,7 +52,9 @@ proc wholeip::options {ip {long {20e-6 5e-3}} {width ""} {mode1 ""}} {
     set enabled [list [list $ip.rdy_vs > 1.0]]
     set watches [dict create]
     foreach side {p n} {
-        dict set watches zcd_$side [list when [list $ip.xzcd.cmp_$side > 0.1] rest 0.05 phase approach if $enabled]
+        set free [concat $enabled [list [list $ip.xzcd.free_$side > 0.6]]]
+        dict set watches zcd_$side [list when [list $ip.xzcd.cmp_$side > 0.1] rest 0.05 phase approach if $free]
+        dict set watches quiet_$side [list when [list $ip.xzcd.quiet_$side > 0.1] rest 0.05 phase approach if $enabled]
         dict set watches near_$side [list when [list $ip.xzcd.idle_$side < -0.1 vs] rest -0.02 phase edge if $enabled]
         dict set watches reset_$side [list when [list $ip.xzcd.idle_$side > 0.35] rest 0.1 phase reset if $enabled]
         dict set watches fire_$side [list when [list $ip.xzcd.level_$side > 0.3] rest 0.1 phase fine]
@@ -87,7 +91,10 @@ proc wholeip::options {ip {long {20e-6 5e-3}} {width ""} {mode1 ""}} {
     foreach side {p n} {
         lappend modes [list [concat $enabled [list [list $ip.xzcd.cmp_$side > 0.35] \
             [list $ip.xzcd.idle_$side < -0.1 vs] [list $ip.xzcd.idle_$side > 0.6]]] edge]
-        lappend modes [list [concat $enabled [list [list $ip.xzcd.cmp_$side > 0.1] [list $ip.xzcd.idle_$side > 0.6]]] approach]
+        lappend modes [list [concat $enabled [list [list $ip.xzcd.cmp_$side > 0.1] [list $ip.xzcd.free_$side > 0.6] \
+            [list $ip.xzcd.idle_$side > 0.6]]] approach]
+        lappend modes [list [concat $enabled [list [list $ip.xzcd.quiet_$side > 0.1] [list $ip.xzcd.armed_$side > 0.5] \
+            [list $ip.xzcd.idle_$side > 0.6]]] approach]
         lappend modes [list [concat $enabled [list [list $ip.xzcd.idle_$side > 0.35] [list $ip.xzcd.idle_$side < 0.9]]] reset]
     }
 
