@@ -400,7 +400,10 @@ proc segment::run {dir deckText options} {
         }
 
         # a level above a reference node is fixed when the segment starts, so the segment ends once that
-        # node has moved 50 mV
+        # node has fallen 50 mV or risen 250 mV
+        # The watched nodes rest on their reference (VS) and fall away from it, so a fall of the reference
+        # would fire them falsely, while a rise only makes them later. The slack upwards spares a
+        # segment every 50 mV of a storage ramp (about 50 segments of 2 us each on the 2.5 V ramp).
         set references {}
         foreach stop $stops {
             set name [lindex [split [lindex $stop 0] :] end]
@@ -410,7 +413,7 @@ proc segment::run {dir deckText options} {
         }
         foreach reference [lsort -unique $references] {
             set v [voltage $state $reference]
-            lappend stops [list drift:$reference $reference > [expr {$v + 0.05}]]
+            lappend stops [list drift:$reference $reference > [expr {$v + 0.25}]]
             lappend stops [list drift:$reference $reference < [expr {$v - 0.05}]]
         }
 
