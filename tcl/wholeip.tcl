@@ -35,7 +35,7 @@ proc wholeip::instance {deckText} {
 proc wholeip::options {ip {long {20e-6 5e-3}} {width ""} {mode1 ""}} {
     lassign $long ceiling length
     set phases [dict create \
-        long     [list ceiling $ceiling length $length watch {zcd_p zcd_n quiet_p quiet_n reset_p reset_n rdy_near rdy hold hold_near timer_near}] \
+        long     [list ceiling $ceiling length $length watch {zcd_p zcd_n quiet_p quiet_n free_p free_n reset_p reset_n rdy_near rdy hold hold_near timer_near}] \
         rdy_approach {ceiling 1e-6 length 1e-3 watch {rdy hold hold_snap}} \
         hold_approach {ceiling 1e-6 length 2e-3 watch {hold_snap hold rdy_near rdy}} \
         approach {ceiling 50e-9 length 50e-6 watch {near_p near_n}} \
@@ -55,6 +55,9 @@ proc wholeip::options {ip {long {20e-6 5e-3}} {width ""} {mode1 ""}} {
         set free [concat $enabled [list [list $ip.xzcd.free_$side > 0.6]]]
         dict set watches zcd_$side [list when [list $ip.xzcd.cmp_$side > 0.1] rest 0.05 phase approach if $free]
         dict set watches quiet_$side [list when [list $ip.xzcd.quiet_$side > 0.1] rest 0.05 phase approach if $enabled]
+        # a slope path released while its comparator is already up trips as free passes the trip stack
+        set rising [concat $enabled [list [list $ip.xzcd.cmp_$side > 0.1]]]
+        dict set watches free_$side [list when [list $ip.xzcd.free_$side > 0.5] rest 0.3 phase approach if $rising]
         dict set watches near_$side [list when [list $ip.xzcd.idle_$side < -0.1 vs] rest -0.02 phase edge if $enabled]
         dict set watches reset_$side [list when [list $ip.xzcd.idle_$side > 0.35] rest 0.1 phase reset if $enabled]
         dict set watches fire_$side [list when [list $ip.xzcd.level_$side > 0.3] rest 0.1 phase fine]
