@@ -92,12 +92,15 @@ proc wholeip::options {ip {long {20e-6 5e-3}} {width ""} {mode1 ""}} {
         [list [concat $released [list [list $ip.xldo.y > 0.01] [list $ip.xldo.y < 0.04]]] rdy_approach] \
         [list [concat $charged [list [list $ip.xldo.timer > 0.62] [list $ip.xldo.rdyb > 1.0]]] timer]]
     foreach side {p n} {
-        lappend modes [list [concat $enabled [list [list $ip.xzcd.cmp_$side > 0.35] \
-            [list $ip.xzcd.idle_$side < -0.1 vs] [list $ip.xzcd.idle_$side > 0.6]]] edge]
-        lappend modes [list [concat $enabled [list [list $ip.xzcd.cmp_$side > 0.1] [list $ip.xzcd.free_$side > 0.6] \
-            [list $ip.xzcd.idle_$side > 0.6]]] approach]
+        # an idle node that recovers after its trip passes the same levels, with the path blocked or disarmed
+        lappend modes [list [concat $enabled [list [list $ip.xzcd.cmp_$side > 0.35] [list $ip.xzcd.free_$side > 0.6] \
+            [list $ip.xzcd.idle_$side < -0.1 vs] [list $ip.xzcd.idle_$side > 0.6] [list $ip.xzcd.level_$side < 0.3]]] edge]
         lappend modes [list [concat $enabled [list [list $ip.xzcd.quiet_$side > 0.1] [list $ip.xzcd.armed_$side > 0.5] \
-            [list $ip.xzcd.idle_$side > 0.6]]] approach]
+            [list $ip.xzcd.idle_$side < -0.1 vs] [list $ip.xzcd.idle_$side > 0.6] [list $ip.xzcd.level_$side < 0.3]]] edge]
+        lappend modes [list [concat $enabled [list [list $ip.xzcd.cmp_$side > 0.1] [list $ip.xzcd.free_$side > 0.6] \
+            [list $ip.xzcd.idle_$side > 0.6] [list $ip.xzcd.level_$side < 0.3]]] approach]
+        lappend modes [list [concat $enabled [list [list $ip.xzcd.quiet_$side > 0.1] [list $ip.xzcd.armed_$side > 0.5] \
+            [list $ip.xzcd.idle_$side > 0.6] [list $ip.xzcd.level_$side < 0.3]]] approach]
         lappend modes [list [concat $enabled [list [list $ip.xzcd.idle_$side > 0.35] [list $ip.xzcd.idle_$side < 0.9]]] reset]
     }
 
