@@ -104,8 +104,14 @@ proc wholeip::options {ip {long {20e-6 5e-3}} {width ""} {mode1 ""}} {
         lappend modes [list [concat $enabled [list [list $ip.xzcd.idle_$side > 0.35] [list $ip.xzcd.idle_$side < 0.9]]] reset]
     }
 
+    # In mode 1 the Rdy comparator begins its decision within one long step of VS reaching its threshold
+    # (1.597 to 1.599 V), so 5 us steps take VS from 1.57 V on.
     if {$mode1 ne ""} {
-        dict set phases mode1 [dict merge [dict get $phases long] [dict create ceiling $mode1]]
+        set longWatches [dict get $phases long watch]
+        dict set phases mode1 [dict merge [dict get $phases long] [dict create ceiling $mode1 watch [concat $longWatches vs_near]]]
+        dict set phases mode1_near [dict merge [dict get $phases long] [dict create ceiling 5e-6 length 2e-3]]
+        dict set watches vs_near [list when [list vs > 1.57] rest 1.5 phase mode1_near if [list [list $ip.rdy_vs < 0.5]]]
+        lappend modes [list [list [list vs > 1.57] [list vs < 1.62] [list $ip.rdy_vs < 0.5]] mode1_near]
         lappend modes [list [list [list $ip.rdy_vs < 0.5]] mode1]
     }
 
