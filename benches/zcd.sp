@@ -97,9 +97,6 @@ xloadp4 loadn2 zn vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 xloadn4 loadn2 zn 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 
 * short steps where the detector decides
-* Steps of at most 5 us: with 20 us, mismatch samples 8 and 12 at tt stopped with "timestep too small" at
-* 29.44 and 30.80 ms between the windows below, and with 10 us sample 8 stopped at 14.44 ms; with 5 us both
-* run through (190 s of CPU each, against 110 s).
 * Breakpoints every 2.5 us keep the step at about 1 us over EN's edges, the start of the drive and from 400 us
 * before each turn of the drive (and each early flip) to 240 us after it, where an output rises and falls again,
 * and to 850 us after the stop, where the parking of the pins moves both slope paths. The comparator of a pin on
@@ -163,7 +160,7 @@ save v(vp) v(vn) v(zp) v(zn) v(vdd) v(vs) v(flipp) v(flipn) i(vstore) i(vclamp_p
 + v(xdut.conduct_n) v(xdut.quiet_n) v(xdut.armed_n) v(xdut.idle_n)
 + v(xdut.cmp_p) v(xdut.free_p) v(xdut.cmp_n) v(xdut.free_n)
 
-tran 1u 73m 0 5u
+tran 1u 73m 0 20u
 if time[length(time) - 1] < 72.9m
   echo "zcd: transient stopped early"
   quit 1
