@@ -100,6 +100,7 @@ First round
      - The 1 uA system load is connected by RDY, as a power-good output is used.
      - ``coldstart`` at slow
      - ``coldstart`` switches the 1.2 MOhm load on RDY; the run stops at the Rdy decision (pending).
+
 Second round
 ------------
 
@@ -237,6 +238,64 @@ The first cut was read again as exported, with the whole-IP decks rerun by hand 
      - HOLD from the LDO (VS level, high until VDD is good) also drives the latch's reset stack, so the switch is held off whenever VDD is absent. Two 10 MOhm pulls hold the latch off while its own supply is below a threshold.
      - the steady-state deck's VS ramp, watched under the probe's clamp (a look, not a figure); ``sshi`` and the one-flip deck for the unchanged switch
      - switch held off through the ramp in the clamped look; the cold start at tt ran to the Rdy fan-out at 0.2389 s instead of stopping at 19.4 ms (hand run before the reset moved to HOLD); ``sshi``: 3.823 Ohm at tt, 3.401 Ohm at fast and 3.0 V; one flip at code 4, extracted core: 76.9 % at tt, 75.2 % at fast.
+
+Review of the whole-IP benches
+------------------------------
+
+The numbers in this section are those of the review that found the faults (findings 26 to 35 of the plan's review). Findings 27, 34 and 35 concern the power path's device voltages and are not repaired yet. Rows 26 to 28 of the sections above are the project's own and are not these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 24 16 21
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - 26
+     - Whole-IP decks stop with "timestep too small" wherever a decision or a junction comes on inside one long step, and the pending list blamed the tool at the Rdy fan-out.
+     - fatal
+     - Checkpointed segments (tcl/segment.tcl) with a decision table of the IP (tcl/wholeip.tcl): each decision is led by a slow node, short steps from the first try, and a stopped segment replayed from its own start state with 10, 5 and 2.5 ns steps over the stop. The Rdy comparator regenerates in about 2 us, and RDY follows RDYVS through a settling timer. The pending list says what was seen.
+     - every whole-IP bench in ``signoff run``; tests/segment.test
+     - Every whole-IP bench ran to its end at every corner in the CI run of commit c01df3c, with 0 to 7 replayed segments each (coldstart 148, 138 and 162 segments at tt, slow and fast; the steady-state cycle 125, 143 and 139 at tt, slow and fast; quiescent 58). The cold starts, the fast cycle and the quiescent run fail their sequence checks (pending, whole-ip-first-flips).
+   * - 28
+     - No bench runs the plain full bridge that must fail to start at 1.2 V.
+     - serious
+     - benches/plain_bridge.sp: D1 to D4 at their own sizes into 470 nF from the same transducer for 1.2 s, run first by the coldstart command.
+     - row plain_bridge_no_start
+     - 0.780, 0.620 and 0.980 V at tt, slow and fast in that run, printed by the coldstart command, which fails its sequence check, so the row is pending.
+   * - 29
+     - A missing or solver-cut pulse reads as a weak code in the trim search.
+     - serious
+     - Every flip run measures its own pulse and fails when it is missing or more than 5 % off the one-shot's width at that code, which its own deck gives. That deck itself cut pulses to 0.27 to 0.81 us in 50 ns steps and stopped at some pulse ends, so it now has 2 ns breakpoints round START and a 10 ns ceiling (doc/failures/flip_one-empty-windows.md for the one-flip deck).
+     - the trim search prints each code's pulse beside the one-shot's width
+     - Every code at every corner flipped with its pulse within 0.1 % of the one-shot's width in that run (for example 18.931 us against 18.922 us at tt, code 3).
+   * - 30
+     - The draw below Rdy is read 0.12 V under the fast corner's threshold, where it is lowest.
+     - serious
+     - below_rdy ramps VS at 1 V/s and averages the draw over the last millisecond before the Rdy comparator decides.
+     - row below_rdy_draw
+     - 0.161, 0.113 and 0.348 uA at tt, slow and fast in that run; fast is over 0.3 uA (pending).
+   * - 31
+     - The whole-IP benches do not fit the CPU budget.
+     - fatal
+     - Windows sized to each decision, folded fingers in the extracted netlist, 50 us steps in mode 1, the steady-state cycle started near its steady state with six flips, the quiescent run still two periods after Rdy, the stretch cold start ended at Rdy, and the model's core flip only at 2.5 V.
+     - CPU time printed by .ci/run and by each whole-IP bench
+     - Not met: about 7.6 CPU hours for the whole-IP benches in that run, far over the 2 hours of the budget (README, What it costs).
+   * - 32
+     - Absolute-time stimuli replay at every seam.
+     - serious
+     - Every stimulus in ``time + t0``, measures only on the stitched record, a seam test.
+     - tests/segment.test (13 cases)
+     - The 13 cases pass in the CI run of commit c01df3c; a quiet millisecond of the whole IP with and without a seam agrees within 1 mV on VS, VDD, VREF and the Rdy comparator's output.
+   * - 33
+     - Steps of 10 to 50 ns accept wrong decisions without a stop.
+     - serious
+     - 2 ns over each detector edge and each pulse end, 0.5 ns over the controller's response, a sequence check per decision group rerun at half the step when it fails, and one window per bench and corner rerun at half its step.
+     - the whole-IP benches' sequence checks
+     - The half-step rerun of one window per bench and corner gave the same crossings in every run, and the sequence checks caught the flips on the clamp 80 us before the current's zero at V_OC = 1.2 V, a missing flip after MODE2 in the quiescent run, and a pulse cut to 12.29 us at slow.
 
 Crossed corners
 ---------------

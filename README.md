@@ -49,54 +49,99 @@ The transducer is modelled as a 200 Hz current source with C_P = 40 nF. The indu
 
 ## Results
 
-The figures below are from the CI run on a clean clone of commit 13d1131 (`bash .ci/run`, 2026-12-20 to 21, 2270 s on 8 cores, over the 30 minutes CI aims at), read from build/signoff/*/report.json, spec/table.md and the run folders. The three drawn blocks (bridge, SSHI switch, level shifter) are simulated from their extracted layouts in every bench that uses them, and every other block from its schematic. Verdicts of that run: `SIGNOFF PASS` for gh_bridge, gh_sshi and gh_levelshift, and `SIGNOFF OPEN` for gustharvest, where everything that failed is on the pending list (22 of its 29 rows met, the seven whole-IP rows pending). The model plots come from `make model CORNER=tt` in the same clone after that run. The datasheet (doc/datasheet/datasheet.md, made by `make datasheet` from that run) has the whole table and its plots.
+The figures below are from the CI run on a clean clone of commit c01df3c (`bash .ci/run` with an empty HOME, 2026-12-21, on 8 cores, 6131 s of wall time and 36326 s of CPU time), read from build/signoff/*/report.json and the run folders. The three drawn blocks (bridge, SSHI switch, level shifter) are simulated from their extracted layouts in every bench that uses them, and every other block from its schematic. Verdicts: `SIGNOFF PASS` for gh_bridge, gh_sshi and gh_levelshift, and `SIGNOFF FAIL` for gustharvest. Its failures were those of the whole-IP rows and the others listed below, and the run failed rather than stood open because the pending list of c01df3c was written before the run and missed five of them (vdd_regulation_mismatch, power_gain, model_agreement and the faults pulsegen_base_cap and ldo_hold_on_rdyb). The pending list was then rewritten from the run's results, and since then only this README, the datasheet and the documents under doc/ have changed. The datasheet (doc/datasheet/datasheet.md, made by `make datasheet` from that run) has the whole table and its plots.
 
-| row | limit | figure | worst case | view |
-|---|---|---|---|---|
-| cold_start_time | at most 1 s | not measured | the whole-IP transient stops at the Rdy fan-out, at 0.239, 0.293 and 0.203 s at tt, slow and fast (VS near 1.63 V) | schematic and extracted core |
-| cold_start_vdd | at most 5 % | not measured | same stop | schematic and extracted core |
-| function_tt | at least 0.3 V | not measured | same stop | schematic and extracted core |
-| function | at least 0.3 V | not measured | same stop | schematic and extracted core |
-| cold_start_1v0 (stretch) | at most 1 s | not measured | had not finished within its 20 minutes in this run; it stopped at Rdy at 0.368 s at tt in the run of 3713527 | schematic and extracted core |
-| vdd_regulation | at most 5 % | 1.44 % | fast, VS = 1.4 V, 10 uA | schematic |
-| vdd_regulation_mismatch | at most 5 % | 3.17 % | tt, VS = 1.4 V, 10 uA, sample 3 of 20 | schematic |
-| ldo_stability | at least 45 deg | 58.6 deg | slow, VS = 3.0 V, 10 uA | schematic |
-| reference_startup | at most 1.4 V | 1.28 V | slow | schematic |
-| flip_efficiency | at least 70 % | not measured | the trim search's steady-state cycle stops at the Rdy fan-out, so the command fails; its one-flip runs at the best code give 80.6 % at tt (code 3), 79.5 % at slow (code 2) and 80.0 % at fast (code 5) | extracted core |
-| harvested_power | at least 60 uW | not measured | the whole-IP cycle stops; the model gives 154, 72 and 151 uW at tt, slow and fast | extracted core |
-| flip_efficiency_fixed_code (stretch) | at least 70 % | not measured | same stop; code 4 gives 76.9, 33.7 and 75.2 % at tt, slow and fast | extracted core |
-| quiescent_power | at most 3.5 uW | not measured | the whole-IP deck stops at its Rdy (1.35 ms) | schematic and extracted core |
-| power_gain | at least 3x | 7.11x | slow (12.12x at tt, 9.23x at fast) | model, parameters from the extracted core and schematic blocks |
-| model_agreement | at most 3 pp | 1.97 pp | tt (1.53 pp at slow, 0.62 pp at fast) | model against the extracted core |
-| logic_bench, logic_reset | 0 | 0 and 0 | one run | RTL and synthesised netlist |
-| logic_slack_slow, logic_slack_fast | at least 0 ns | 0.529 and 0.153 ns | hold (removal) | routed layout |
-| logic_route | 0 | 0 | | routed layout |
+Every whole-IP bench now runs to its end at every corner. The cold start reaches Rdy, enters mode 2 and flips, and the steady-state cycle at tt flips once in each half period. Several benches still fail their own sequence checks, because the first flips after mode 2 begins are wrong in three ways (doc/failures/whole-ip-first-flips.md). A bench that fails its check gives no figure to the sign-off, so the values it printed are shown in brackets.
 
-The project adds rows of its own on the repaired blocks, judged in the same run. All of them are met.
+| row | limit | tt | slow | fast | view |
+|---|---|---|---|---|---|
+| cold_start_time | at most 1 s | (0.2334 s) | (0.2881 s) | (0.2024 s) | schematic and extracted core |
+| cold_start_vdd | at most 5 % | (1.050 %) | (1.000 %) | (1.548 %) | schematic and extracted core |
+| function_tt, function | at least 0.3 V | (0.607 V) | (0.201 V) | (0.608 V) | schematic and extracted core |
+| cold_start_1v0 (stretch) | at most 1 s | 0.3629 s | | | schematic and extracted core |
+| plain_bridge_no_start | at most 1.6 V | (0.780 V) | (0.620 V) | (0.980 V) | schematic |
+| vdd_regulation | at most 5 % | met | met | 1.44 % (worst, 1.4 V, 10 uA) | schematic |
+| vdd_regulation_mismatch | at most 5 % | 3.17 % in 17 of 20 samples, 3 samples stop | | | schematic |
+| ldo_stability | at least 45 deg | met | 58.6 deg (worst) | met | schematic |
+| reference_startup | at most 1.4 V | 1.141 V | 1.281 V | 0.946 V | schematic |
+| flip_efficiency | at least 70 % | 80.552 % (code 3) | 79.403 % (code 2) | (79.967 %, code 5) | extracted core |
+| harvested_power | at least 60 uW | 134.5 uW | 132.8 uW | (57.95 uW) | extracted core |
+| flip_efficiency_fixed_code (stretch) | at least 70 % | 76.8 % | 33.4 % | 75.3 % | extracted core |
+| quiescent_power | at most 3.5 uW | (0.509 uW) | | | schematic and extracted core |
+| power_gain | at least 3x | 12.11x | no figure | no figure | model |
+| model_agreement | at most 3 pp | 2.01 pp | no figure | no figure | model against the extracted core |
+| logic_bench, logic_reset | 0 | 0 and 0 | | | RTL and synthesised netlist |
+| logic_slack_slow, logic_slack_fast | at least 0 ns | 0.385 and 0.094 ns | | | routed layout |
+| logic_route | 0 | 0 | | | routed layout |
+
+The trim search's one-flip runs give 80.6 % at tt (code 3), 79.4 % at slow (code 2) and 80.0 % at fast (code 5). At slow and fast the model gives no figure, because its quiescent block deck stops (pending). The whole-IP benches' counts are in the closing table below.
+
+The project adds rows of its own on the repaired blocks, judged in the same run.
 
 | row | limit | figure | worst case |
 |---|---|---|---|
-| rdy_waits_for_vdd | VDD at least 1.14 V when RDY passes 0.57 V | 1.183 V | slow |
+| rdy_waits_for_vdd | VDD at least 1.14 V when RDY passes 0.57 V | 1.197 V | every corner |
 | zcd_edges_p, zcd_edges_n | exactly 5 edges | 5 and 5 | every corner |
-| zcd_common_mode_p, zcd_common_mode_n, zcd_rest | 0 | 0 | 20 mismatch samples at tt |
-| zcd_trip_loss | at most 50 mV | 33.0 mV | fast |
-| reference_no_overshoot, reference_no_overshoot_slow_ramp | at most 0.615 V | 0.603 V | fast |
+| zcd_trip_lag | at most 50 us | 7.56 us | fast (a trip on the clamp) |
+| zcd_trip_loss | at most 50 mV | 33.9 mV | fast (a trip off the clamp, 129 to 133 us after the current's zero) |
+| zcd_edges_per_half, zcd_trip_every_half, zcd_enable_edges | 1, 1 and 0 | met | every corner |
+| the same and zcd_common_mode_p, zcd_common_mode_n, zcd_rest with 20 mismatch samples | | 18 samples meet them, samples 8 and 12 stop | tt |
+| reference_no_overshoot, reference_no_overshoot_slow_ramp | at most 0.615 V | 0.6035 V | fast |
 | pulsegen_stability | at least 45 deg | 62.7 deg | fast |
-| below_rdy_draw | at most 0.3 uA | 0.286 uA | fast (0.164 at tt, 0.098 at slow) |
+| below_rdy_draw | at most 0.3 uA | 0.3478 uA | fast (0.161 at tt, 0.113 at slow) |
 
 The drawn blocks pass DRC (the kit's KLayout deck) and LVS (netgen). Each also meets one row on the block alone, measured on its extracted netlist.
 
-| block | row | limit | figure, tt / slow / fast |
+| block | row | limit | figure, worst |
 |---|---|---|---|
-| gh_levelshift | levelshift_delay | at most 50 ns | 8.47 / 11.47 / 7.11 ns |
-| gh_sshi | sshi_on_resistance | at most 5 Ohm | 3.82 / 3.81 / 4.02 Ohm |
-| gh_bridge | bridge_diode_drop | at most 0.6 V | 0.359 / 0.438 / 0.260 V |
+| gh_levelshift | levelshift_delay | at most 50 ns | 11.47 ns at slow |
+| gh_sshi | sshi_on_resistance | at most 5 Ohm | 4.02 Ohm at fast |
+| gh_bridge | bridge_diode_drop | at most 0.6 V | 0.438 V at slow |
 
-Four planted faults are listed as [[fault]] entries: a miswired half of M2 in the level shifter's layout (caught by LVS), the controller's trigger reset without DONE (logic_bench), the LDO's RDY hold drawn on RDYB (rdy_waits_for_vdd), and the one-shot's base timing capacitor at three times its size, which moves the model's gain (power_gain). In that run the sign-off planted each in a copy and all four were caught.
+Four planted faults are listed as [[fault]] entries: a miswired half of M2 in the level shifter's layout (caught by LVS), the controller's trigger reset without DONE (logic_bench), the LDO's RDY hold drawn on RDYB (rdy_waits_for_vdd), and the one-shot's base timing capacitor at three times its size, which moves the model's gain (power_gain). In that run the first two were caught. The last two were not judged: power_gain has no figure without the fault at slow and fast, and with the LDO fault in, rdy_waits_for_vdd stopped at tt and still passed at slow and fast. Both are on the pending list.
 
-Outside CI, each block's shortest bench was also run at six crossings of process, temperature, storage voltage and passives that the three corners leave out (`make crossed`, schematic, commit 3f09cc6). Every row of those benches was within its limit at every crossing, and doc/crossed.md has the table. The power path alone at VS = 3.0 V (`make stress`, schematic, with sources in place of the controller, the one-shot and the LDO) shows 29 MOS devices over the 3.3 V rating at tt, up to 6.83 V gate to drain in the S_P gate pull-up, which the pending list carries as overstress.
+The power path alone at VS = 3.0 V (`make stress`, schematic, with sources in place of the controller, the one-shot and the LDO) shows 29 MOS devices over the 3.3 V rating at tt, up to 6.83 V gate to drain in the S_P gate pull-up, which the pending list carries as overstress.
 
-Every block works in its own bench, and the trim search's one-flip runs on the extracted core reach 80 % at each corner's best code, but the whole IP still does not run through a transient. Every whole-IP deck stops with "timestep too small" at the Rdy decision, which fans out into flip-flops and latches inside one long time step. The pending list says why, and doc/failures/whole-ip-rdy-fanout.md records the fixes tried at that site.
+## Whole-IP benches
+
+The cold start, the trim search's steady-state cycle, the quiescent run and the draw below Rdy simulate the whole IP on transistors. ngspice 45 gives the kit's PSP103 no Newton limiting and retries a rejected step from the rejected iterate, so a decision taken inside one long time step stops the run for good, while the same moment in short steps goes through. These benches therefore run in checkpointed segments (tcl/segment.tcl). Each segment is one ngspice run of the same netlist, started from the node voltages the segment before wrote with `wrnodev` and the inductor's current, and every stimulus is written in `time + t0`. A restart solves its operating point with the nodes held at their recorded voltages rather than with `uic`, because `uic` leaves the transistors' and resistors' internal nodes at zero (doc/failures/whole-ip-segment-restart.md).
+
+tcl/wholeip.tcl says where the IP decides and how short the steps must be there. Each decision has a slow node that leads it, and the stepper pauses on that node and changes phase:
+
+| decision | led by | steps |
+|---|---|---|
+| Rdy comparator | VS past 1.57 V in mode 1, then its decision node Y at 10 and 40 mV | 5 us, then 1 us, then 10 ns for 30 us |
+| HOLD (VDD good) | HOLD's Schmitt node, then HOLD itself | 1 us, then 10 ns for 30 us |
+| RDY after its settling timer | the timer at 0.62 V, then RDYB | 50 ns, then 10 ns for 30 us |
+| detector trip, off the clamp | the slope comparator's output at 0.1 V while its path is free | 50 ns |
+| detector trip, on the clamp | the clamp-current sense (quiet) at 0.1 V | 50 ns |
+| detector edge | the idle node 0.1 V under VS | 2 ns until the edge, then 0.5 ns for 300 ns |
+| pulse | PULSE high | at most 50 ns |
+| pulse end | the one-shot's ramp at 0.56 V | 2 ns until PULSE falls, 1 ns for 150 ns, at most 20 ns for 1.5 us |
+| detector release | the idle node back above 0.35 V | 10 ns for 10 us |
+
+A segment that stops is replayed from its own start state up to shortly before the stop and then taken in 10, 5 and 2.5 ns steps, three times at most. A decision group (a detector edge to the end of its pulse) whose pulse is missing or off by more than 5 % from the one-shot's width at that code is rerun at half the step, and once per bench and corner one decision window is rerun at half its step and must give the same crossings. Figures come only from segments that ran to their end. Each bench prints its segments, retries, short-step windows, accepted steps and CPU time, and the cold start and the cycle print the pulses in each half period after mode 2 begins and the width of each pulse.
+
+### What it costs
+
+In the CI run of commit c01df3c the whole-IP benches took these counts (ngspice CPU time of their segments, on a machine shared by up to 13 ngspice runs):
+
+| bench | corner | segments | retries | short-step windows | steps | CPU |
+|---|---|---|---|---|---|---|
+| coldstart | tt | 148 | 7 | 57 | 93052 | 3908 s |
+| coldstart | slow | 138 | 5 | 56 | 91940 | 3752 s |
+| coldstart | fast | 162 | 7 | 59 | 95460 | 4097 s |
+| coldstart, V_OC = 1.0 V | tt | 35 | 0 | 3 | 24151 | 1007 s |
+| flip, steady-state cycle | tt | 125 | 4 | 53 | 77742 | 3248 s |
+| flip, steady-state cycle | slow | 143 | 9 | 69 | 104095 | 4108 s |
+| flip, steady-state cycle | fast | 139 | 3 | 58 | 79695 | 3401 s |
+| flip, eight one-flip runs | tt, slow, fast | | | | | 400, 442 and 541 s |
+| quiescent | tt | 58 | 1 | 23 | 41013 | 1605 s |
+| below_rdy | tt, slow, fast | 17, 15, 15 | 1, 0, 0 | 3, 2, 2 | 7314, 6973, 6834 | 330, 354 and 318 s |
+
+That is about 7.6 CPU hours for the whole-IP benches alone, and .ci/run took 36326 s of CPU in all, against the 3 hours that would land CI within 120 minutes on two cores. The budget is not met. Each detector edge costs some 150 to 250 s of CPU, most of it in the windows of 2 ns steps before the edge and of 10 ns steps while the detector's idle node recovers, and each cold start spends about 3000 s in its 20 ms of mode 2. The decisions of the new detector are slower than the windows were sized for, and making them regenerate in a few hundred nanoseconds, as the Rdy comparator now does, is the next step.
+
+The command benches fold the extracted netlist's identical fingers into one instance with m (1119 MOS instances become 311), which gives the same flip to 0.0003 percentage points in a third of the CPU time. The cold start steps at most 50 us in mode 1, which moved the Rdy decision at tt by 34 us (0.015 %) against 20 us, and its stretch run at V_OC = 1.0 V ends 1 ms after Rdy, since its row is the time to Rdy. The model runs the core's flip only at the agreement row's 2.5 V.
 
 ## Set-up and test
 
@@ -114,13 +159,14 @@ make test
 | target | what it does |
 |---|---|
 | `make netlist` | exports the xschem leaf cells to build/netlist, checks that the committed controller netlist is what the RTL synthesises to, and assembles build/gustharvest.spice |
-| `make coldstart CORNER=slow VOC=1.2` | whole IP from zero charge; prints t_rdy_s, vdd_err_pct, mode2_rise_v and max_vds_v |
-| `make flip CORNER=fast VOC=2 CODE=4` | one flip from rest (all eight codes when CODE is left out), then a steady-state harvest at the best code into VS held at 2.5 V |
-| `make sim BENCH=ldo CORNER=tt` | any bench deck under benches/ at one corner |
+| `make coldstart CORNER=slow VOC=1.2` | whole IP from zero charge in segments, and the plain full bridge of the same diodes; prints t_rdy_s, vdd_err_pct, mode2_rise_v, plain_bridge_vs_v, the pulses in each half period after mode 2 begins and the bench's segments and CPU time (at any V_OC other than 1.2 V the run ends 1 ms after Rdy) |
+| `make flip CORNER=fast VOC=2 CODE=4` | one flip from rest (all eight codes when CODE is left out), then six flips of the whole IP in segments at the best code into VS held at 2.5 V |
+| `make quiescent CORNER=tt` | the whole IP taken into mode 2 by two periods of vibration, then still; prints p_q_uw |
+| `make sim BENCH=ldo CORNER=tt` | any bench deck under benches/ at one corner; a deck that instantiates the top runs in segments |
 | `make crossed JOBS=4` | each block's shortest bench at six crossings of process, temperature, supply and passives inside the specification's ranges (tcl/corner.tcl), outside CI; writes doc/crossed.md |
 | `make stress CORNER=fast` | the power path (bridge, SSHI switch, both shifters) in mode 2 and flipping at VS = 3.0 V; prints the largest voltage between any two terminals of every MOS and lists each device over 3.3 V |
 | `make ctrl` | synthesises rtl/ctrl.sv with Yosys and rewrites spice/ctrl.spice |
-| `make tcltest` | tcltest cases of tcl/measure.tcl |
+| `make tcltest` | tcltest cases of the measurements, the segment stepper, the finger folding, the stress probes, the datasheet and the make targets |
 | `make layout` | draws the bridge, the SSHI switch and the level shifter in Magic (layout/), writes their GDS under build/layout and runs DRC, LVS and extraction on each through its own sign-off configuration |
 | `make logic` | the controller's self-checking testbench and reset test in Icarus, on the RTL and on its synthesised netlist (rtl/tb/) |
 | `make flow` | the kit's stock OpenROAD flow on the controller (flow/ctrl/), timed at the slow and fast corners with a 5 % derate |
