@@ -74,7 +74,7 @@ Every whole-IP bench now runs to its end at every corner. The cold start reaches
 | logic_slack_slow, logic_slack_fast | at least 0 ns | 0.385 and 0.094 ns | | | routed layout |
 | logic_route | 0 | 0 | | | routed layout |
 
-The trim search's one-flip runs give 80.6 % at tt (code 3), 79.4 % at slow (code 2) and 80.0 % at fast (code 5). At slow and fast the model gives no figure, because its quiescent block deck stops (pending). The whole-IP benches' counts are in the closing table below.
+The trim search's one-flip runs give 80.6 % at tt (code 3), 79.4 % at slow (code 2) and 80.0 % at fast (code 5). At slow and fast the model gives no figure, because its quiescent block deck stops (pending). The whole-IP benches' counts are in the table under "What it costs" below.
 
 The project adds rows of its own on the repaired blocks, judged in the same run.
 
