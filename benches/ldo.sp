@@ -40,6 +40,10 @@ Rfine fine2 0 1meg
 .control
 save v(vdd) v(vs) i(vsrc) v(rdy) v(vref) v(ipar)
 tran 5u 28m 0 100u
+if time[length(time) - 1] < 27.9m
+  echo "ldo: transient stopped early"
+  quit 1
+end
 
 let vdd_max = -1
 let vdd_min = -1
