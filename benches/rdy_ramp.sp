@@ -24,18 +24,22 @@ Xloadsw loadsw rdy 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 .control
 save v(vs) v(vdd) v(rdy) v(rdyvs) v(hold) v(vref)
 tran 2u 4m 0 2u
+if time[length(time) - 1] < 3.99m
+  echo "rdy_ramp: transient stopped early"
+  quit 1
+end
 
 * VDD when RDY first passes half of the lowest good VDD
 let t_rise = -1
 meas tran t_rise when v(rdy)=0.57 rise=1
-if t_rise < 0
+if t_rise <= 0
   echo "rdy_ramp: RDY never rose"
   quit 1
 end
 meas tran rdy_vdd_v find v(vdd) at=t_rise
 let t_vs = -1
 meas tran t_vs when v(rdyvs)=1.25 rise=1
-if t_vs < 0
+if t_vs <= 0
   echo "rdy_ramp: the storage-domain Rdy never rose"
   quit 1
 end

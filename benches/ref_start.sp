@@ -71,6 +71,10 @@ Rfine fine4 0 1meg
 .control
 save v(vs) v(vref) i(vibl) i(vibz) v(vref_fast) v(vref_slow) v(vref_hold) i(viref) i(vibl_hold) i(vibz_hold)
 tran 20u 112m 0 500u
+if time[length(time) - 1] < 111.9m
+  echo "ref_start: transient stopped early"
+  quit 1
+end
 
 * start-up row
 let ibl_final = 0
@@ -92,7 +96,8 @@ end
 let target = 0.9 * ibl_final
 let t90 = -1
 meas tran t90 when i(vibl)=target rise=last to=5.3m
-if t90 < 0
+* a failed measure leaves 0, not -1
+if t90 <= 0
   echo "ref_start: IBL never reached 90% of its final value"
   quit 1
 end
