@@ -1,11 +1,12 @@
-gustharvest LDO loop gain by a large-C break at the OTA feedback input
+gustharvest LDO loop gain, opened between the feedback divider and the pair's gate
 .param vstore=2.5 iload=0
 
 Vsrc src 0 {vstore}
 Rsrc src vs 10
 
+* the LDO with its feedback net brought out: fb is the divider tap, fb_gate the gate of XMNF
 Xref vs 0 vref ibl ibz gh_reference
-Xldo vs vdd 0 vref ibl rdy rdyvs hold gh_ldo
+Xldo vs vdd 0 vref ibl rdy rdyvs hold fb fb_gate gh_ldo_open
 Crdyvs rdyvs 0 10f
 Chold hold 0 10f
 
@@ -18,17 +19,16 @@ Cdd vdd 0 100n
 Rload vdd 0 {1.2 / max(iload, 1e-12)}
 Crdy rdy 0 5f
 
-* At DC the 1 F is open and the divider closes the loop, so the operating point is the real one.
-* Above a few mHz it ties the pair's FB gate to the test source, which breaks the loop there.
-Vinj inj 0 dc 0 ac 1
-Cbreak inj xldo.fb 1
+* series injection at the gate; the gate's current still flows into fb, so the divider and the gate's
+* load are both inside the loop that is measured, and at DC the loop is closed
+Vinj fb_gate fb dc 0 ac 1
 
 * The reference has a zero-current state and the Rdy comparator holds either state between 1.4 and 1.6 V,
 * so every internal node is steered to the running state (ready above 1.5 V) taken from a settled transient.
 .param ready={vstore > 1.5 ? 1 : 0}
 .nodeset v(vref)=0.6 v(xref.a)=0.57 v(xref.b)=0.57 v(xref.c)=0.52 v(xref.ng)=1.23 v(xref.nb)=0.58
 .nodeset v(xref.pg)={vstore-0.63} v(xref.hold)={vstore-0.03} v(xref.sense)=0.52 v(xref.sense_src)={vstore-0.02}
-.nodeset v(xref.kick)=0 v(xref.kick_src)=0 v(vdd)=1.2 v(xldo.fb)=0.6 v(xldo.fbh)=0.63
+.nodeset v(xref.kick)=0 v(xref.kick_src)=0 v(vdd)=1.2 v(fb)=0.6 v(xldo.fbh)=0.63
 * the pass gate sits about 0.7 V below VS; a guess of 0.5 V found no operating point with slow
 * transistors, low-value passives and 1.4 V of storage
 .nodeset v(xldo.pgate)={vstore-0.7-5e4*iload} v(xldo.dg)={vstore-0.5} v(xldo.tail)=0.1 v(xldo.nbl)=0.57
@@ -46,7 +46,6 @@ save all
 op
 let vref_op = v(vref)
 let vdd_op = v(vdd)
-let beta = v(xldo.fb) / v(vdd)
 
 * written for the good case, so that a failed operating point (NaN) fails them too
 if vdd_op > 0
@@ -62,11 +61,10 @@ if abs(vdd_op - 1.2) > 0.1
   echo "ldo_loop: VDD is $&vdd_op V at the operating point, the loop is not regulating"
   quit 1
 end
-
-set beta_value = "$&beta"
 set vdd_value = "$&vdd_op"
+
 ac dec 40 1m 100meg
-let loop = -$beta_value * v(vdd) / v(xldo.fb)
+let loop = -v(fb) / v(fb_gate)
 let loop_db = db(loop)
 let loop_deg = 180 / pi * cph(loop)
 let ugf_hz = -1

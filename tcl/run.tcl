@@ -2,6 +2,11 @@
 
 namespace eval run {
     variable root [file normalize [file join [file dirname [info script]] ..]]
+
+    # loop breaks that a bench may instantiate: a copy of a block with one device terminal taken off its net
+    variable openings {
+        gh_ldo_open {subckt gh_ldo device XMNF terminal 2 net FB node FB_GATE}
+    }
 }
 
 proc run::fail {who message} {
@@ -31,10 +36,92 @@ proc run::compose {benchPath header includes params} {
     foreach line [lrange $lines 1 end] {
         if {[string tolower [string trim $line]] ne ".end"} { lappend body $line }
     }
-    set text [list [lindex $lines 0] $header $includes [string map [list \$ROOT $root] [join $body \n]]]
+    set body [string map [list \$ROOT $root] [join $body \n]]
+    set text [list [lindex $lines 0] $header $includes]
+    set copies [open_copies $body $includes]
+    if {$copies ne ""} { lappend text $copies }
+    lappend text $body
     dict for {name value} $params { lappend text ".param $name=$value" }
     lappend text ".end"
     return [join $text \n]
+}
+
+# The loop-break copies that a deck body instantiates, made from the netlists that the include lines name
+proc run::open_copies {body includes} {
+    variable openings
+    set wanted {}
+    foreach line [split $body \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {![string match -nocase x* [lindex $fields 0]]} { continue }
+        set cell [lindex [lsearch -all -inline -not [lrange $fields 1 end] *=*] end]
+        foreach name [dict keys $openings] {
+            if {[string equal -nocase $cell $name] && $name ni $wanted} { lappend wanted $name }
+        }
+    }
+    if {[llength $wanted] == 0} { return "" }
+    set netlist {}
+    foreach {- path} [regexp -all -inline -line -nocase {^\s*\.include\s+(\S+)\s*$} $includes] {
+        if {[catch {open [string trim $path {"'}]} handle]} { error "cannot read $path" }
+        lappend netlist [read $handle]
+        close $handle
+    }
+    set copies {}
+    foreach name $wanted {
+        dict with openings $name {
+            lappend copies [open_copy [join $netlist \n] $subckt $device $terminal $net $node $name]
+        }
+    }
+    return [join $copies \n]
+}
+
+# A copy of subcircuit $subckt named $name, in which terminal $terminal (1 for the first node) of
+# $device is moved from $net onto the new node $node, and $net and $node are added as its last two
+# ports. A bench then opens the loop there with a source between the two, and the rest of the net
+# keeps its load.
+proc run::open_copy {text subckt device terminal net node name} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string match +* [string trimleft $line]] && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string trim [string range [string trimleft $line] 1 end]]"
+        } else {
+            lappend lines $line
+        }
+    }
+    set start -1
+    set index 0
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[string equal -nocase [lindex $fields 0] .subckt] && [string equal -nocase [lindex $fields 1] $subckt]} {
+            if {$start >= 0} { error "subcircuit $subckt is defined twice" }
+            set start $index
+        }
+        incr index
+    }
+    if {$start < 0} { error "no subcircuit $subckt in the netlist" }
+    set header [regexp -all -inline {\S+} [lindex $lines $start]]
+    set ports [lsearch -all -inline -not [lrange $header 2 end] *=*]
+    if {[lsearch -nocase $ports $net] >= 0} { error "$net is a port of $subckt already" }
+    set copy [list [join [concat .subckt $name [lrange $header 2 end] $net $node]]]
+    set moved 0
+    foreach line [lrange $lines [expr {$start + 1}] end] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[string equal -nocase [lindex $fields 0] .ends]} {
+            lappend copy ".ends $name"
+            if {$moved != 1} { error "no device $device in $subckt" }
+            return [join $copy \n]
+        }
+        if {[lsearch -nocase $fields $node] >= 0} { error "$node is a node of $subckt already" }
+        if {[string equal -nocase [lindex $fields 0] $device]} {
+            if {$moved} { error "device $device is in $subckt twice" }
+            if {![string equal -nocase [lindex $fields $terminal] $net]} {
+                error "terminal $terminal of $device is on [lindex $fields $terminal], not $net"
+            }
+            set line [join [lreplace $fields $terminal $terminal $node]]
+            set moved 1
+        }
+        lappend copy $line
+    }
+    error "subcircuit $subckt has no .ends"
 }
 
 # A run folder with the kit's .spiceinit at one thread and the deck as run.sp
@@ -171,10 +258,12 @@ proc run::figures {log} {
 }
 
 # Argument checks shared by the make targets
+proc run::is_number {value} {
+    return [regexp -nocase {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)(e[-+]?[0-9]+)?(f|p|n|u|m|k|meg|g|t)?$} $value]
+}
+
 proc run::check_number {who name value} {
-    if {![regexp -nocase {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)(e[-+]?[0-9]+)?(f|p|n|u|m|k|meg|g|t)?$} $value]} {
-        fail $who "$name must be a number, not '$value'"
-    }
+    if {![is_number $value]} { fail $who "$name must be a number, not '$value'" }
 }
 
 proc run::check_code {who value} {
@@ -204,7 +293,7 @@ proc run::setting {who cornerName handDir} {
         set params [dict create]
         foreach name [array names ::env SIGNOFF_*] {
             set key [string tolower [string range $name 8 end]]
-            if {$key ni {header netlist dir corner process temp seed} && [string is double -strict $::env($name)]} {
+            if {$key ni {header netlist dir corner process temp seed} && [is_number $::env($name)]} {
                 dict set params $key $::env($name)
             }
         }
