@@ -238,6 +238,12 @@ The first cut was read again as exported, with the whole-IP decks rerun by hand 
      - HOLD from the LDO (VS level, high until VDD is good) also drives the latch's reset stack, so the switch is held off whenever VDD is absent. Two 10 MOhm pulls hold the latch off while its own supply is below a threshold.
      - the steady-state deck's VS ramp, watched under the probe's clamp (a look, not a figure); ``sshi`` and the one-flip deck for the unchanged switch
      - switch held off through the ramp in the clamped look; the cold start at tt ran to the Rdy fan-out at 0.2389 s instead of stopping at 19.4 ms (hand run before the reset moved to HOLD); ``sshi``: 3.823 Ohm at tt, 3.401 Ohm at fast and 3.0 V; one flip at code 4, extracted core: 76.9 % at tt, 75.2 % at fast.
+   * - 36
+     - The loop bench omitted the divider's 7 kHz pole: 35.8 degrees at slow, 3.0 V, 10 uA.
+     - serious
+     - 1.6 pF across the upper divider leg; loop opened at XMNF's gate.
+     - ``ldo_loop``, ldo_stability
+     - 67.6 degrees at tt, 62.4 at slow.
 
 Review of the whole-IP benches
 ------------------------------

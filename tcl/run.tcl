@@ -162,6 +162,31 @@ proc run::ngspice {dir deckText} {
     return $log
 }
 
+# Run a block deck whose transient takes short steps from trains of breakpoints fine_gap apart. A
+# decision taken inside one long step stops the run for good, and where that happens moves with any
+# change of the circuit, so a run that the deck reports as stopped early is taken again with denser
+# trains, once for each gap in $gaps. Returns {log reruns}; any other failure is an error.
+proc run::ngspice_dense {dir deckText bench gaps} {
+    set reruns 0
+    set text $deckText
+    while 1 {
+        set folder [expr {$reruns ? [file join $dir rerun$reruns] : $dir}]
+        if {![catch {ngspice $folder $text} log]} { return [list $log $reruns] }
+        set message $log
+        if {[catch {open [file join $folder run.log]} handle]} { error $message }
+        set log [read $handle]
+        close $handle
+        if {![regexp -line "^$bench: transient stopped early" $log] || $reruns >= [llength $gaps]} { error $message }
+        set gap [lindex $gaps $reruns]
+        set stop [lindex [regexp -inline {Timestep too small; time = ([-+0-9.eE]+)} $log] 1]
+        puts "$bench: transient stopped at [expr {$stop eq "" ? "an unknown time" : "$stop s"}], run again with $gap between fine breakpoints"
+        incr reruns
+        set end [string last "\n.end" $deckText]
+        if {$end < 0} { error "the deck has no .end line" }
+        set text "[string range $deckText 0 $end].param fine_gap=$gap[string range $deckText $end end]"
+    }
+}
+
 # [[spec]] rows of sign-off configurations, each a dict of name, figure, about, min, max, samples and at
 # (a dict of lists); other tables are skipped
 proc run::spec_rows {paths} {

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # Hand run of one bench deck at one corner: tclsh tcl/sim.tcl BENCH CORNER ?name=value ...?
-# A deck that instantiates the top runs in segments, as the whole-IP benches do.
+# A deck that instantiates the top runs in segments, as the whole-IP benches do, and a block deck that
+# stops early is run again with denser breakpoint trains, as tcl/block.tcl does.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl corner.tcl]
@@ -29,7 +30,8 @@ file delete -force $dir
 set text [run::compose $deck $header $includes $params]
 set ip [wholeip::instance $text]
 if {$ip eq ""} {
-    if {[catch {run::ngspice $dir $text} log]} { run::fail sim $log }
+    if {[catch {run::ngspice_dense $dir $text $bench {2u 0.5u}} result]} { run::fail sim $result }
+    set log [lindex $result 0]
 } else {
     if {[catch {
         set result [segment::run $dir $text [wholeip::options $ip [list [dict get [segment::split_deck $text] tmax] 20e-3]]]

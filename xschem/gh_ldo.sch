@@ -440,3 +440,7 @@ C {lab_pin.sym} 1180 3400 0 0 {name=l9120 lab=RDYB}
 C {lab_pin.sym} 1220 3430 0 1 {name=l9121 lab=TRIP}
 C {lab_pin.sym} 1220 3400 0 1 {name=l9122 lab=GND}
 T {feedback, 0.5/5 um as MZBNF. RDYB falls in 46 to 353 ns (rdy_decide)} 1260 3330 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 3660 0 0 {name=CFF model=cap_cmim w=33e-6 l=33e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 3630 0 1 {name=l9123 lab=FB}
+C {lab_pin.sym} 0 3690 0 1 {name=l9124 lab=VDD}
+T {feed-forward across the upper divider leg, 1.6 pF, about what FB sees to ground, so the divider stays flat through the 3 to 4 kHz crossover at 10 uA. Bottom plate on VDD to keep its substrate capacitance off FB} 60 3590 0 0 0.2 0.2 {}

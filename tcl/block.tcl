@@ -1,0 +1,30 @@
+#!/usr/bin/env tclsh
+# A block deck with breakpoint trains, run again with denser trains where a decision stopped it
+#   sign-off:  tclsh tcl/block.tcl BENCH   (corner, header, netlist and parameters from the SIGNOFF_ variables)
+#   hand run:  tclsh tcl/block.tcl BENCH CORNER ?name=value ...?
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+foreach name {corner run} { source [file join $root tcl $name.tcl] }
+
+if {[llength $argv] < 1 || (![info exists ::env(SIGNOFF_DIR)] && [llength $argv] < 2)} {
+    run::fail block "usage: tclsh tcl/block.tcl BENCH ?CORNER name=value ...?"
+}
+set bench [lindex $argv 0]
+set deck [file join $root benches $bench.sp]
+if {![file exists $deck]} { run::fail block "no bench deck benches/$bench.sp" }
+set cornerName [lindex $argv 1]
+set tag [join [concat [list $cornerName] [lmap item [lrange $argv 2 end] {string map {= _} $item}]] _]
+set setting [run::setting $bench $cornerName [file join $root build $bench $tag]]
+dict with setting {}
+foreach item [lrange $argv 2 end] {
+    if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(.+)$} $item -> name value]} { run::fail $bench "'$item' is not name=value" }
+    run::check_number $bench $name $value
+    dict set params $name $value
+}
+
+# the denser trains are 2 us and 0.5 us apart, against the decks' own 10 us
+set text [run::compose $deck $header $includes $params]
+if {[catch {run::ngspice_dense $dir $text $bench {2u 0.5u}} result]} { run::fail $bench $result }
+lassign $result log reruns
+dict for {name value} [run::figures $log] { puts "$name = $value" }
+puts "reruns = $reruns"

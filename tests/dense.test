@@ -1,0 +1,44 @@
+# Block decks run again with denser breakpoint trains when a decision stops them
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tcl run.tcl]
+set work [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] gustharvest-dense-test-[pid]]
+set handle [open [file join $root tests cases dense gap.sp]]
+set deck [read $handle]
+close $handle
+
+proc gap_of {log} {
+    return [expr {[dict get [run::figures $log] gap_s] * 1e6}]
+}
+
+test dense-rerun "a deck that stops early runs again with the next gap, and the run that went through is returned" -body {
+    lassign [run::ngspice_dense [file join $work first] $deck gap {2u 0.5u}] log reruns
+    list $reruns [gap_of $log]
+} -result {1 2.0}
+
+test dense-second-rerun "the gaps are taken in order until one goes through" -body {
+    set tight [string map {ceiling=5u ceiling=1u} $deck]
+    lassign [run::ngspice_dense [file join $work second] $tight gap {2u 0.5u}] log reruns
+    list $reruns [gap_of $log]
+} -result {2 0.5}
+
+test dense-no-rerun "a deck that goes through is run once" -body {
+    set loose [string map {ceiling=5u ceiling=20u} $deck]
+    lassign [run::ngspice_dense [file join $work once] $loose gap {2u 0.5u}] log reruns
+    list $reruns [gap_of $log] [file exists [file join $work once rerun1]]
+} -result {0 10.0 0}
+
+test dense-out-of-gaps "a deck that still stops after the last gap fails" -body {
+    run::ngspice_dense [file join $work out] [string map {ceiling=5u ceiling=0.1u} $deck] gap {2u 0.5u}
+} -returnCodes error -match glob -result {ngspice failed in */rerun2 *}
+
+test dense-other-failure "a deck that fails for another reason is not run again" -body {
+    set broken [string map {{echo "gap: transient stopped early"} {echo "gap: no operating point"}} $deck]
+    catch {run::ngspice_dense [file join $work other] $broken gap {2u 0.5u}} message
+    list [string match {ngspice failed in *} $message] [file exists [file join $work other rerun1]]
+} -result {1 0}
+
+file delete -force $work
+cleanupTests
