@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Datasheet of gustharvest from the last sign-off run: doc/datasheet/datasheet.md and its plots
 #   make datasheet            (reads build/signoff/gustharvest and build/model)
-#   tclsh tcl/datasheet.tcl RUN_FOLDER MODEL_FOLDER
+#   tclsh tcl/datasheet.tcl RUN_FOLDER MODEL_FOLDER ?OUT_FOLDER?
 
 package require csv
 package require json
@@ -20,6 +20,7 @@ set modelDir [file join $root build model]
 if {[llength $argv] >= 1} { set runDir [file normalize [lindex $argv 0]] }
 if {[llength $argv] >= 2} { set modelDir [file normalize [lindex $argv 1]] }
 set outDir [file join $root doc datasheet]
+if {[llength $argv] >= 3} { set outDir [file normalize [lindex $argv 2]] }
 set workDir [file join $root build datasheet]
 
 foreach tool {gnuplot git} {
@@ -54,17 +55,23 @@ if {[catch {exec git -C $checkout status --porcelain --untracked-files=no} dirty
 set runName "the sign-off run of commit $commit ($runDate, `signoff run signoff/gustharvest.toml`, verdict SIGNOFF $verdict)"
 if {$dirty ne ""} { append runName ", made with uncommitted changes" }
 
-# row names and views from the configuration: about text -> name, figure
+# rows of the configurations by their about text, in order; the mismatch rows share one text, and
+# table.md lists them in the same order, so they are taken in turn
 set rows [dict create]
-if {[catch {run::spec_rows [list [file join $root signoff gustharvest.limits.toml] [file join $root signoff gustharvest.toml]]} specRows]} {
+set limitsPath [file join $root signoff gustharvest.limits.toml]
+if {[catch {run::spec_rows [list $limitsPath [file join $root signoff gustharvest.toml]]} specRows]} {
     fail $specRows
 }
 foreach row $specRows {
-    if {[dict exists $row about]} { dict set rows [dict get $row about] [list [dict get $row name] [dict get $row figure]] }
+    if {[dict exists $row about]} { dict lappend rows [dict get $row about] $row }
 }
+set corners [regexp -all -inline {\[\[corner\]\]\s*name\s*=\s*"([^"]+)"} [read_file $limitsPath]]
+set corners [lmap {- name} $corners {set name}]
+if {[llength $corners] == 0} { fail "the limits file names no corner" }
 
-# the view each row was judged on, from values.csv
+# the view each row was judged on, and its judged values, from values.csv
 set views [dict create]
+set entries [dict create]
 set handle [open $valuesPath]
 gets $handle header
 if {$header ne "row,where,value,unit,netlist"} { close $handle; fail "values.csv has an unknown header: $header" }
@@ -74,6 +81,7 @@ while {[gets $handle line] >= 0} {
     if {[llength $fields] != 5} { close $handle; fail "values.csv line does not parse: $line" }
     lassign $fields name where value unit netlist
     dict set views $name $netlist
+    if {[string is double -strict $value]} { dict lappend entries $name [list $where $value] }
 }
 close $handle
 
@@ -86,7 +94,124 @@ proc view_of {name figure views} {
         if {$view eq "extracted"} { return "extracted core" }
         return $view
     }
-    return "not measured"
+    return "-"
+}
+
+# Status of a row that the run could not judge: per corner, the judged value, the figure that a
+# failed run printed before it failed, or no figure; per sample for a mismatch row
+proc within {row value} {
+    expr {(![dict exists $row min] || $value >= [dict get $row min]) && (![dict exists $row max] || $value <= [dict get $row max])}
+}
+
+proc worse {row a b} {
+    if {$a eq ""} { return $b }
+    if {[dict exists $row min]} { return [expr {min($a, $b)}] }
+    return [expr {max($a, $b)}]
+}
+
+proc series {items} {
+    if {[llength $items] < 2} { return [join $items] }
+    return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
+}
+
+proc number {value} { return [format %.4g $value] }
+
+# the figure as the runs in the folders printed it, the worse where several did; "" where none did
+proc printed {row dirs figure} {
+    set value ""
+    foreach dir $dirs {
+        set path [file join $dir run.log]
+        if {![file exists $path]} { continue }
+        set figures [run::figures [read_file $path]]
+        if {[dict exists $figures $figure]} { set value [worse $row $value [dict get $figures $figure]] }
+    }
+    return $value
+}
+
+proc unjudged_status {row unit runDir corners entries} {
+    lassign [split [dict get $row figure] .] bench figure
+    set suffix [expr {$unit eq "" ? "" : " $unit"}]
+    set benchDir [file join $runDir spec $bench]
+    set judged [expr {[dict exists $entries [dict get $row name]] ? [dict get $entries [dict get $row name]] : {}}]
+
+    if {[dict exists $row samples]} {
+        set samples [dict create]
+        foreach dir [glob -nocomplain -types d -directory $benchDir *_sample_*] {
+            regexp {_sample_(\d+)$} $dir -> sample
+            dict lappend samples $sample $dir
+        }
+        if {[dict size $samples] == 0} { return "no sample run was found" }
+        set worst ""
+        set missing {}
+        foreach sample [lsort -integer [dict keys $samples]] {
+            set dirs [dict get $samples $sample]
+            set value [printed $row $dirs $figure]
+            set complete 1
+            foreach dir $dirs {
+                if {[printed $row [list $dir] $figure] eq ""} { set complete 0 }
+            }
+            if {!$complete} { lappend missing $sample; continue }
+            set worst [worse $row $worst $value]
+        }
+        set count [dict size $samples]
+        set text "[expr {[llength $missing] == 1 ? "sample" : "samples"}] [series $missing] of $count gave no figure"
+        if {$worst ne ""} {
+            set others [expr {$count - [llength $missing]}]
+            if {[within $row $worst]} {
+                append text ", the other $others within the limit, at worst [number $worst]$suffix"
+            } else {
+                append text ", the other $others at worst [number $worst]$suffix, outside the limit"
+            }
+        }
+        return $text
+    }
+
+    set met {}
+    set missed {}
+    set failed {}
+    set empty {}
+    set absent {}
+    foreach corner $corners {
+        set value ""
+        foreach entry $judged {
+            lassign $entry where number
+            if {[lindex $where 0] eq $corner} { set value [worse $row $value $number] }
+        }
+        if {$value ne ""} {
+            if {[within $row $value]} { lappend met [list $corner $value] } else { lappend missed [list $corner $value] }
+            continue
+        }
+        set dirs [glob -nocomplain -types d -directory $benchDir $corner ${corner}_*]
+        set dirs [lsearch -all -inline -not $dirs *_sample_*]
+        if {[llength $dirs] == 0} { lappend absent $corner; continue }
+        set value [printed $row $dirs $figure]
+        if {$value eq ""} { lappend empty $corner } else { lappend failed [list $corner $value] }
+    }
+    set parts {}
+    if {[llength $met]} {
+        lappend parts "met at [series [lmap item $met {lindex $item 0}]] ([series [lmap item $met {number [lindex $item 1]}]]$suffix)"
+    }
+    if {[llength $missed]} {
+        lappend parts "missed at [series [lmap item $missed {lindex $item 0}]] ([series [lmap item $missed {number [lindex $item 1]}]]$suffix)"
+    }
+    if {[llength $failed]} {
+        set text "its bench failed its checks at [series [lmap item $failed {lindex $item 0}]]"
+        append text " after printing [series [lmap item $failed {number [lindex $item 1]}]]$suffix"
+        set outside {}
+        foreach item $failed {
+            lassign $item corner value
+            if {![within $row $value]} { lappend outside "[number $value]$suffix at $corner" }
+        }
+        if {[llength $failed] == 1 && [llength $outside] == 1} {
+            append text ", outside the limit"
+        } elseif {[llength $outside]} {
+            append text ", [series $outside] outside the limit"
+        }
+        lappend parts $text
+    }
+    if {[llength $empty]} { lappend parts "no figure at [series $empty], where its bench ended without one" }
+    if {[llength $absent]} { lappend parts "not run at [series $absent]" }
+    return [join $parts "; "]
 }
 
 set table {}
@@ -100,8 +225,15 @@ foreach line [split [read_file $tablePath] \n] {
     set cells [lmap cell $cells {string map [list "\x01" "|"] $cell}]
     if {[llength $cells] != 8} { fail "table.md row does not parse: $line" }
     lassign [lmap cell $cells {string trim $cell}] about limit worst unit where least greatest status
-    if {![dict exists $rows $about]} { fail "table.md row '$about' is in no configuration" }
-    lassign [dict get $rows $about] name figure
+    if {![dict exists $rows $about] || [llength [dict get $rows $about]] == 0} { fail "table.md row '$about' is in no configuration" }
+    set row [lindex [dict get $rows $about] 0]
+    dict set rows $about [lrange [dict get $rows $about] 1 end]
+    set name [dict get $row name]
+    set figure [dict get $row figure]
+    if {[string match "not measured*" $status]} {
+        set stretch [expr {[string match "*(stretch)" $status] ? " (stretch)" : ""}]
+        set status "[unjudged_status $row $unit $runDir $corners $entries]$stretch"
+    }
     lappend table "| $name | $limit | $worst | $unit | $where | [view_of $name $figure $views] | $status |"
     incr count
 }
@@ -241,7 +373,7 @@ lappend text "| X, YB, M, R | analog | pump capacitors CA (VP-X), CB (X-YB), CC 
 lappend text "| VS | supply | storage |"
 lappend text "| VDD | supply out | 1.2 V from the LDO, with 100 nF off chip |"
 lappend text "| GND | supply | ground |"
-lappend text "| CODE2..CODE0 | static input | flip pulse trim, eight codes over plus and minus 35 % of the half period |"
+lappend text "| CODE2..CODE0 | static input | flip pulse trim, eight codes over plus and minus 35 % of the half period at the typical corner |"
 lappend text "| RDY | output | power good, VDD level |"
 lappend text ""
 lappend text "## Operating range"
@@ -249,6 +381,7 @@ lappend text ""
 lappend text "| Quantity | Range |"
 lappend text "|---|---|"
 lappend text "| storage VS in operation | 1.4 to 3.0 V |"
+lappend text "| storage VS at start | from zero, charged by the IP. A charged store switched onto VS leaves VDD above its window, with no load, for up to seconds, because the LDO cannot sink current |"
 lappend text "| VDD | 1.2 V, load 0 to 10 uA |"
 lappend text "| Rdy thresholds on VS | 1.6 V rising, 1.4 V falling |"
 lappend text "| transducer | 200 Hz, C_P = 40 nF, V_OC from 1.2 V |"

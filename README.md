@@ -2,7 +2,7 @@
 
 gustharvest is a cold-start rectifier IP for a piezoelectric transducer on IHP SG13G2. From a transducer whose open-circuit amplitude V_OC is 1.2 V it builds its own 1.2 V supply, which a passive full bridge cannot do below about 2.4 V. It does this with a two-mode reconfigurable rectifier. With every mode switch open, as it is while unpowered, the four bridge diodes and four off-chip 100 nF capacitors form a two-stage voltage multiplier (mode 1). When the storage reaches 1.6 V the LDO raises RDY, the mode-1 links open, and level-shifted switches turn the same diodes into a full bridge (mode 2). A synchronized switch on an off-chip inductor (SSHI) then flips the transducer voltage at every zero crossing of its current.
 
-The transducer is modelled as a 200 Hz current source with C_P = 40 nF. The inductor is 1 mH with a Q of 10, storage runs from 1.4 to 3.0 V on 470 nF, and the IP works from 0 to 70 C.
+The transducer is modelled as a 200 Hz current source with C_P = 40 nF. The inductor is 1 mH with a Q of 10, storage runs from 1.4 to 3.0 V on 470 nF, and the IP works from 0 to 70 C. VS must come up from zero as the IP charges it. A charged store switched onto VS leaves VDD above its window, with no load, for up to seconds, because the LDO cannot sink current and only its feedback divider discharges C_DD.
 
 ## Block diagram
 
@@ -25,7 +25,7 @@ The transducer is modelled as a 200 Hz current source with C_P = 40 nF. The indu
 |---|---|---|
 | bridge | xschem/gh_bridge.sch | D1 (hv NMOS diode) and D2 to D4 (hv PMOS diodes) of W/L = 3000, the five mode switches, the three mode-1 links and the two micro-pumps that power them |
 | reference | xschem/gh_reference.sch | self-biased beta multiplier with vertical PNPs for the CTAT term, VREF = 0.6 V, a 7.5 nA bias sink for the LDO and a 15 nA one for the detector; its start-up kick is released by the loop's own current, so VREF cannot overshoot |
-| ldo | xschem/gh_ldo.sch | single-stage OTA, hv PMOS pass device, hysteretic Rdy comparator (1.6 V rising, 1.4 V falling) and a VDD window comparator (1.143 V); RDY needs both, the window must read good for about 2 ms, and RDY is also given in the VS domain (RDYVS), with HOLD high until VDD is good. RDY follows RDYVS after a settling timer of 0.55 to 0.93 ms, so the detector has settled before the controller sees it, and falls with it |
+| ldo | xschem/gh_ldo.sch | single-stage OTA, hv PMOS pass device with 100 nF off chip, a feedback divider of about 54 MOhm with 1.6 pF across its upper leg so that it stays flat through the loop's crossover, hysteretic Rdy comparator (1.6 V rising, 1.4 V falling) and a VDD window comparator (1.143 V); RDY needs both, the window must read good for about 2 ms, and RDY is also given in the VS domain (RDYVS), with HOLD high until VDD is good. RDY follows RDYVS after a settling timer of 0.55 to 0.93 ms, so the detector has settled before the controller sees it, and falls with it |
 | zcd | xschem/gh_zcd.sch | one side for each pin with two paths: a slope comparator (8 pF differentiators into a 19 nA pair) trips on the turn of a pin that is off its clamp, and a replica of the bridge's high diode arms the side while its clamp carries more than about 13.5 uA and trips once that current has fallen below it; each trip blocks both slope paths until their pins have stopped falling, so each half period gives one edge; held off until RDYVS, with its bias opened and its nodes parked, so it draws nothing below Rdy |
 | pulsegen | xschem/gh_pulsegen.sch | one-shot timed by VREF across rppd into a 3-bit cap_cmim array (CODE), fired by the level of START when idle, reset while RDY is low, PULSE gated by MODE2 |
 | levelshift | xschem/gh_levelshift.sch | VDD to VS shifter, output held low by HOLD until VDD is good |
@@ -44,7 +44,7 @@ The transducer is modelled as a 200 Hz current source with C_P = 40 nF. The indu
 | VS | supply | storage, 1.4 to 3.0 V in operation |
 | VDD | supply out | 1.2 V from the LDO, with C_DD = 100 nF off chip |
 | GND | supply | ground |
-| CODE2..CODE0 | static input | flip pulse trim, 8 codes over plus and minus 35% of the half period |
+| CODE2..CODE0 | static input | flip pulse trim, 8 codes over plus and minus 35% of the half period at the typical corner |
 | RDY | output | power good, VDD level |
 
 ## Results
@@ -162,11 +162,11 @@ make test
 | `make coldstart CORNER=slow VOC=1.2` | whole IP from zero charge in segments, and the plain full bridge of the same diodes; prints t_rdy_s, vdd_err_pct, mode2_rise_v, plain_bridge_vs_v, the pulses in each half period after mode 2 begins and the bench's segments and CPU time (at any V_OC other than 1.2 V the run ends 1 ms after Rdy) |
 | `make flip CORNER=fast VOC=2 CODE=4` | one flip from rest (all eight codes when CODE is left out), then six flips of the whole IP in segments at the best code into VS held at 2.5 V |
 | `make quiescent CORNER=tt` | the whole IP taken into mode 2 by two periods of vibration, then still; prints p_q_uw |
-| `make sim BENCH=ldo CORNER=tt` | any bench deck under benches/ at one corner; a deck that instantiates the top runs in segments |
+| `make sim BENCH=ldo CORNER=tt` | any bench deck under benches/ at one corner; a deck that instantiates the top runs in segments, and one that instantiates gh_ldo_open gets a copy of the LDO with its loop opened at the gate of XMNF |
 | `make crossed JOBS=4` | each block's shortest bench at six crossings of process, temperature, supply and passives inside the specification's ranges (tcl/corner.tcl), outside CI; writes doc/crossed.md |
 | `make stress CORNER=fast` | the power path (bridge, SSHI switch, both shifters) in mode 2 and flipping at VS = 3.0 V; prints the largest voltage between any two terminals of every MOS and lists each device over 3.3 V |
 | `make ctrl` | synthesises rtl/ctrl.sv with Yosys and rewrites spice/ctrl.spice |
-| `make tcltest` | tcltest cases of the measurements, the segment stepper, the finger folding, the stress probes, the datasheet and the make targets |
+| `make tcltest` | tcltest cases of the measurements, the segment stepper, the finger folding, the loop-break copy, the stress probes, the datasheet and the make targets |
 | `make layout` | draws the bridge, the SSHI switch and the level shifter in Magic (layout/), writes their GDS under build/layout and runs DRC, LVS and extraction on each through its own sign-off configuration |
 | `make logic` | the controller's self-checking testbench and reset test in Icarus, on the RTL and on its synthesised netlist (rtl/tb/) |
 | `make flow` | the kit's stock OpenROAD flow on the controller (flow/ctrl/), timed at the slow and fast corners with a 5 % derate |
