@@ -18,12 +18,22 @@ Cdd vdd 0 100n
 Rload vdd 0 1.2meg
 Crdy rdy 0 5f
 
+* short steps all through
+* Breakpoints every 5 us keep the step at 2 us or less, because Rdy decides within a few microseconds and
+* 10 us steps stopped the slow corner at the rising decision. The train has equal rise, width and fall,
+* because ngspice 45 sets no breakpoint after the first pulse of a train with zero width.
+.param fine_gap=5u
+Vfine fine 0 pulse(0 1 0 {fine_gap} {fine_gap} {fine_gap} {3*fine_gap} {ceil(44m / (3*fine_gap))})
+Rfine fine 0 1meg
+
 .option method=gear reltol=1e-4
 .control
 save v(vs) v(vdd) v(rdy) v(rdyvs)
-
-* Rdy now decides within a few microseconds; with 10 us steps the slow corner stopped at the rising decision
-tran 10u 44m 0 2u
+tran 10u 44m 0 20u
+if time[length(time) - 1] < 43.9m
+  echo "rdy: transient stopped early"
+  quit 1
+end
 
 * The thresholds are read on RDYVS at half of VS. RDY, at half of VDD, rises a settling time later, which
 * this ramp turns into tens of millivolts, and falls with RDYVS.

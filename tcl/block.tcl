@@ -22,9 +22,9 @@ foreach item [lrange $argv 2 end] {
     dict set params $name $value
 }
 
-# the denser trains are 2 us and 0.5 us apart, against the decks' own 10 us
+# gaps five times, then twenty times shorter than the deck gives
 set text [run::compose $deck $header $includes $params]
-if {[catch {run::ngspice_dense $dir $text $bench {2u 0.5u}} result]} { run::fail $bench $result }
+if {[catch {run::ngspice_dense $dir $text $bench {5 20}} result]} { run::fail $bench $result }
 lassign $result log reruns
 dict for {name value} [run::figures $log] { puts "$name = $value" }
 puts "reruns = $reruns"

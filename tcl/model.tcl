@@ -55,8 +55,8 @@ run::check_number model VDD $vdd
 proc block {name bench params wanted} {
     global root header includes workDir
     set deck [run::compose [file join $root benches $bench.sp] $header $includes $params]
-    if {[catch {run::ngspice [file join $workDir $name] $deck} log]} { run::fail model "$name: $log" }
-    set figures [run::figures $log]
+    if {[catch {run::ngspice_dense [file join $workDir $name] $deck $bench {5 20}} result]} { run::fail model "$name: $result" }
+    set figures [run::figures [lindex $result 0]]
     set values {}
     foreach figure $wanted {
         if {![dict exists $figures $figure]} { run::fail model "$name printed no $figure" }

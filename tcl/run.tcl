@@ -162,11 +162,16 @@ proc run::ngspice {dir deckText} {
     return $log
 }
 
-# Run a block deck whose transient takes short steps from trains of breakpoints fine_gap apart. A
-# decision taken inside one long step stops the run for good, and where that happens moves with any
-# change of the circuit, so a run that the deck reports as stopped early is taken again with denser
-# trains, once for each gap in $gaps. Returns {log reruns}; any other failure is an error.
-proc run::ngspice_dense {dir deckText bench gaps} {
+# Run a block deck whose transient takes short steps from trains of breakpoints, whose spacings are its
+# .param values named *_gap. A decision taken inside one long step stops the run for good, and where that
+# happens moves with any change of the circuit, so a run that the deck reports as stopped early is taken
+# again with every gap divided by the next of $factors. Returns {log reruns}; any other failure is an error.
+proc run::ngspice_dense {dir deckText bench factors} {
+    set gaps [dict create]
+    foreach {- name value} [regexp -all -inline -line -nocase {(?:^\.param\s+|\s)(\w+_gap)\s*=\s*(\S+)} $deckText] {
+        if {![dict exists $gaps $name]} { dict set gaps $name [spice_value $value] }
+    }
+    set end [string last "\n.end" $deckText]
     set reruns 0
     set text $deckText
     while 1 {
@@ -176,15 +181,25 @@ proc run::ngspice_dense {dir deckText bench gaps} {
         if {[catch {open [file join $folder run.log]} handle]} { error $message }
         set log [read $handle]
         close $handle
-        if {![regexp -line "^$bench: transient stopped early" $log] || $reruns >= [llength $gaps]} { error $message }
-        set gap [lindex $gaps $reruns]
+        if {![regexp -line "^$bench: transient stopped early" $log] || $reruns >= [llength $factors]} { error $message }
+        if {[dict size $gaps] == 0 || $end < 0} { error "$message; the deck has no breakpoint gap to make denser" }
+        set factor [lindex $factors $reruns]
         set stop [lindex [regexp -inline {Timestep too small; time = ([-+0-9.eE]+)} $log] 1]
-        puts "$bench: transient stopped at [expr {$stop eq "" ? "an unknown time" : "$stop s"}], run again with $gap between fine breakpoints"
+        puts "$bench: transient stopped at [expr {$stop eq "" ? "an unknown time" : "$stop s"}], run again with its breakpoint gaps divided by $factor"
         incr reruns
-        set end [string last "\n.end" $deckText]
-        if {$end < 0} { error "the deck has no .end line" }
-        set text "[string range $deckText 0 $end].param fine_gap=$gap[string range $deckText $end end]"
+        set lines [dict values [dict map {name value} $gaps {format ".param %s=%.6g" $name [expr {$value / $factor}]}]]
+        set text "[string range $deckText 0 $end][join $lines \n][string range $deckText $end end]"
     }
+}
+
+# A SPICE number with its scale suffix
+proc run::spice_value {text} {
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[fpnumkgt])?} $text -> number suffix]} {
+        error "'$text' is not a number"
+    }
+    set scale [dict create f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12]
+    if {$suffix eq ""} { return [expr {double($number)}] }
+    return [expr {$number * [dict get $scale [string tolower $suffix]]}]
 }
 
 # [[spec]] rows of sign-off configurations, each a dict of name, figure, about, min, max, samples and at

@@ -35,17 +35,18 @@ proc wholeip::instance {deckText} {
 proc wholeip::options {ip {long {20e-6 5e-3}} {width ""} {mode1 ""}} {
     lassign $long ceiling length
     set phases [dict create \
-        long     [list ceiling $ceiling length $length watch {zcd_p zcd_n quiet_p quiet_n free_p free_n reset_p reset_n rdy_near rdy hold hold_near timer_near}] \
+        long     [list ceiling $ceiling length $length watch {zcd_p zcd_n quiet_p quiet_n free_p free_n reset_p reset_n drop_p drop_n rdy_near rdy hold hold_near timer_near}] \
         rdy_approach {ceiling 1e-6 length 1e-3 watch {rdy hold hold_snap}} \
         hold_approach {ceiling 1e-6 length 2e-3 watch {hold_snap hold rdy_near rdy}} \
-        approach {ceiling 50e-9 length 50e-6 watch {near_p near_n}} \
+        approach {ceiling 50e-9 length 50e-6 watch {near_p near_n drop_p drop_n}} \
         edge     {step 2e-9 length 3e-6 watch {fire_p fire_n}} \
         fine     {step 0.5e-9 length 0.3e-6} \
-        pulse    {ceiling 50e-9 length 40e-6 watch {pulse_end near_p near_n}} \
+        pulse    {ceiling 50e-9 length 40e-6 watch {pulse_end near_p near_n drop_p drop_n}} \
         end      {step 2e-9 length 5e-6 watch {pulse_fall}} \
         tail     {step 1e-9 length 0.15e-6 next settle} \
-        settle   {ceiling 20e-9 length 1.5e-6} \
-        reset    {step 10e-9 length 10e-6} \
+        settle   {ceiling 20e-9 length 1.5e-6 watch {drop_p drop_n}} \
+        reset    {step 10e-9 length 10e-6 watch {drop_p drop_n}} \
+        drop     {step 2e-9 length 2e-6} \
         rdy      {step 10e-9 length 30e-6} \
         timer    {ceiling 50e-9 length 200e-6 watch {rdy_edge}}]
 
@@ -61,6 +62,10 @@ proc wholeip::options {ip {long {20e-6 5e-3}} {width ""} {mode1 ""}} {
         dict set watches near_$side [list when [list $ip.xzcd.idle_$side < -0.1 vs] rest -0.02 phase edge if $enabled]
         dict set watches reset_$side [list when [list $ip.xzcd.idle_$side > 0.35] rest 0.1 phase reset if $enabled]
         dict set watches fire_$side [list when [list $ip.xzcd.level_$side > 0.3] rest 0.1 phase fine]
+        # The level node falls by about 1 mV/ns once the idle node has recovered, and that fall clocks the
+        # controller's registers. Taken in 10 ns steps it cleared a register whose reset was not asserted
+        # (tt, 10.23 ms into the steady-state cycle), so the fall gets 2 ns steps from 1.05 V down.
+        dict set watches drop_$side [list when [list $ip.xzcd.level_$side < 1.05] rest 1.12 phase drop if $enabled]
     }
     # Rdy: the comparator's decision node creeps from 1 to 40 mV over 100 us to 1 ms as the storage rises
     # and then regenerates in about 2 us; HOLD sags a few tens of mV over about 20 us before its Schmitt
@@ -101,6 +106,8 @@ proc wholeip::options {ip {long {20e-6 5e-3}} {width ""} {mode1 ""}} {
             [list $ip.xzcd.idle_$side > 0.6] [list $ip.xzcd.level_$side < 0.3]]] approach]
         lappend modes [list [concat $enabled [list [list $ip.xzcd.quiet_$side > 0.1] [list $ip.xzcd.armed_$side > 0.5] \
             [list $ip.xzcd.idle_$side > 0.6] [list $ip.xzcd.level_$side < 0.3]]] approach]
+        lappend modes [list [concat $enabled [list [list $ip.xzcd.idle_$side > 0.4] [list $ip.xzcd.level_$side > 0.02] \
+            [list $ip.xzcd.level_$side < 1.05]]] drop]
         lappend modes [list [concat $enabled [list [list $ip.xzcd.idle_$side > 0.35] [list $ip.xzcd.idle_$side < 0.9]]] reset]
     }
 

@@ -119,6 +119,7 @@ tcl/wholeip.tcl says where the IP decides and how short the steps must be there.
 | pulse | PULSE high | at most 50 ns |
 | pulse end | the one-shot's ramp at 0.56 V | 2 ns until PULSE falls, 1 ns for 150 ns, at most 20 ns for 1.5 us |
 | detector release | the idle node back above 0.35 V | 10 ns for 10 us |
+| detector output fall (clocks the controller) | the level node under 1.05 V | 2 ns for 2 us |
 
 A segment that stops is replayed from its own start state up to shortly before the stop and then taken in 10, 5 and 2.5 ns steps, three times at most. A decision group (a detector edge to the end of its pulse) whose pulse is missing or off by more than 5 % from the one-shot's width at that code is rerun at half the step, and once per bench and corner one decision window is rerun at half its step and must give the same crossings. Figures come only from segments that ran to their end. Each bench prints its segments, retries, short-step windows, accepted steps and CPU time, and the cold start and the cycle print the pulses in each half period after mode 2 begins and the width of each pulse.
 
