@@ -116,16 +116,51 @@ proc series {items} {
 
 proc number {value} { return [format %.4g $value] }
 
+# what a run folder's command or deck printed
+proc run_log {dir} {
+    foreach name {command.log run.log} {
+        if {[file exists [file join $dir $name]]} { return [read_file [file join $dir $name]] }
+    }
+    return ""
+}
+
 # the figure as the runs in the folders printed it, the worse where several did; "" where none did
 proc printed {row dirs figure} {
     set value ""
     foreach dir $dirs {
-        set path [file join $dir run.log]
-        if {![file exists $path]} { continue }
-        set figures [run::figures [read_file $path]]
+        set figures [run::figures [run_log $dir]]
         if {[dict exists $figures $figure]} { set value [worse $row $value [dict get $figures $figure]] }
     }
     return $value
+}
+
+# whether a run in the folders reported a failure of its own: a bench names itself at the start of
+# each line that says why it failed
+proc reported_failure {dirs bench} {
+    foreach dir $dirs {
+        if {[regexp -line "^$bench: " [run_log $dir]]} { return 1 }
+    }
+    return 0
+}
+
+# the run folders of a row at a corner: the corner, then each of the row's parameters as _name_value,
+# the names in alphabetical order
+proc run_folders {row corner} {
+    set sets [list [dict create]]
+    if {[dict exists $row at]} {
+        dict for {key values} [dict get $row at] {
+            set next {}
+            foreach partial $sets { foreach value $values { lappend next [dict merge $partial [dict create $key $value]] } }
+            set sets $next
+        }
+    }
+    set names {}
+    foreach set $sets {
+        set name $corner
+        foreach key [lsort [dict keys $set]] { append name _${key}_[dict get $set $key] }
+        lappend names $name
+    }
+    return $names
 }
 
 proc unjudged_status {row unit runDir corners entries} {
@@ -168,6 +203,7 @@ proc unjudged_status {row unit runDir corners entries} {
 
     set met {}
     set missed {}
+    set unjudged {}
     set failed {}
     set empty {}
     set absent {}
@@ -181,11 +217,17 @@ proc unjudged_status {row unit runDir corners entries} {
             if {[within $row $value]} { lappend met [list $corner $value] } else { lappend missed [list $corner $value] }
             continue
         }
-        set dirs [glob -nocomplain -types d -directory $benchDir $corner ${corner}_*]
-        set dirs [lsearch -all -inline -not $dirs *_sample_*]
+        set dirs [lsearch -all -inline -not [lmap name [run_folders $row $corner] {file join $benchDir $name}] {}]
+        set dirs [lmap dir $dirs {expr {[file isdirectory $dir] ? $dir : [continue]}}]
         if {[llength $dirs] == 0} { lappend absent $corner; continue }
         set value [printed $row $dirs $figure]
-        if {$value eq ""} { lappend empty $corner } else { lappend failed [list $corner $value] }
+        if {$value eq ""} {
+            lappend empty $corner
+        } elseif {[reported_failure $dirs $bench]} {
+            lappend failed [list $corner $value]
+        } else {
+            lappend unjudged [list $corner $value]
+        }
     }
     set parts {}
     if {[llength $met]} {
@@ -193,6 +235,17 @@ proc unjudged_status {row unit runDir corners entries} {
     }
     if {[llength $missed]} {
         lappend parts "missed at [series [lmap item $missed {lindex $item 0}]] ([series [lmap item $missed {number [lindex $item 1]}]]$suffix)"
+    }
+    if {[llength $unjudged]} {
+        set text "ran through at [series [lmap item $unjudged {lindex $item 0}]]"
+        append text " ([series [lmap item $unjudged {number [lindex $item 1]}]]$suffix"
+        set outside [lmap item $unjudged {expr {[within $row [lindex $item 1]] ? [continue] : [lindex $item 0]}}]
+        if {[llength $outside]} {
+            append text ", outside the limit at [series $outside])"
+        } else {
+            append text ", within the limit)"
+        }
+        lappend parts $text
     }
     if {[llength $failed]} {
         set text "its bench failed its checks at [series [lmap item $failed {lindex $item 0}]]"

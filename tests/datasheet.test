@@ -40,6 +40,6 @@ test datasheet-unjudged "rows without a judged figure say per corner what the ru
     }]
 } -cleanup {
     file delete -force $out
-} -result {0 {function {its bench failed its checks at tt, slow and fast after printing 0.6071, 0.2009 and 0.6075 V, 0.2009 V at slow outside the limit}} {vdd_regulation_mismatch {sample 2 of 3 gave no figure, the other 2 within the limit, at worst 4.5 %}} {harvested_power {met at tt and slow (134.5 and 132.8 uW); its bench failed its checks at fast after printing 57.95 uW, outside the limit}} {power_gain {met at tt (12.11 x); no figure at slow and fast, where its bench ended without one}} {zcd_enable_edges_mismatch {met on the schematic}}}
+} -result {0 {function {its bench failed its checks at tt, slow and fast after printing 0.6071, 0.2009 and 0.6075 V, 0.2009 V at slow outside the limit}} {vdd_regulation_mismatch {sample 2 of 3 gave no figure, the other 2 within the limit, at worst 4.5 %}} {harvested_power {met at tt (134.5 uW); ran through at slow (132.8 uW, within the limit); its bench failed its checks at fast after printing 57.95 uW, outside the limit}} {power_gain {met at tt (12.11 x); no figure at slow and fast, where its bench ended without one}} {zcd_enable_edges_mismatch {met on the schematic}}}
 
 cleanupTests

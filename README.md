@@ -49,32 +49,32 @@ The transducer is modelled as a 200 Hz current source with C_P = 40 nF. The indu
 
 ## Results
 
-The figures below are from the CI run on a clean clone of commit c01df3c (`bash .ci/run` with an empty HOME, 2026-12-21, on 8 cores, 6131 s of wall time and 36326 s of CPU time), read from build/signoff/*/report.json and the run folders. The three drawn blocks (bridge, SSHI switch, level shifter) are simulated from their extracted layouts in every bench that uses them, and every other block from its schematic. Verdicts: `SIGNOFF PASS` for gh_bridge, gh_sshi and gh_levelshift, and `SIGNOFF FAIL` for gustharvest. Its failures were those of the whole-IP rows and the others listed below, and the run failed rather than stood open because the pending list of c01df3c was written before the run and missed five of them (vdd_regulation_mismatch, power_gain, model_agreement and the faults pulsegen_base_cap and ldo_hold_on_rdyb). The pending list was then rewritten from the run's results, and since then only this README, the datasheet and the documents under doc/ have changed. The datasheet (doc/datasheet/datasheet.md, made by `make datasheet` from that run) has the whole table and its plots.
+The figures below are from the CI run on a clean clone of commit 04f717d (`bash .ci/run` with an empty HOME, 2026-12-22, on 8 cores, 3170 s of wall time and 19541 s of CPU time), read from build/signoff/*/report.json and the run folders. The three drawn blocks (bridge, SSHI switch, level shifter) are simulated from their extracted layouts in every bench that uses them, and every other block from its schematic. Verdicts: `SIGNOFF PASS` for gh_bridge, gh_sshi and gh_levelshift, and `SIGNOFF FAIL` for gustharvest. Every item that failed was on the pending list except the planted fault pulsegen_base_cap, whose row had been taken off before the run on the strength of a hand run. In the sign-off its row power_gain reads as an error at tt, not as a miss, so the fault does not count as caught. The row is back on the list, and since that run only the list, this README, the datasheet and its generator have changed. The datasheet (doc/datasheet/datasheet.md, made by `make datasheet` from that run) has the whole table and its plots.
 
-Every whole-IP bench now runs to its end at every corner. The cold start reaches Rdy, enters mode 2 and flips, and the steady-state cycle at tt flips once in each half period. Several benches still fail their own sequence checks, because the first flips after mode 2 begins are wrong in three ways (doc/failures/whole-ip-first-flips.md). A bench that fails its check gives no figure to the sign-off, so the values it printed are shown in brackets.
+Every whole-IP bench runs to its end at every corner. The steady-state cycle flips once in each half period at tt and slow. The cold starts and the cycle at fast still fail their own sequence checks, because at V_OC = 1.2 V, and at fast also at 2 V, a flip on one pin's clamp comes before the current's zero and lands two pulses in one half period (doc/failures/whole-ip-first-flips.md). A bench that fails its check gives no figure to the sign-off, so the values it printed are shown in brackets.
 
 | row | limit | tt | slow | fast | view |
 |---|---|---|---|---|---|
 | cold_start_time | at most 1 s | (0.2334 s) | (0.2881 s) | (0.2024 s) | schematic and extracted core |
-| cold_start_vdd | at most 5 % | (1.050 %) | (1.000 %) | (1.548 %) | schematic and extracted core |
-| function_tt, function | at least 0.3 V | (0.607 V) | (0.201 V) | (0.608 V) | schematic and extracted core |
+| cold_start_vdd | at most 5 % | (1.044 %) | (0.992 %) | (1.545 %) | schematic and extracted core |
+| function_tt, function | at least 0.3 V | (0.607 V) | (0.386 V) | (0.756 V) | schematic and extracted core |
 | cold_start_1v0 (stretch) | at most 1 s | 0.3629 s | | | schematic and extracted core |
 | plain_bridge_no_start | at most 1.6 V | (0.780 V) | (0.620 V) | (0.980 V) | schematic |
-| vdd_regulation | at most 5 % | met | met | 1.44 % (worst, 1.4 V, 10 uA) | schematic |
-| vdd_regulation_mismatch | at most 5 % | 3.17 % in 17 of 20 samples, 3 samples stop | | | schematic |
-| ldo_stability | at least 45 deg | met | 58.6 deg (worst) | met | schematic |
+| vdd_regulation | at most 5 % | 1.318 % | 1.413 % | 1.44 % (worst, 1.4 V, 10 uA) | schematic |
+| vdd_regulation_mismatch | at most 5 % | 3.17 % over 20 samples | | | schematic |
+| ldo_stability | at least 45 deg | 67.6 deg | 62.4 deg (worst, 3.0 V, 10 uA) | 70.6 deg | schematic |
 | reference_startup | at most 1.4 V | 1.141 V | 1.281 V | 0.946 V | schematic |
-| flip_efficiency | at least 70 % | 80.552 % (code 3) | 79.403 % (code 2) | (79.967 %, code 5) | extracted core |
-| harvested_power | at least 60 uW | 134.5 uW | 132.8 uW | (57.95 uW) | extracted core |
-| flip_efficiency_fixed_code (stretch) | at least 70 % | 76.8 % | 33.4 % | 75.3 % | extracted core |
-| quiescent_power | at most 3.5 uW | (0.509 uW) | | | schematic and extracted core |
-| power_gain | at least 3x | 12.11x | no figure | no figure | model |
-| model_agreement | at most 3 pp | 2.01 pp | no figure | no figure | model against the extracted core |
+| flip_efficiency | at least 70 % | 80.551 % (code 3) | 79.406 % (code 2) | (79.967 %, code 5) | extracted core |
+| harvested_power | at least 60 uW | 134.5 uW | 132.8 uW | (134.8 uW) | extracted core |
+| flip_efficiency_fixed_code (stretch) | at least 70 % | 76.8 % | 33.5 % | (75.3 %) | extracted core |
+| quiescent_power | at most 3.5 uW | 0.513 uW | | | schematic and extracted core |
+| power_gain | at least 3x | 12.11x | 7.08x | 9.23x | model |
+| model_agreement | at most 3 pp | 2.01 pp | 1.59 pp | 0.67 pp | model against the extracted core |
 | logic_bench, logic_reset | 0 | 0 and 0 | | | RTL and synthesised netlist |
 | logic_slack_slow, logic_slack_fast | at least 0 ns | 0.385 and 0.094 ns | | | routed layout |
 | logic_route | 0 | 0 | | | routed layout |
 
-The trim search's one-flip runs give 80.6 % at tt (code 3), 79.4 % at slow (code 2) and 80.0 % at fast (code 5). At slow and fast the model gives no figure, because its quiescent block deck stops (pending). The whole-IP benches' counts are in the table under "What it costs" below.
+The LDO's phase margin is measured with the loop opened at the gate of the pair's feedback input (XMNF), so the feedback divider is inside the loop. The sign-off reads flip_efficiency and harvested_power as not measured because the fast run fails, and gives no figure for the tt and slow runs that went through. At slow and fast the model's figures come from block decks that the sign-off reran with denser steps where a decision stopped them. The whole-IP benches' counts are in the table under "What it costs" below.
 
 The project adds rows of its own on the repaired blocks, judged in the same run.
 
@@ -98,7 +98,7 @@ The drawn blocks pass DRC (the kit's KLayout deck) and LVS (netgen). Each also m
 | gh_sshi | sshi_on_resistance | at most 5 Ohm | 4.02 Ohm at fast |
 | gh_bridge | bridge_diode_drop | at most 0.6 V | 0.438 V at slow |
 
-Four planted faults are listed as [[fault]] entries: a miswired half of M2 in the level shifter's layout (caught by LVS), the controller's trigger reset without DONE (logic_bench), the LDO's RDY hold drawn on RDYB (rdy_waits_for_vdd), and the one-shot's base timing capacitor at three times its size, which moves the model's gain (power_gain). In that run the first two were caught. The last two were not judged: power_gain has no figure without the fault at slow and fast, and with the LDO fault in, rdy_waits_for_vdd stopped at tt and still passed at slow and fast. Both are on the pending list.
+Four planted faults are listed as [[fault]] entries: a miswired half of M2 in the level shifter's layout (caught by LVS), the controller's trigger reset without DONE (logic_bench), the LDO's RDY hold drawn on RDYB (rdy_waits_for_vdd), and the one-shot's base timing capacitor at three times its size, which moves the model's gain (power_gain). In that run the first two were caught. With the capacitor fault in, power_gain fell from 9.23x to 1.18x at fast, but at tt the model's flip of the core did not end within its deck's window, so the row reads as an error and the fault does not count as caught. With the LDO fault in, rdy_waits_for_vdd stopped at tt and still passed at slow and fast. Both are on the pending list.
 
 The power path alone at VS = 3.0 V (`make stress`, schematic, with sources in place of the controller, the one-shot and the LDO) shows 29 MOS devices over the 3.3 V rating at tt, up to 6.83 V gate to drain in the S_P gate pull-up, which the pending list carries as overstress.
 
@@ -125,22 +125,21 @@ A segment that stops is replayed from its own start state up to shortly before t
 
 ### What it costs
 
-In the CI run of commit c01df3c the whole-IP benches took these counts (ngspice CPU time of their segments, on a machine shared by up to 13 ngspice runs):
+In the CI run of commit 04f717d the whole-IP benches took these counts (ngspice CPU time of their segments, on 8 cores with a load average near 9):
 
 | bench | corner | segments | retries | short-step windows | steps | CPU |
 |---|---|---|---|---|---|---|
-| coldstart | tt | 148 | 7 | 57 | 93052 | 3908 s |
-| coldstart | slow | 138 | 5 | 56 | 91940 | 3752 s |
-| coldstart | fast | 162 | 7 | 59 | 95460 | 4097 s |
-| coldstart, V_OC = 1.0 V | tt | 35 | 0 | 3 | 24151 | 1007 s |
-| flip, steady-state cycle | tt | 125 | 4 | 53 | 77742 | 3248 s |
-| flip, steady-state cycle | slow | 143 | 9 | 69 | 104095 | 4108 s |
-| flip, steady-state cycle | fast | 139 | 3 | 58 | 79695 | 3401 s |
-| flip, eight one-flip runs | tt, slow, fast | | | | | 400, 442 and 541 s |
-| quiescent | tt | 58 | 1 | 23 | 41013 | 1605 s |
-| below_rdy | tt, slow, fast | 17, 15, 15 | 1, 0, 0 | 3, 2, 2 | 7314, 6973, 6834 | 330, 354 and 318 s |
+| coldstart | tt | 164 | 7 | 67 | 103983 | 2059 s |
+| coldstart | slow | 187 | 7 | 82 | 117817 | 2284 s |
+| coldstart | fast | 189 | 9 | 73 | 108384 | 2208 s |
+| coldstart, V_OC = 1.0 V | tt | 35 | 0 | 3 | 24192 | 502 s |
+| flip, steady-state cycle | tt | 144 | 7 | 64 | 91874 | 1757 s |
+| flip, steady-state cycle | slow | 157 | 6 | 81 | 110055 | 1983 s |
+| flip, steady-state cycle | fast | 166 | 4 | 71 | 93021 | 1872 s |
+| quiescent | tt | 80 | 1 | 37 | 52957 | 1032 s |
+| below_rdy | tt, slow, fast | 15, 17, 17 | 0, 1, 1 | 2, 3, 3 | 7015, 12507, 7067 | 134, 236 and 156 s |
 
-That is about 7.6 CPU hours for the whole-IP benches alone, and .ci/run took 36326 s of CPU in all, against the 3 hours that would land CI within 120 minutes on two cores. The budget is not met. Each detector edge costs some 150 to 250 s of CPU, most of it in the windows of 2 ns steps before the edge and of 10 ns steps while the detector's idle node recovers, and each cold start spends about 3000 s in its 20 ms of mode 2. The decisions of the new detector are slower than the windows were sized for, and making them regenerate in a few hundred nanoseconds, as the Rdy comparator now does, is the next step.
+That is about 4 CPU hours for the whole-IP benches alone, and .ci/run took 19541 s of CPU in all, against the 3 hours that would land CI within 120 minutes on two cores. The budget is not met. The same benches took 7.6 CPU hours in the run of commit c01df3c with fewer steps, with up to 13 runs at a time on the same 8 cores, so the CPU time moves with the machine's load as much as with the step count.
 
 The command benches fold the extracted netlist's identical fingers into one instance with m (1119 MOS instances become 311), which gives the same flip to 0.0003 percentage points in a third of the CPU time. The cold start steps at most 50 us in mode 1, which moved the Rdy decision at tt by 34 us (0.015 %) against 20 us, and its stretch run at V_OC = 1.0 V ends 1 ms after Rdy, since its row is the time to Rdy. The model runs the core's flip only at the agreement row's 2.5 V.
 
