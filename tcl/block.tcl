@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# A block deck with breakpoint trains, run again with denser trains where a decision stopped it
+# A block deck composed by run::compose, with any loop-break copy it instantiates; a transient that a
+# decision stopped is run again with denser breakpoint trains
 #   sign-off:  tclsh tcl/block.tcl BENCH   (corner, header, netlist and parameters from the SIGNOFF_ variables)
 #   hand run:  tclsh tcl/block.tcl BENCH CORNER ?name=value ...?
 

@@ -163,13 +163,13 @@ proc run::ngspice {dir deckText} {
 }
 
 # Run a block deck whose transient takes short steps from trains of breakpoints, whose spacings are its
-# .param values named *_gap. A decision taken inside one long step stops the run for good, and where that
+# .param values named *_gap, the last definition of each as in ngspice. A decision taken inside one long step stops the run for good, and where that
 # happens moves with any change of the circuit, so a run that the deck reports as stopped early is taken
 # again with every gap divided by the next of $factors. Returns {log reruns}; any other failure is an error.
 proc run::ngspice_dense {dir deckText bench factors} {
     set gaps [dict create]
     foreach {- name value} [regexp -all -inline -line -nocase {(?:^\.param\s+|\s)(\w+_gap)\s*=\s*(\S+)} $deckText] {
-        if {![dict exists $gaps $name]} { dict set gaps $name [spice_value $value] }
+        dict set gaps $name [spice_value $value]
     }
     set end [string last "\n.end" $deckText]
     set reruns 0
@@ -185,7 +185,8 @@ proc run::ngspice_dense {dir deckText bench factors} {
         if {[dict size $gaps] == 0 || $end < 0} { error "$message; the deck has no breakpoint gap to make denser" }
         set factor [lindex $factors $reruns]
         set stop [lindex [regexp -inline {Timestep too small; time = ([-+0-9.eE]+)} $log] 1]
-        puts "$bench: transient stopped at [expr {$stop eq "" ? "an unknown time" : "$stop s"}], run again with its breakpoint gaps divided by $factor"
+        # not a line that starts with the bench's name, which says why a bench failed
+        puts "note: the $bench transient stopped at [expr {$stop eq "" ? "an unknown time" : "$stop s"}], run again with its breakpoint gaps divided by $factor"
         incr reruns
         set lines [dict values [dict map {name value} $gaps {format ".param %s=%.6g" $name [expr {$value / $factor}]}]]
         set text "[string range $deckText 0 $end][join $lines \n][string range $deckText $end end]"

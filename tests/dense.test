@@ -40,6 +40,13 @@ test dense-other-failure "a deck that fails for another reason is not run again"
     list [string match {ngspice failed in *} $message] [file exists [file join $work other rerun1]]
 } -result {1 0}
 
+test dense-last-definition "a gap given again after the deck's own, as a composed parameter line is, is the one made denser" -body {
+    set end [string last "\n.end" $deck]
+    set later "[string range $deck 0 $end].param fine_gap=20u[string range $deck $end end]"
+    lassign [run::ngspice_dense [file join $work later] $later gap {5 20}] log reruns
+    list $reruns [gap_of $log]
+} -result {1 4.0}
+
 test dense-no-gap "a deck with no breakpoint gap to make denser fails when it stops" -body {
     set plain [string map {fine_gap=10u step=10u {fine_gap} {step}} $deck]
     run::ngspice_dense [file join $work plain] $plain gap {5 20}
