@@ -49,6 +49,24 @@ foreach name $chosen {
 
 if {[catch {run::spec_rows [glob [file join $root signoff *.toml]]} rows]} { run::fail crossed $rows }
 
+# Benches that the sign-off runs through a command rather than as a plain deck: a block deck that a
+# decision stops is run again with denser breakpoint gaps (tcl/block.tcl), a whole-IP deck in segments
+# (tcl/stepped.tcl). The crossings run them the same way, through tcl/sim.tcl; every other deck runs
+# plainly, as the sign-off runs it, so a stop there is a failure here too.
+proc command_benches {paths} {
+    set names {}
+    foreach path $paths {
+        set handle [open $path]
+        set text [read $handle]
+        close $handle
+        foreach {- name} [regexp -all -inline {command\s*=\s*"tclsh tcl/(?:block|stepped)\.tcl (\w+)"} $text] {
+            lappend names $name
+        }
+    }
+    return $names
+}
+if {[catch {command_benches [glob [file join $root signoff *.toml]]} viaSim]} { run::fail crossed $viaSim }
+
 # the cross product of a row's at, one dict per parameter set
 proc at_sets {row} {
     set product [list [dict create]]
@@ -101,6 +119,13 @@ foreach crossing $chosen {
             set dir [file join $out $crossing $tag]
             lappend queue [list $crossing $bench $set $dir]
             if {$render} { continue }
+            if {$bench in $viaSim} {
+                file mkdir $dir
+                set handle [open [file join $dir command] w]
+                puts $handle [concat [list tclsh [file join $root tcl sim.tcl] $bench $crossing] [lmap {k v} $set {string cat $k = $v}]]
+                close $handle
+                continue
+            }
             set deck [run::compose [file join $root benches [dict get $info deck]] [corner::header $crossing] $includes $params]
             run::prepare $dir $deck
         }
@@ -123,7 +148,12 @@ while {[llength $queue] > 0 || [llength $running] > 0} {
         set job [lindex $queue 0]
         set queue [lrange $queue 1 end]
         set dir [lindex $job 3]
-        exec sh -c "cd '$dir' && ngspice -b run.sp > run.log 2>&1; echo \$? > rc" &
+        if {[file exists [file join $dir command]]} {
+            # tcl/sim.tcl keeps its own folder under build/sim; run.log here holds what it printed
+            exec sh -c "cd '$dir' && sh command > run.log 2>&1; echo \$? > rc" &
+        } else {
+            exec sh -c "cd '$dir' && ngspice -b run.sp > run.log 2>&1; echo \$? > rc" &
+        }
         lappend running $job
     }
     after 2000
@@ -147,7 +177,9 @@ foreach job $done {
     set problems {}
     if {$rc ne "0"} { lappend problems "ngspice exited with $rc" }
     lappend problems {*}[run::problems $log]
-    foreach match [regexp -all -line -inline "^$bench: .*\$" $log] { lappend problems [string trim $match] }
+    foreach match [regexp -all -line -inline "^(?:$bench|sim): .*\$" $log] { lappend problems [string trim $match] }
+    # a rerun with denser gaps is how the sign-off runs this bench too, but the record says so
+    foreach match [regexp -all -line -inline {^note: .*$} $log] { lappend problems [string trim $match] }
     # the first two distinct ones, so that a run that fails everywhere stays one line
     set distinct {}
     foreach problem $problems { if {$problem ni $distinct} { lappend distinct $problem } }

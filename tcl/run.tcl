@@ -163,14 +163,17 @@ proc run::ngspice {dir deckText} {
 }
 
 # Run a block deck whose transient takes short steps from trains of breakpoints, whose spacings are its
-# .param values named *_gap, the last definition of each as in ngspice. A decision taken inside one long step stops the run for good, and where that
-# happens moves with any change of the circuit, so a run that the deck reports as stopped early is taken
-# again with every gap divided by the next of $factors. Returns {log reruns}; any other failure is an error.
+# .param values named *_gap, the last definition of each as in ngspice. A decision taken inside one long
+# step stops the run for good, and where that happens moves with any change of the circuit, so a run that
+# the deck reports as stopped early is taken again with every gap, and the largest step of each tran line
+# (its fourth value), divided by the next of $factors: a decision between the trains then falls in steps
+# that are shorter too. Returns {log reruns}; any other failure is an error.
 proc run::ngspice_dense {dir deckText bench factors} {
     set gaps [dict create]
     foreach {- name value} [regexp -all -inline -line -nocase {(?:^\.param\s+|\s)(\w+_gap)\s*=\s*(\S+)} $deckText] {
         dict set gaps $name [spice_value $value]
     }
+    set steps [regexp -all -inline -line -nocase {^\s*\.?tran\s+\S+\s+\S+\s+\S+\s+[0-9.]+[a-z]*(?:\s.*)?$} $deckText]
     set end [string last "\n.end" $deckText]
     set reruns 0
     set text $deckText
@@ -182,14 +185,21 @@ proc run::ngspice_dense {dir deckText bench factors} {
         set log [read $handle]
         close $handle
         if {![regexp -line "^$bench: transient stopped early" $log] || $reruns >= [llength $factors]} { error $message }
-        if {[dict size $gaps] == 0 || $end < 0} { error "$message; the deck has no breakpoint gap to make denser" }
+        if {([dict size $gaps] == 0 && [llength $steps] == 0) || $end < 0} {
+            error "$message; the deck has no breakpoint gap or largest step to make denser"
+        }
         set factor [lindex $factors $reruns]
         set stop [lindex [regexp -inline {Timestep too small; time = ([-+0-9.eE]+)} $log] 1]
         # not a line that starts with the bench's name, which says why a bench failed
-        puts "note: the $bench transient stopped at [expr {$stop eq "" ? "an unknown time" : "$stop s"}], run again with its breakpoint gaps divided by $factor"
+        puts "note: the $bench transient stopped at [expr {$stop eq "" ? "an unknown time" : "$stop s"}], run again with its breakpoint gaps and largest step divided by $factor"
         incr reruns
         set lines [dict values [dict map {name value} $gaps {format ".param %s=%.6g" $name [expr {$value / $factor}]}]]
-        set text "[string range $deckText 0 $end][join $lines \n][string range $deckText $end end]"
+        set body [string range $deckText 0 $end]
+        foreach line $steps {
+            regexp -nocase {^(\s*\.?tran\s+\S+\s+\S+\s+\S+\s+)(\S+)(.*)$} $line -> head largest tail
+            set body [string map [list $line [format "%s%.6g%s" $head [expr {[spice_value $largest] / $factor}] $tail]] $body]
+        }
+        set text "$body[join $lines \n][string range $deckText $end end]"
     }
 }
 

@@ -50,7 +50,18 @@ test dense-last-definition "a gap given again after the deck's own, as a compose
 test dense-no-gap "a deck with no breakpoint gap to make denser fails when it stops" -body {
     set plain [string map {fine_gap=10u step=10u {fine_gap} {step}} $deck]
     run::ngspice_dense [file join $work plain] $plain gap {5 20}
-} -returnCodes error -match glob -result {*the deck has no breakpoint gap to make denser}
+} -returnCodes error -match glob -result {*the deck has no breakpoint gap or largest step to make denser}
+
+test dense-largest-step "a deck that stops early runs again with the largest step of its tran line divided too" -body {
+    set handle [open [file join $root tests cases dense step.sp]]
+    set stepDeck [read $handle]
+    close $handle
+    lassign [run::ngspice_dense [file join $work step] $stepDeck step {5 20}] log reruns
+    set handle [open [file join $work step rerun1 run.sp]]
+    set rerunDeck [read $handle]
+    close $handle
+    list $reruns [expr {[dict get [run::figures $log] points] >= 20}] [regexp -line {^tran 1u 100u 0 4e-06$} $rerunDeck]
+} -result {1 1 1}
 
 test dense-values "SPICE numbers with their suffixes" -body {
     lmap text {10u 2.5U 400u 1meg 3k 7 1e-3 .5n} {format %.4g [run::spice_value $text]}
