@@ -257,6 +257,17 @@ proc run::one_flip {dir header includes vstore code startTime settleTime width} 
     variable root
     set params [dict create vstore $vstore code $code tstart $startTime]
     set deck [run::compose [file join $root benches flip_one.sp] $header $includes $params]
+
+    # A pulse that may not have ended when the flip is measured (a one-shot far off its width) gets a
+    # longer window, the pulse and the same settling after it, so that the flip is judged, not cut off.
+    if {![regexp -line {^tran\s+(\S+)\s+(\S+)(.*)$} $deck line tranStep tranStop tranRest]} {
+        error "benches/flip_one.sp has no tran line"
+    }
+    if {1.05 * $width > $settleTime} {
+        set settleTime [expr {$settleTime + 1.05 * $width}]
+        set stop [expr {$startTime + $settleTime + 1e-6}]
+        set deck [string map [list $line [format "tran %s %.6g%s" $tranStep $stop $tranRest]] $deck]
+    }
     set options [dict create \
         phases {
             long   {ceiling 50e-9 length 40e-6 watch {pulse_end}}
