@@ -9,7 +9,7 @@ Xref vs 0 vref ibl ibz gh_reference
 * the LDO's own draw is its VS current less what leaves its VDD pin
 Vldo vs vs_ldo 0
 Vout vdd_ldo vdd 0
-Xldo vs_ldo vdd_ldo 0 vref ibl rdy rdyvs hold gh_ldo
+Xldo vs_ldo vdd_ldo 0 vref ibl rdy rdyvs hold vddsw gh_ldo
 Crdyvs rdyvs 0 10f
 Chold hold 0 10f
 
@@ -22,7 +22,8 @@ Rload vdd 0 1.2meg
 Crdy rdy 0 5f
 
 * Edges every 10 ns over each decision, placed by the first pass. The first pass takes 5 us steps and finds
-* each decision up to 7 us early. With 20 us steps it stopped at the Rdy decision at the fast corner.
+* each decision up to 7 us early. With 20 us steps it stopped at the Rdy decision at the fast corner, and
+* 5 us steps stop at tt as well, so a pass that stops says so and the run is repeated with shorter steps.
 Vwin1 win1 0 pulse(0 1 1 10n 10n 10p 20n 1)
 Vwin2 win2 0 pulse(0 1 1 10n 10n 10p 20n 1)
 Vwin3 win3 0 pulse(0 1 1 10n 10n 10p 20n 1)
@@ -40,6 +41,11 @@ save v(vs) v(vdd) v(rdy) v(rdyvs) v(hold) v(xldo.y) v(xldo.yb) v(xldo.vx) v(xldo
 
 * first pass
 tran 10u 140m 0 5u
+if time[length(time) - 1] < 139.9m
+  echo "rdy_decide: transient stopped early"
+  quit 1
+end
+
 let y_rel = v(xldo.y) / v(vs)
 let hold_rel = v(hold) / v(vs)
 let t_hold_fall = -1
@@ -75,6 +81,10 @@ alter @vwin3[pulse] = [ 0 1 $fall_from 10n 10n 10p 20n 1500 ]
 alter @vwin4[pulse] = [ 0 1 $hold_rise_from 10n 10n 10p 20n 1500 ]
 alter @vwin5[pulse] = [ 0 1 $rdy_from 10n 10n 10p 20n 1500 ]
 tran 10u 140m 0 5u
+if time[length(time) - 1] < 139.9m
+  echo "rdy_decide: transient stopped early"
+  quit 1
+end
 
 let y_rel = v(xldo.y) / v(vs)
 let yb_rel = v(xldo.yb) / v(vs)
