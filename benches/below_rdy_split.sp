@@ -25,14 +25,13 @@ rcode1_lo CODE1 0 {bit1 > 0.5 ? 1e12 : 10k}
 rcode0_hi CODE0 VDD {bit0 > 0.5 ? 10k : 1e12}
 rcode0_lo CODE0 0 {bit0 > 0.5 ? 1e12 : 10k}
 
-* every supply pin of every block through its own sense source. The controller sits on the LDO's
-* switched supply, so the LDO's own draw leaves out what it passes on to the controller.
+* every supply pin of every block through its own sense source
 vs_reference VS vs_reference 0
 vs_ldo VS vs_ldo 0
 vdd_ldo vdd_ldo VDD 0
 vs_zcd VS vs_zcd 0
 vdd_zcd VDD vdd_zcd 0
-vdd_ctrl vddsw vdd_ctrl 0
+vdd_ctrl VDD vdd_ctrl 0
 vdd_pulsegen VDD vdd_pulsegen 0
 vs_shift VS vs_shift 0
 vdd_shift VDD vdd_shift 0
@@ -40,13 +39,13 @@ vs_bridge VS vs_bridge 0
 vs_sshi VS vs_sshi 0
 vdd_sshi VDD vdd_sshi 0
 
-xip VP VN LX X YB M R VS VDD 0 CODE2 CODE1 CODE0 RDY vs_reference vs_ldo vdd_ldo vddsw vs_zcd vdd_zcd vdd_ctrl vdd_pulsegen vs_shift vdd_shift vs_bridge vs_sshi vdd_sshi gh_top
+xip VP VN LX X YB M R VS VDD 0 CODE2 CODE1 CODE0 RDY vs_reference vs_ldo vdd_ldo vs_zcd vdd_zcd vdd_ctrl vdd_pulsegen vs_shift vdd_shift vs_bridge vs_sshi vdd_sshi gh_top
 
 * the top of spice/gh_top.spice with every block's supply pins brought out
-.subckt gh_top VP VN LX X YB M R VS VDD GND CODE2 CODE1 CODE0 RDY vs_reference vs_ldo vdd_ldo vddsw vs_zcd vdd_zcd vdd_ctrl vdd_pulsegen vs_shift vdd_shift vs_bridge vs_sshi vdd_sshi
+.subckt gh_top VP VN LX X YB M R VS VDD GND CODE2 CODE1 CODE0 RDY vs_reference vs_ldo vdd_ldo vs_zcd vdd_zcd vdd_ctrl vdd_pulsegen vs_shift vdd_shift vs_bridge vs_sshi vdd_sshi
 
 xreference vs_reference GND vref ibias_ldo ibias_zcd gh_reference
-xldo vs_ldo vdd_ldo GND vref ibias_ldo RDY rdy_vs hold vddsw gh_ldo
+xldo vs_ldo vdd_ldo GND vref ibias_ldo RDY rdy_vs hold gh_ldo
 xzcd VP VN vs_zcd vdd_zcd GND ibias_zcd zp zn rdy_vs gh_zcd
 xctrl RDY zp zn done start mode2 linkoff vdd_ctrl GND ctrl
 xpulsegen start CODE2 CODE1 CODE0 vdd_pulsegen GND vref RDY mode2 pulse done gh_pulsegen
@@ -71,7 +70,6 @@ xwire_linkoff_vs linkoff_vs GND cparasitic c=20f
 xwire_linkoff_vs_b linkoff_vs_b GND cparasitic c=20f
 xwire_rdy_vs rdy_vs GND cparasitic c=20f
 xwire_hold hold GND cparasitic c=20f
-xwire_vddsw vddsw GND cparasitic c=10f
 .ends gh_top
 
 .option method=gear reltol=1e-4
@@ -82,11 +80,11 @@ save i(vdd_pulsegen) i(vs_shift) i(vdd_shift) i(vs_bridge) i(vs_sshi) i(vdd_sshi
 tran 50u 40m 0 50u
 
 * the last 4 ms at the held level
-let ldo_own = i(vs_ldo) - i(vdd_ldo) - i(vdd_ctrl)
+let ldo_own = i(vs_ldo) - i(vdd_ldo)
 let zcd = i(vs_zcd) + i(vdd_zcd)
 let shift = i(vs_shift) + i(vdd_shift)
 let sshi = i(vs_sshi) + i(vdd_sshi)
-let total = i(vs_reference) + i(vs_ldo) + i(vs_zcd) + i(vs_shift) + i(vs_bridge) + i(vs_sshi) - i(vdd_ldo) + i(vdd_zcd) + i(vdd_pulsegen) + i(vdd_shift) + i(vdd_sshi)
+let total = i(vs_reference) + i(vs_ldo) + i(vs_zcd) + i(vs_shift) + i(vs_bridge) + i(vs_sshi) - i(vdd_ldo) + i(vdd_zcd) + i(vdd_ctrl) + i(vdd_pulsegen) + i(vdd_shift) + i(vdd_sshi)
 meas tran reference_na avg i(vs_reference) from=36m to=40m
 meas tran ldo_na avg ldo_own from=36m to=40m
 meas tran ldo_vdd_na avg i(vdd_ldo) from=36m to=40m

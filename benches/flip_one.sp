@@ -19,7 +19,7 @@ cvdd VDD 0 100n
 
 * the IP's own reference and LDO make VREF and VDD from the held storage
 xreference VS 0 vref ibias_ldo ibias_zcd gh_reference
-xldo VS VDD 0 vref ibias_ldo rdy rdy_vs hold vddsw gh_ldo
+xldo VS VDD 0 vref ibias_ldo rdy rdy_vs hold gh_ldo
 xzcdload zcdbias zcdbias VS VS sg13_hv_pmos w=2u l=4u ng=1 m=1
 vzcdbias zcdbias ibias_zcd 0
 

@@ -6,7 +6,7 @@ Rsrc src vs 10
 
 * the LDO with its feedback net brought out: fb is the divider tap, fb_gate the gate of XMNF
 Xref vs 0 vref ibl ibz gh_reference
-Xldo vs vdd 0 vref ibl rdy rdyvs hold vddsw fb fb_gate gh_ldo_open
+Xldo vs vdd 0 vref ibl rdy rdyvs hold fb fb_gate gh_ldo_open
 Crdyvs rdyvs 0 10f
 Chold hold 0 10f
 

@@ -8,7 +8,7 @@ cvdd VDD 0 100n
 
 * reference and LDO
 xreference VS 0 vref ibias_ldo ibias_zcd gh_reference
-xldo VS VDD 0 vref ibias_ldo rdy rdy_vs hold vddsw gh_ldo
+xldo VS VDD 0 vref ibias_ldo rdy rdy_vs hold gh_ldo
 
 * detector with the transducer pins at rest, enabled by Rdy
 rvp VP 0 100k

@@ -6,7 +6,7 @@ Vsrc src 0 PWL(0 0 2m 1.2 4m 1.2 24m 2.0 44m 1.2)
 Rsrc src vs 10
 
 Xref vs 0 vref ibl ibz gh_reference
-Xldo vs vdd 0 vref ibl rdy rdyvs hold vddsw gh_ldo
+Xldo vs vdd 0 vref ibl rdy rdyvs hold gh_ldo
 Crdyvs rdyvs 0 10f
 Chold hold 0 10f
 

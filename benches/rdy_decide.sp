@@ -9,7 +9,7 @@ Xref vs 0 vref ibl ibz gh_reference
 * the LDO's own draw is its VS current less what leaves its VDD pin
 Vldo vs vs_ldo 0
 Vout vdd_ldo vdd 0
-Xldo vs_ldo vdd_ldo 0 vref ibl rdy rdyvs hold vddsw gh_ldo
+Xldo vs_ldo vdd_ldo 0 vref ibl rdy rdyvs hold gh_ldo
 Crdyvs rdyvs 0 10f
 Chold hold 0 10f
 

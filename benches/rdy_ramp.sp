@@ -6,7 +6,7 @@ Vsrc src 0 PWL(0 0 100u 2.5 4m 2.5)
 Rsrc src vs 10
 
 Xref vs 0 vref ibl ibz gh_reference
-Xldo vs vdd 0 vref ibl rdy rdyvs hold vddsw gh_ldo
+Xldo vs vdd 0 vref ibl rdy rdyvs hold gh_ldo
 
 * next stages: detector bias, detector enable, two shifter holds, the controller
 Xzcd pz pz vs vs sg13_hv_pmos w=2u l=4u ng=1

@@ -5,7 +5,7 @@ gustharvest reference start-up on storage ramps from zero
 Vsrc src 0 PWL(0 0 10m 3.0 12m 3.0)
 Rsrc src vs 10
 Xref vs 0 vref ibl ibz gh_reference
-Xldo vs vdd 0 vref ibias rdy rdyvs hold vddsw gh_ldo
+Xldo vs vdd 0 vref ibias rdy rdyvs hold gh_ldo
 Vibl ibias ibl 0
 Xzcd pz pz vs vs sg13_hv_pmos w=2u l=4u ng=1
 Vibz pz ibz 0
@@ -18,7 +18,7 @@ Chold hold 0 10f
 Vsrc_fast src_fast 0 PWL(0 0 100u 3.0)
 Rsrc_fast src_fast vs_fast 10
 Xref_fast vs_fast 0 vref_fast ibl_fast ibz_fast gh_reference
-Xldo_fast vs_fast vdd_fast 0 vref_fast ibl_fast rdy_fast rdyvs_fast hold_fast vddsw_fast gh_ldo
+Xldo_fast vs_fast vdd_fast 0 vref_fast ibl_fast rdy_fast rdyvs_fast hold_fast gh_ldo
 Xzcd_fast ibz_fast ibz_fast vs_fast vs_fast sg13_hv_pmos w=2u l=4u ng=1
 Cdd_fast vdd_fast 0 100n
 Crdy_fast rdy_fast 0 5f
@@ -29,7 +29,7 @@ Chold_fast hold_fast 0 10f
 Vsrc_slow src_slow 0 PWL(0 0 100m 3.0)
 Rsrc_slow src_slow vs_slow 10
 Xref_slow vs_slow 0 vref_slow ibl_slow ibz_slow gh_reference
-Xldo_slow vs_slow vdd_slow 0 vref_slow ibl_slow rdy_slow rdyvs_slow hold_slow vddsw_slow gh_ldo
+Xldo_slow vs_slow vdd_slow 0 vref_slow ibl_slow rdy_slow rdyvs_slow hold_slow gh_ldo
 Xzcd_slow ibz_slow ibz_slow vs_slow vs_slow sg13_hv_pmos w=2u l=4u ng=1
 Cdd_slow vdd_slow 0 100n
 Crdy_slow rdy_slow 0 5f
@@ -41,7 +41,7 @@ Vsrc_hold src_hold 0 PWL(0 0 10m 1.4 30m 1.4 31m 2.5 50m 2.5 51m 3.0)
 Rsrc_hold src_hold vs_hold 10
 Viref vs_hold vs_ref 0
 Xref_hold vs_ref 0 vref_hold ibl_hold ibz_hold gh_reference
-Xldo_hold vs_hold vdd_hold 0 vref_hold ibias_hold rdy_hold rdyvs_hold hold_hold vddsw_hold gh_ldo
+Xldo_hold vs_hold vdd_hold 0 vref_hold ibias_hold rdy_hold rdyvs_hold hold_hold gh_ldo
 Vibl_hold ibias_hold ibl_hold 0
 Xzcd_hold pz_hold pz_hold vs_hold vs_hold sg13_hv_pmos w=2u l=4u ng=1
 Vibz_hold pz_hold ibz_hold 0

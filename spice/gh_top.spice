@@ -3,11 +3,11 @@
 
 * supply
 xreference VS GND vref ibias_ldo ibias_zcd gh_reference
-xldo VS VDD GND vref ibias_ldo RDY rdy_vs hold vddsw gh_ldo
+xldo VS VDD GND vref ibias_ldo RDY rdy_vs hold gh_ldo
 
 * flip timing
 xzcd VP VN VS VDD GND ibias_zcd zp zn rdy_vs gh_zcd
-xctrl RDY zp zn done start mode2 linkoff vddsw GND ctrl
+xctrl RDY zp zn done start mode2 linkoff VDD GND ctrl
 xpulsegen start CODE2 CODE1 CODE0 VDD GND vref RDY mode2 pulse done gh_pulsegen
 
 * mode control into the storage domain
@@ -35,5 +35,4 @@ xwire_linkoff_vs linkoff_vs GND cparasitic c=20f
 xwire_linkoff_vs_b linkoff_vs_b GND cparasitic c=20f
 xwire_rdy_vs rdy_vs GND cparasitic c=20f
 xwire_hold hold GND cparasitic c=20f
-xwire_vddsw vddsw GND cparasitic c=10f
 .ends gh_top

@@ -56,11 +56,11 @@ test open-compose "a deck that instantiates a loop-break copy gets it from the n
     set work [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] gustharvest-open-test-[pid]]
     file mkdir $work
     set handle [open [file join $work bench.sp] w]
-    puts $handle "title\nXldo vs vdd 0 vref ibl rdy rdyvs hold vddsw fb fb_gate gh_ldo_open\nVinj fb_gate fb dc 0 ac 1\n.end"
+    puts $handle "title\nXldo vs vdd 0 vref ibl rdy rdyvs hold fb fb_gate gh_ldo_open\nVinj fb_gate fb dc 0 ac 1\n.end"
     close $handle
 } -body {
     set deck [run::compose [file join $work bench.sp] "* header" ".include [file join $root build netlist gh_ldo.spice]" {}]
-    list [regexp -line {^\.subckt gh_ldo_open VS VDD GND VREF IBIAS RDY RDYVS HOLD VDDSW FB FB_GATE$} $deck] \
+    list [regexp -line {^\.subckt gh_ldo_open VS VDD GND VREF IBIAS RDY RDYVS HOLD FB FB_GATE$} $deck] \
         [regexp -line {^XMNF DG FB_GATE TAIL GND } $deck] [regexp -line {^\.ends gh_ldo_open$} $deck]
 } -cleanup {
     file delete -force $work

@@ -444,32 +444,3 @@ C {sg13g2_pr/cap_cmim.sym} 0 3660 0 0 {name=CFF model=cap_cmim w=33e-6 l=33e-6 m
 C {lab_pin.sym} 0 3630 0 1 {name=l9123 lab=FB}
 C {lab_pin.sym} 0 3690 0 1 {name=l9124 lab=VDD}
 T {feed-forward across the upper divider leg, 1.6 pF, about what FB sees to ground, so the divider stays flat through the 3 to 4 kHz crossover at 10 uA. Bottom plate on VDD to keep its substrate capacitance off FB} 60 3590 0 0 0.2 0.2 {}
-C {opin.sym} -600 -360 0 0 {name=p9 lab=VDDSW}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 3920 0 0 {name=MHP l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 3890 0 1 {name=l9125 lab=VS}
-C {lab_pin.sym} -20 3920 0 0 {name=l9126 lab=RDYVS}
-C {lab_pin.sym} 20 3950 0 1 {name=l9127 lab=SWITCHOFF}
-C {lab_pin.sym} 20 3920 0 1 {name=l9128 lab=VS}
-T {header gate, RDYVS inverted, as MQP} 60 3850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 3920 0 0 {name=MHN l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 3890 0 1 {name=l9129 lab=SWITCHOFF}
-C {lab_pin.sym} 280 3920 0 0 {name=l9130 lab=RDYVS}
-C {lab_pin.sym} 320 3950 0 1 {name=l9131 lab=GND}
-C {lab_pin.sym} 320 3920 0 1 {name=l9132 lab=GND}
-T {as MQN} 360 3850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 3920 0 0 {name=MHS l=0.4u w=200u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 3890 0 1 {name=l9133 lab=VDD}
-C {lab_pin.sym} 580 3920 0 0 {name=l9134 lab=SWITCHOFF}
-C {lab_pin.sym} 620 3950 0 1 {name=l9135 lab=VDDSW}
-C {lab_pin.sym} 620 3920 0 1 {name=l9136 lab=VDD}
-T {controller supply header. Off below Rdy with its gate at VS, which takes the controller's standard-cell leakage (89 nA at fast) off the storage. 200/0.4 um gives 106 Ohm at slow, because the controller's decisions need a stiff supply: with 10/0.5 um (2.7 kOhm) the quiescent run stopped for good where RDY releases the reset. Body on VDD for full drive} 660 3850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 3920 0 0 {name=MHC l=20u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 3890 0 1 {name=l9137 lab=VDDSW}
-C {lab_pin.sym} 880 3920 0 0 {name=l9138 lab=SWITCHOFF}
-C {lab_pin.sym} 920 3950 0 1 {name=l9139 lab=GND}
-C {lab_pin.sym} 920 3920 0 1 {name=l9140 lab=GND}
-T {parks VDDSW at ground below Rdy, so the controller's outputs stay low. Kept weak (about 0.7 uA, 2 us to empty CHS) so that when Rdy falls, RDY resets the controller before its supply goes} 960 3850 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 3920 0 0 {name=CHS model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 3890 0 1 {name=l9141 lab=VDDSW}
-C {lab_pin.sym} 1200 3950 0 1 {name=l9142 lab=GND}
-T {1 pF beside the controller, which now sees VDD through the header} 1260 3850 0 0 0.2 0.2 {}

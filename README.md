@@ -25,12 +25,12 @@ The transducer is modelled as a 200 Hz current source with C_P = 40 nF. The indu
 |---|---|---|
 | bridge | xschem/gh_bridge.sch | D1 (hv NMOS diode) and D2 to D4 (hv PMOS diodes) of W/L = 3000, the five mode switches, the three mode-1 links and the two micro-pumps that power them |
 | reference | xschem/gh_reference.sch | self-biased beta multiplier with vertical PNPs for the CTAT term, VREF = 0.6 V, a 7.5 nA bias sink for the LDO and a 15 nA one for the detector; its start-up kick is released by the loop's own current, so VREF cannot overshoot |
-| ldo | xschem/gh_ldo.sch | single-stage OTA, hv PMOS pass device with 100 nF off chip, a feedback divider of about 54 MOhm with 1.6 pF across its upper leg so that it stays flat through the loop's crossover, hysteretic Rdy comparator (1.6 V rising, 1.4 V falling) and a VDD window comparator (1.143 V); RDY needs both, the window must read good for about 2 ms, and RDY is also given in the VS domain (RDYVS), with HOLD high until VDD is good. RDY follows RDYVS after a settling timer of 0.55 to 0.93 ms, so the detector has settled before the controller sees it, and falls with it. The controller's supply (VDDSW) comes from VDD through a PMOS header that RDYVS turns on, so the controller is powered, and held in reset by RDY, only from the Rdy decision on |
+| ldo | xschem/gh_ldo.sch | single-stage OTA, hv PMOS pass device with 100 nF off chip, a feedback divider of about 54 MOhm with 1.6 pF across its upper leg so that it stays flat through the loop's crossover, hysteretic Rdy comparator (1.6 V rising, 1.4 V falling) and a VDD window comparator (1.143 V); RDY needs both, the window must read good for about 2 ms, and RDY is also given in the VS domain (RDYVS), with HOLD high until VDD is good. RDY follows RDYVS after a settling timer of 0.55 to 0.93 ms, so the detector has settled before the controller sees it, and falls with it |
 | zcd | xschem/gh_zcd.sch | one side for each pin with two paths: a slope comparator (8 pF differentiators into a 19 nA pair) trips on the turn of a pin that is off its clamp, and a replica of the bridge's high diode arms the side while its clamp carries more than about 13.5 uA and trips once that current has fallen below it; each trip blocks both slope paths until their pins have stopped falling, so each half period gives one edge; held off until RDYVS, with its bias opened and its nodes parked, so it draws nothing below Rdy |
 | pulsegen | xschem/gh_pulsegen.sch | one-shot timed by VREF across rppd into a 3-bit cap_cmim array (CODE), fired by the level of START when idle, reset while RDY is low, PULSE gated by MODE2 |
 | levelshift | xschem/gh_levelshift.sch | VDD to VS shifter, output held low by HOLD until VDD is good |
 | sshi | xschem/gh_sshi.sch | two 1 mm hv NMOS with a common source, floating latch and driver on a 60 pF bootstrap capacitor; the latch is held off by HOLD while VDD is not good and by two 10 MOhm pulls at any supply, and the common source is held near ground while the switch is off |
-| ctrl | rtl/ctrl.sv | event-driven mode sequencer and flip trigger, reset while RDY is low, synthesised to sg13g2 standard cells (spice/ctrl.spice, generated), on the LDO's switched supply VDDSW, which is parked at ground below Rdy |
+| ctrl | rtl/ctrl.sv | event-driven mode sequencer and flip trigger, reset while RDY is low, synthesised to sg13g2 standard cells (spice/ctrl.spice, generated) |
 | top | spice/gh_top.spice | the blocks wired together with estimated wire loads between them |
 | core layout | layout/*.tcl | the bridge, the SSHI switch and the level shifter drawn in Magic from Tcl with the kit's device generators (doc/layout.png, made by doc/layout_png.py) |
 
