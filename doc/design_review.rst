@@ -283,7 +283,7 @@ The numbers in this section are those of the review that found the faults (findi
      - serious
      - below_rdy ramps VS at 1 V/s and averages the draw over the last millisecond before the Rdy comparator decides.
      - row below_rdy_draw
-     - 0.161, 0.113 and 0.348 uA at tt, slow and fast in that run; fast is over 0.3 uA (pending).
+     - 0.161, 0.113 and 0.348 uA at tt, slow and fast in that run and in the CI run of commit 0f18a26; fast is over 0.3 uA (pending). A header that takes the controller's supply off below Rdy gave 0.259 uA at fast in a hand run, but the steady-state cycle then stopped where RDY releases the controller, so it was not kept (failure note on the draw near Rdy).
    * - 31
      - The whole-IP benches do not fit the CPU budget.
      - fatal
@@ -308,6 +308,8 @@ Crossed corners
 
 The sign-off corners pair slow transistors with cold, low storage and high-value passives, and fast ones with hot, high storage and low-value passives. To see the pairings they leave out, we ran each block's shortest bench, on the schematic and without mismatch, at six crossings inside the specification's ranges: slow and cold at 3.0 V of storage, fast and hot at 1.4 V with VDD at 1.14 V, slow transistors with best-case passives, fast transistors with worst-case passives, and the two skewed corners. ``make crossed`` runs them and writes doc/crossed.md, which lists every figure beside its row's limit. It is a hand run and gates nothing.
 
-In the run from commit 3f09cc6 every row of those benches was within its limit at every crossing. The closest are the reference's start-up at 1.307 V (ss_bcs, limit 1.4 V), the peak of VREF at 0.6086 V (ss_bcs, limit 0.615 V), the detector's trip loss at 38.9 mV (ff_hot_1v4, limit 50 mV) and the draw below Rdy at 0.285 uA (ff_hot_1v4, limit 0.3 uA). The bridge's pump reaches 1.6 V in 0.222 to 0.302 s, and the one-shot's width at code 4 spans 17.2 to 26.1 us, which the trim code takes up.
+The crossings run every bench the way the sign-off runs it. The LDO, loop, reference, Rdy-ramp and detector decks go through tcl/sim.tcl, which takes a deck that a decision stops again with its breakpoint gaps and largest step divided by 5, then by 20, and the below-Rdy bench runs in checkpointed segments.
 
-Two benches failed at a crossing in the first pass, both faults of the bench and not of the block: the LDO loop deck found no operating point at ss_bcs with 1.4 V of storage, and the controller bench's windows of short steps did not hold a 16.2 us pulse at ff_wcs. Both are mended, with a note each in doc/failures.
+In the run from commit b256790 every row of those benches was within its limit at every crossing except one. The draw below Rdy gave 0.3478 uA at ff_hot_1v4 (limit 0.3 uA), the same figure and cause as at the fast sign-off corner, and that row is on the pending list. The closest of the rest are the reference's start-up at 1.307 V (ss_bcs, limit 1.4 V), the peak of VREF at 0.6086 V (ss_bcs, limit 0.615 V), the detector's trip loss at 36.2 mV (ff_wcs, limit 50 mV) and the LDO's phase margin at 62.4 degrees (ss_cold_3v0, 3.0 V, 10 uA, limit 45). The bridge's pump reaches 1.6 V in 0.222 to 0.302 s, and the one-shot's width at code 4 spans 17.2 to 26.1 us, which the trim code takes up. The detector deck was rerun with denser steps at four crossings, the reference and LDO decks at two each and the Rdy-ramp deck at one.
+
+In its first pass the detector deck stopped at four crossings and the Rdy-ramp deck at fs, at decisions taken inside one long step between their windows of short steps. Both now go through tcl/block.tcl in the sign-off as well, which also let the detector's mismatch samples 8 and 12 run through. Two earlier bench failures at crossings, the LDO loop deck without an operating point at ss_bcs and the controller bench's windows at ff_wcs, were mended in the run from commit 3f09cc6. Each of these has a note in doc/failures.

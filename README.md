@@ -49,7 +49,7 @@ The transducer is modelled as a 200 Hz current source with C_P = 40 nF. The indu
 
 ## Results
 
-The figures below are from the CI run on a clean clone of commit 04f717d (`bash .ci/run` with an empty HOME, 2026-12-22, on 8 cores, 3170 s of wall time and 19541 s of CPU time), read from build/signoff/*/report.json and the run folders. The three drawn blocks (bridge, SSHI switch, level shifter) are simulated from their extracted layouts in every bench that uses them, and every other block from its schematic. Verdicts: `SIGNOFF PASS` for gh_bridge, gh_sshi and gh_levelshift, and `SIGNOFF FAIL` for gustharvest. Every item that failed was on the pending list except the planted fault pulsegen_base_cap, whose row had been taken off before the run on the strength of a hand run. In the sign-off its row power_gain reads as an error at tt, not as a miss, so the fault does not count as caught. The row is back on the list, and since that run only the list, this README, the datasheet and its generator have changed. The datasheet (doc/datasheet/datasheet.md, made by `make datasheet` from that run) has the whole table and its plots.
+The figures below are from the CI run on a clean clone of commit 0f18a26 (`bash .ci/run` with an empty HOME, 2026-12-22, on 8 cores, 3377 s of wall time and 18566 s of CPU time, with other simulations sharing the cores for part of it), read from build/signoff/*/report.json and the run folders. The three drawn blocks (bridge, SSHI switch, level shifter) are simulated from their extracted layouts in every bench that uses them, and every other block from its schematic. Verdicts: `SIGNOFF PASS` for gh_bridge, gh_sshi and gh_levelshift, and `SIGNOFF OPEN` for gustharvest, with 30 of its 38 rows passed and every item that failed on the pending list. Since that run only the Rdy decision deck (a hand bench outside the sign-off), the failure notes, the crossed-corner record, this README and the datasheet have changed. The datasheet (doc/datasheet/datasheet.md, made by `make datasheet` from that run) has the whole table and its plots.
 
 Every whole-IP bench runs to its end at every corner. The steady-state cycle flips once in each half period at tt and slow. The cold starts and the cycle at fast still fail their own sequence checks, because at V_OC = 1.2 V, and at fast also at 2 V, a flip on one pin's clamp comes before the current's zero and lands two pulses in one half period (doc/failures/whole-ip-first-flips.md). A bench that fails its check gives no figure to the sign-off, so the values it printed are shown in brackets.
 
@@ -74,7 +74,7 @@ Every whole-IP bench runs to its end at every corner. The steady-state cycle fli
 | logic_slack_slow, logic_slack_fast | at least 0 ns | 0.385 and 0.094 ns | | | routed layout |
 | logic_route | 0 | 0 | | | routed layout |
 
-The LDO's phase margin is measured with the loop opened at the gate of the pair's feedback input (XMNF), so the feedback divider is inside the loop. The sign-off reads flip_efficiency and harvested_power as not measured because the fast run fails, and gives no figure for the tt and slow runs that went through. At slow and fast the model's figures come from block decks that the sign-off reran with denser steps where a decision stopped them. The whole-IP benches' counts are in the table under "What it costs" below.
+The LDO's phase margin is measured with the loop opened at the gate of the pair's feedback input (XMNF), so the feedback divider is inside the loop. The sign-off reads flip_efficiency and harvested_power as not measured because the fast run fails, and gives no figure for the tt and slow runs that went through. At slow and fast the model's figures come from block decks that the sign-off reran with denser steps where a decision stopped them. The LDO, reference, Rdy-ramp and detector decks are run the same way: a run that a decision stops is taken again with its breakpoint gaps and its largest step divided by 5, then by 20. In that run detector samples 8 and 12 went through on their second rerun, and every other detector run on its first pass. The whole-IP benches' counts are in the table under "What it costs" below.
 
 The project adds rows of its own on the repaired blocks, judged in the same run.
 
@@ -85,7 +85,7 @@ The project adds rows of its own on the repaired blocks, judged in the same run.
 | zcd_trip_lag | at most 50 us | 7.56 us | fast (a trip on the clamp) |
 | zcd_trip_loss | at most 50 mV | 33.9 mV | fast (a trip off the clamp, 129 to 133 us after the current's zero) |
 | zcd_edges_per_half, zcd_trip_every_half, zcd_enable_edges | 1, 1 and 0 | met | every corner |
-| the same and zcd_common_mode_p, zcd_common_mode_n, zcd_rest with 20 mismatch samples | | 18 samples meet them, samples 8 and 12 stop | tt |
+| the same and zcd_common_mode_p, zcd_common_mode_n, zcd_rest with 20 mismatch samples | | met in every sample, trip lag on the clamp up to 38.3 us (sample 9) | tt |
 | reference_no_overshoot, reference_no_overshoot_slow_ramp | at most 0.615 V | 0.6035 V | fast |
 | pulsegen_stability | at least 45 deg | 62.7 deg | fast |
 | below_rdy_draw | at most 0.3 uA | 0.3478 uA | fast (0.161 at tt, 0.113 at slow) |
@@ -98,7 +98,7 @@ The drawn blocks pass DRC (the kit's KLayout deck) and LVS (netgen). Each also m
 | gh_sshi | sshi_on_resistance | at most 5 Ohm | 4.02 Ohm at fast |
 | gh_bridge | bridge_diode_drop | at most 0.6 V | 0.438 V at slow |
 
-Four planted faults are listed as [[fault]] entries: a miswired half of M2 in the level shifter's layout (caught by LVS), the controller's trigger reset without DONE (logic_bench), the LDO's RDY hold drawn on RDYB (rdy_waits_for_vdd), and the one-shot's base timing capacitor at three times its size, which moves the model's gain (power_gain). In that run the first two were caught. With the capacitor fault in, power_gain fell from 9.23x to 1.18x at fast, but at tt the model's flip of the core did not end within its deck's window, so the row reads as an error and the fault does not count as caught. With the LDO fault in, rdy_waits_for_vdd stopped at tt and still passed at slow and fast. Both are on the pending list.
+Four planted faults are listed as [[fault]] entries: a miswired half of M2 in the level shifter's layout (caught by LVS), the controller's trigger reset without DONE (logic_bench), the LDO's RDY hold drawn on RDYB (rdy_waits_for_vdd), and the one-shot's base timing capacitor at three times its size, which moves the model's gain (power_gain). In that run all four were caught. With the LDO fault in, RDY rose with VDD at 0.570 V at every corner, against 1.197 V without it. With the capacitor fault in, power_gain fell under 3x at tt and fast (1.18x at fast) and stayed at 8.33x at slow.
 
 The power path alone at VS = 3.0 V (`make stress`, schematic, with sources in place of the controller, the one-shot and the LDO) shows 29 MOS devices over the 3.3 V rating at tt, up to 6.83 V gate to drain in the S_P gate pull-up, which the pending list carries as overstress.
 
@@ -125,21 +125,21 @@ A segment that stops is replayed from its own start state up to shortly before t
 
 ### What it costs
 
-In the CI run of commit 04f717d the whole-IP benches took these counts (ngspice CPU time of their segments, on 8 cores with a load average near 9):
+In the CI run of commit 0f18a26 the whole-IP benches took these counts (ngspice CPU time of their segments, on 8 cores with a load average near 9):
 
 | bench | corner | segments | retries | short-step windows | steps | CPU |
 |---|---|---|---|---|---|---|
-| coldstart | tt | 164 | 7 | 67 | 103983 | 2059 s |
-| coldstart | slow | 187 | 7 | 82 | 117817 | 2284 s |
-| coldstart | fast | 189 | 9 | 73 | 108384 | 2208 s |
-| coldstart, V_OC = 1.0 V | tt | 35 | 0 | 3 | 24192 | 502 s |
-| flip, steady-state cycle | tt | 144 | 7 | 64 | 91874 | 1757 s |
-| flip, steady-state cycle | slow | 157 | 6 | 81 | 110055 | 1983 s |
-| flip, steady-state cycle | fast | 166 | 4 | 71 | 93021 | 1872 s |
-| quiescent | tt | 80 | 1 | 37 | 52957 | 1032 s |
-| below_rdy | tt, slow, fast | 15, 17, 17 | 0, 1, 1 | 2, 3, 3 | 7015, 12507, 7067 | 134, 236 and 156 s |
+| coldstart | tt | 164 | 7 | 67 | 103983 | 1836 s |
+| coldstart | slow | 187 | 7 | 82 | 117817 | 2075 s |
+| coldstart | fast | 189 | 9 | 73 | 108384 | 2018 s |
+| coldstart, V_OC = 1.0 V | tt | 35 | 0 | 3 | 24192 | 420 s |
+| flip, steady-state cycle | tt | 144 | 7 | 64 | 91874 | 1615 s |
+| flip, steady-state cycle | slow | 157 | 6 | 81 | 110055 | 1820 s |
+| flip, steady-state cycle | fast | 166 | 4 | 71 | 93021 | 1697 s |
+| quiescent | tt | 80 | 1 | 37 | 52957 | 938 s |
+| below_rdy | tt, slow, fast | 15, 17, 17 | 0, 1, 1 | 2, 3, 3 | 7015, 12507, 7067 | 120, 209 and 132 s |
 
-That is about 4 CPU hours for the whole-IP benches alone, and .ci/run took 19541 s of CPU in all, against the 3 hours that would land CI within 120 minutes on two cores. The budget is not met. The same benches took 7.6 CPU hours in the run of commit c01df3c with fewer steps, with up to 13 runs at a time on the same 8 cores, so the CPU time moves with the machine's load as much as with the step count.
+That is about 3.6 CPU hours for the whole-IP benches alone, and .ci/run took 18566 s of CPU in all, against the 3 hours that would land CI within 120 minutes on two cores. The budget is not met. The step counts are the same as in the run of commit 04f717d, so the difference in CPU time is the machine's load. The same benches took 7.6 CPU hours in the run of commit c01df3c with fewer steps, with up to 13 runs at a time on the same 8 cores, so the CPU time moves with the machine's load as much as with the step count.
 
 The command benches fold the extracted netlist's identical fingers into one instance with m (1119 MOS instances become 311), which gives the same flip to 0.0003 percentage points in a third of the CPU time. The cold start steps at most 50 us in mode 1, which moved the Rdy decision at tt by 34 us (0.015 %) against 20 us, and its stretch run at V_OC = 1.0 V ends 1 ms after Rdy, since its row is the time to Rdy. The model runs the core's flip only at the agreement row's 2.5 V.
 
