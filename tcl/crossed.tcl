@@ -53,19 +53,13 @@ if {[catch {run::spec_rows [glob [file join $root signoff *.toml]]} rows]} { run
 # decision stops is run again with denser breakpoint gaps (tcl/block.tcl), a whole-IP deck in segments
 # (tcl/stepped.tcl). The crossings run them the same way, through tcl/sim.tcl; every other deck runs
 # plainly, as the sign-off runs it, so a stop there is a failure here too.
-proc command_benches {paths} {
-    set names {}
-    foreach path $paths {
-        set handle [open $path]
-        set text [read $handle]
-        close $handle
-        foreach {- name} [regexp -all -inline {command\s*=\s*"tclsh tcl/(?:block|stepped)\.tcl (\w+)"} $text] {
-            lappend names $name
-        }
+if {[catch {run::toml_tables [glob [file join $root signoff *.toml]] bench} benchTables]} { run::fail crossed $benchTables }
+set viaSim {}
+foreach table $benchTables {
+    if {[dict exists $table command] && [regexp {^tclsh tcl/(?:block|stepped)\.tcl (\w+)$} [dict get $table command] -> name]} {
+        lappend viaSim $name
     }
-    return $names
 }
-if {[catch {command_benches [glob [file join $root signoff *.toml]]} viaSim]} { run::fail crossed $viaSim }
 
 # the cross product of a row's at, one dict per parameter set
 proc at_sets {row} {
@@ -175,7 +169,7 @@ foreach job $done {
     set handle [open [file join $dir run.log]]; set log [read $handle]; close $handle
     set figures [run::figures $log]
     set problems {}
-    if {$rc ne "0"} { lappend problems "ngspice exited with $rc" }
+    if {$rc ne "0"} { lappend problems "[expr {$bench in $viaSim ? "tcl/sim.tcl" : "ngspice"}] exited with $rc" }
     lappend problems {*}[run::problems $log]
     foreach match [regexp -all -line -inline "^(?:$bench|sim): .*\$" $log] { lappend problems [string trim $match] }
     # a rerun with denser gaps is how the sign-off runs this bench too, but the record says so

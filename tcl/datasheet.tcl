@@ -27,6 +27,13 @@ foreach tool {gnuplot git} {
     if {[auto_execok $tool] eq ""} { fail "$tool is not installed" }
 }
 
+proc read_bytes {path} {
+    set handle [open $path rb]
+    set bytes [read $handle]
+    close $handle
+    return $bytes
+}
+
 proc read_file {path} {
     if {[catch {open $path} handle]} { fail "cannot read $path" }
     set text [read $handle]
@@ -395,16 +402,23 @@ if {[file exists $flipCsv]} {
     lappend missing "one flip: the trim search left no flip.csv at tt, code 4"
 }
 
-# harvested power against V_OC and the start-up, from make model, which draws its own plots
+# harvested power against V_OC and the start-up, from make model, which draws its own plots into the
+# doc folder of its checkout; the pictures here must be those
+set modelCheckout [file normalize [file join $modelDir .. ..]]
+if {[catch {exec git -C $modelCheckout rev-parse --short HEAD} modelCommit]} { fail "no git commit for $modelCheckout" }
 set modelPlots {}
 foreach {csvName picture caption} {
-    power_tt.csv model_power.png "Harvested power against V_OC at the best storage level, SSHI and a full bridge of the same devices, from the cycle-averaged model with its parameters from block runs at tt (`make model CORNER=tt`)."
-    startup_tt.csv model_startup.png "Cold start into 470 nF at V_OC = 1.2 V from the model at tt (`make model CORNER=tt`)."
+    power_tt.csv model_power.png "Harvested power against V_OC at the best storage level, SSHI and a full bridge of the same devices, from the cycle-averaged model with its parameters from block runs at tt"
+    startup_tt.csv model_startup.png "Cold start into 470 nF at V_OC = 1.2 V from the model at tt"
 } {
-    if {[file exists [file join $modelDir $csvName]] && [file exists [file join $root doc $picture]]} {
-        lappend modelPlots $picture $caption
+    set drawn [file join $modelCheckout doc $picture]
+    set shown [file join $root doc $picture]
+    if {![file exists [file join $modelDir $csvName]] || ![file exists $drawn]} {
+        lappend missing "[file rootname $picture]: make model left no [file join build model $csvName] or doc/$picture in $modelCheckout"
+    } elseif {![file exists $shown] || [read_bytes $drawn] ne [read_bytes $shown]} {
+        lappend missing "[file rootname $picture]: doc/$picture is not the picture that make model drew in $modelCheckout"
     } else {
-        lappend missing "[file rootname $picture]: make model left no [file join build model $csvName]"
+        lappend modelPlots $picture "$caption (`make model CORNER=tt` in a checkout of commit $modelCommit)."
     }
 }
 
@@ -467,7 +481,7 @@ lappend text ""
 lappend text "The drawn core (bridge, SSHI switch and level shifter), from doc/layout_png.py."
 lappend text ""
 if {[llength $missing] > 0} {
-    lappend text "Not plotted, because the run left no data for them:"
+    lappend text "Not plotted:"
     lappend text ""
     foreach item $missing { lappend text "- $item" }
     lappend text ""

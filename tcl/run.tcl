@@ -173,7 +173,7 @@ proc run::ngspice_dense {dir deckText bench factors} {
     foreach {- name value} [regexp -all -inline -line -nocase {(?:^\.param\s+|\s)(\w+_gap)\s*=\s*(\S+)} $deckText] {
         dict set gaps $name [spice_value $value]
     }
-    set steps [regexp -all -inline -line -nocase {^\s*\.?tran\s+\S+\s+\S+\s+\S+\s+[0-9.]+[a-z]*(?:\s.*)?$} $deckText]
+    set steps [regexp -all -inline -line -nocase {^\s*\.?tran\s+\S+\s+\S+\s+\S+\s+[0-9.]+(?:e[-+]?[0-9]+)?[a-z]*(?:\s.*)?$} $deckText]
     set end [string last "\n.end" $deckText]
     set reruns 0
     set text $deckText
@@ -213,37 +213,42 @@ proc run::spice_value {text} {
     return [expr {$number * [dict get $scale [string tolower $suffix]]}]
 }
 
-# [[spec]] rows of sign-off configurations, each a dict of name, figure, about, min, max, samples and at
-# (a dict of lists); other tables are skipped
-proc run::spec_rows {paths} {
-    set rows {}
+# Tables of one kind ([[spec]], [[bench]]) in sign-off configurations, each a dict of its one-line keys
+# with quotes taken off, and at as a dict of lists; lists and tables of other kinds are skipped
+proc run::toml_tables {paths kind} {
+    set tables {}
     foreach path $paths {
         if {[catch {open $path} handle]} { error "cannot read $path" }
-        set row [dict create]
-        set inSpec 0
+        set table [dict create]
+        set inside 0
         foreach line [split [read $handle] \n] {
             set line [string trim $line]
             if {[string match {\[\[*} $line]} {
-                if {$inSpec && [dict exists $row figure]} { lappend rows $row }
-                set inSpec [expr {$line eq {[[spec]]}}]
-                set row [dict create]
+                if {$inside} { lappend tables $table }
+                set inside [expr {$line eq "\[\[$kind\]\]"}]
+                set table [dict create]
                 continue
             }
-            if {!$inSpec} { continue }
-            if {[regexp {^(name|figure|about|min|max|samples)\s*=\s*"?([^"]*)"?\s*$} $line -> key value]} {
-                dict set row $key $value
-            } elseif {[regexp {^at\s*=\s*\{(.*)\}\s*$} $line -> body]} {
+            if {!$inside} { continue }
+            if {[regexp {^at\s*=\s*\{(.*)\}\s*$} $line -> body]} {
                 set at [dict create]
                 foreach {- key list} [regexp -all -inline {(\w+)\s*=\s*(\[[^\]]*\]|"[^"]*"|[^,\s]+)} $body] {
                     dict set at $key [lmap v [split [string trim $list {[]}] ,] {string trim [string trim $v] \"}]
                 }
-                dict set row at $at
+                dict set table at $at
+            } elseif {[regexp {^(\w+)\s*=\s*"?([^"]*)"?\s*$} $line -> key value]} {
+                dict set table $key $value
             }
         }
-        if {$inSpec && [dict exists $row figure]} { lappend rows $row }
+        if {$inside} { lappend tables $table }
         close $handle
     }
-    return $rows
+    return $tables
+}
+
+# [[spec]] rows of sign-off configurations, those with a figure
+proc run::spec_rows {paths} {
+    return [lmap row [toml_tables $paths spec] {expr {[dict exists $row figure] ? $row : [continue]}}]
 }
 
 # One flip from rest (benches/flip_one.sp) at a code, with short steps placed from the pulse generator's
@@ -260,12 +265,13 @@ proc run::one_flip {dir header includes vstore code startTime settleTime width} 
 
     # A pulse that may not have ended when the flip is measured (a one-shot far off its width) gets a
     # longer window, the pulse and the same settling after it, so that the flip is judged, not cut off.
+    # The deck runs 1 us past the window at least.
     if {![regexp -line {^tran\s+(\S+)\s+(\S+)(.*)$} $deck line tranStep tranStop tranRest]} {
         error "benches/flip_one.sp has no tran line"
     }
-    if {1.05 * $width > $settleTime} {
-        set settleTime [expr {$settleTime + 1.05 * $width}]
-        set stop [expr {$startTime + $settleTime + 1e-6}]
+    if {1.05 * $width > $settleTime} { set settleTime [expr {$settleTime + 1.05 * $width}] }
+    set stop [expr {$startTime + $settleTime + 1e-6}]
+    if {$stop > [spice_value $tranStop] * (1 + 1e-9)} {
         set deck [string map [list $line [format "tran %s %.6g%s" $tranStep $stop $tranRest]] $deck]
     }
     set options [dict create \

@@ -1,6 +1,6 @@
 # Detector and Rdy-ramp decks: decisions in long steps at crossed corners and in mismatch samples
 
-**Failed.** The crossed-corner run of commit f9c8d03 (`make crossed`, schematic) stopped the detector bench with "timestep too small" (node vs) at four of the six crossings: 16.83 ms at ss_cold_3v0, 13.69 ms at ff_hot_1v4, 16.76 ms at ss_bcs, and at fs. The Rdy-ramp bench stopped at fs at 1.335 ms, on the reference's PNP, 1.3 us before the storage-domain Rdy rose. In the sign-off runs the detector bench had already stopped in mismatch samples 8 and 12 at tt, at 29.44 and 30.80 ms, and the Rdy-ramp bench had stopped at tt with the planted LDO fault in.
+**Failed.** The crossed-corner run of commit f9c8d03 (`make crossed`, schematic) stopped the detector bench with "timestep too small" (node vs) at four of the six crossings: 16.83 ms at ss_cold_3v0, 13.69 ms at ff_hot_1v4, 16.76 ms at ss_bcs, and at fs. The Rdy-ramp bench stopped at fs at 1.335 ms, 1.3 us before the storage-domain Rdy rose. ngspice named the reference's PNP there, but that is only the last element to fail its test, not the decision that diverged. In the sign-off runs the detector bench had already stopped in mismatch samples 8 and 12 at tt, at 29.44 and 30.80 ms, and the Rdy-ramp bench had stopped at tt with the planted LDO fault in.
 
 **Cause.** Each stop lies between the deck's windows of short steps, where the detector takes steps of up to 20 us and the Rdy ramp steps of 2 us. The detector side that arms as its clamp current rises, and the Rdy comparator, decide inside one such step, and ngspice 45 cannot recover from the diverged iterate. Where that happens moves with the corner and the sample, so no fixed set of windows covers it. A 5 us ceiling for the detector moved the stop of sample 8 and stopped sample 1 instead.
 
