@@ -49,7 +49,7 @@ The transducer is modelled as a 200 Hz current source with C_P = 40 nF. The indu
 
 ## Results
 
-The figures below are from the CI run on a clean clone of commit 0f18a26 (`bash .ci/run` with an empty HOME, 2026-12-22, on 8 cores, 3377 s of wall time and 18566 s of CPU time, with other simulations sharing the cores for part of it), read from build/signoff/*/report.json and the run folders. The three drawn blocks (bridge, SSHI switch, level shifter) are simulated from their extracted layouts in every bench that uses them, and every other block from its schematic. Verdicts: `SIGNOFF PASS` for gh_bridge, gh_sshi and gh_levelshift, and `SIGNOFF OPEN` for gustharvest, with 30 of its 38 rows passed and every item that failed on the pending list. Since that run only the Rdy decision deck (a hand bench outside the sign-off), the failure notes, the crossed-corner record, this README and the datasheet have changed. The datasheet (doc/datasheet/datasheet.md, made by `make datasheet` from that run) has the whole table and its plots.
+The figures below are from the CI run on a clean clone of commit 0f18a26 (`bash .ci/run` with an empty HOME, 2026-12-22, on 8 cores, 3377 s of wall time and 18566 s of CPU time, with other simulations sharing the cores for part of it), read from build/signoff/*/report.json and the run folders. The three drawn blocks (bridge, SSHI switch, level shifter) are simulated from their extracted layouts in every bench that uses them, and every other block from its schematic. Verdicts: `SIGNOFF PASS` for gh_bridge, gh_sshi and gh_levelshift, and `SIGNOFF OPEN` for gustharvest, with 30 of its 38 rows passed and every item that failed on the pending list. Since that run the Rdy decision deck (a hand bench outside the sign-off), the failure notes, the crossed-corner record, this README and the datasheet have changed, and review mends that leave every figure as it was: one reader for the configurations' tables, the one-flip window taken from the deck's own stop, and the datasheet's captions of the model's plots. The datasheet (doc/datasheet/datasheet.md, made by `make datasheet` from that run) has the whole table and its plots.
 
 Every whole-IP bench runs to its end at every corner. The steady-state cycle flips once in each half period at tt and slow. The cold starts and the cycle at fast still fail their own sequence checks, because at V_OC = 1.2 V, and at fast also at 2 V, a flip on one pin's clamp comes before the current's zero and lands two pulses in one half period (doc/failures/whole-ip-first-flips.md). A bench that fails its check gives no figure to the sign-off, so the values it printed are shown in brackets.
 

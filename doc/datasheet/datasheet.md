@@ -93,11 +93,11 @@ One flip at tt, code 4, from rest with VS held at 2.5 V (VP - VN and the inducto
 
 ![model_power](../model_power.png)
 
-Harvested power against V_OC at the best storage level, SSHI and a full bridge of the same devices, from the cycle-averaged model with its parameters from block runs at tt (`make model CORNER=tt`).
+Harvested power against V_OC at the best storage level, SSHI and a full bridge of the same devices, from the cycle-averaged model with its parameters from block runs at tt (`make model CORNER=tt` in a checkout of commit 2abc5f8).
 
 ![model_startup](../model_startup.png)
 
-Cold start into 470 nF at V_OC = 1.2 V from the model at tt (`make model CORNER=tt`).
+Cold start into 470 nF at V_OC = 1.2 V from the model at tt (`make model CORNER=tt` in a checkout of commit 2abc5f8).
 
 ![layout](../layout.png)
 
