@@ -23,9 +23,9 @@ foreach item [lrange $argv 2 end] {
     dict set params $name $value
 }
 
-# gaps five times, then twenty times shorter than the deck gives
+# on a stop, gaps and largest steps shorter by run::dense_factors than the deck gives
 set text [run::compose $deck $header $includes $params]
-if {[catch {run::ngspice_dense $dir $text $bench {5 20}} result]} { run::fail $bench $result }
+if {[catch {run::ngspice_dense $dir $text $bench} result]} { run::fail $bench $result }
 lassign $result log reruns
 dict for {name value} [run::figures $log] { puts "$name = $value" }
 puts "reruns = $reruns"

@@ -108,7 +108,8 @@ puts "windows = [dict get $result windows]"
 puts "steps = [dict get $result steps]"
 puts [format "cpu_s = %.1f" [dict get $result cpu]]
 puts "verified: [dict get $result verified]"
-puts "pulses per half period after mode 2: [dict get $sequence pulses_per_half_period]"
+puts "pulses per zero of the current after mode 2: [dict get $sequence pulses_per_zero]"
+puts "pulse starts from their zero of the current (us): [dict get $sequence pulse_from_zero_us]"
 puts "pulse widths (us): [dict get $sequence pulse_widths_us]"
 puts [format "t_rdy_s = %.6f" $tRdy]
 puts [format "vdd_err_pct = %.3f" $vddError]

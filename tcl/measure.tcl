@@ -202,17 +202,29 @@ proc measure::extremes {times values t_from t_to} {
     return [list [expr {min($low, $last)}] [expr {max($high, $last)}]]
 }
 
-# Pulse starts counted in each half period [k h, (k + 1) h) from t_from up to t_to, whole half periods only
-proc measure::per_half_period {starts half t_from t_to} {
-    set first [expr {int(ceil($t_from / $half - 1e-9))}]
-    set last [expr {int(floor($t_to / $half + 1e-9))}]
+# Pulse starts counted in the window of each zero crossing of the transducer current. The zeros fall at
+# k h, and a flip belongs at its zero, early or late, so each window is centred on its zero:
+# [(k - 1/2) h, (k + 1/2) h). Whole windows from t_from up to t_to are counted. Returns {lead counts}, where
+# lead is the number of starts from t_from to the first whole window (the part window that t_from falls in).
+proc measure::per_zero {starts half t_from t_to} {
+    set first [expr {int(ceil($t_from / $half + 0.5 - 1e-9))}]
+    set last [expr {int(floor($t_to / $half - 0.5 + 1e-9))}]
+    set lead 0
+    foreach start $starts {
+        if {$start >= $t_from && $start < ($first - 0.5) * $half} { incr lead }
+    }
     set counts {}
-    for {set k $first} {$k < $last} {incr k} {
+    for {set k $first} {$k <= $last} {incr k} {
         set n 0
         foreach start $starts {
-            if {$start >= $k * $half && $start < ($k + 1) * $half} { incr n }
+            if {$start >= ($k - 0.5) * $half && $start < ($k + 0.5) * $half} { incr n }
         }
         lappend counts $n
     }
-    return $counts
+    return [list $lead $counts]
+}
+
+# Each start's time from its nearest zero crossing at k h (negative: before the zero)
+proc measure::from_zero {starts half} {
+    lmap start $starts { expr {$start - round($start / $half) * $half} }
 }

@@ -55,7 +55,7 @@ run::check_number model VDD $vdd
 proc block {name bench params wanted} {
     global root header includes workDir
     set deck [run::compose [file join $root benches $bench.sp] $header $includes $params]
-    if {[catch {run::ngspice_dense [file join $workDir $name] $deck $bench {5 20}} result]} { run::fail model "$name: $result" }
+    if {[catch {run::ngspice_dense [file join $workDir $name] $deck $bench} result]} { run::fail model "$name: $result" }
     set figures [run::figures [lindex $result 0]]
     set values {}
     foreach figure $wanted {

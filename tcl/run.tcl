@@ -7,6 +7,14 @@ namespace eval run {
     variable openings {
         gh_ldo_open {subckt gh_ldo device XMNF terminal 2 net FB node FB_GATE}
     }
+
+    # A block deck that a decision stopped is run again with its breakpoint gaps and largest step five
+    # times, then twenty times shorter (run::ngspice_dense).
+    variable dense_factors {5 20}
+
+    # Every pulse of a whole-IP run keeps the pulse generator's width at its code within this fraction
+    # (architecture, "Whole-IP benches").
+    variable width_tolerance 0.05
 }
 
 proc run::fail {who message} {
@@ -168,7 +176,9 @@ proc run::ngspice {dir deckText} {
 # the deck reports as stopped early is taken again with every gap, and the largest step of each tran line
 # (its fourth value), divided by the next of $factors: a decision between the trains then falls in steps
 # that are shorter too. Returns {log reruns}; any other failure is an error.
-proc run::ngspice_dense {dir deckText bench factors} {
+proc run::ngspice_dense {dir deckText bench {factors ""}} {
+    variable dense_factors
+    if {$factors eq ""} { set factors $dense_factors }
     set gaps [dict create]
     foreach {- name value} [regexp -all -inline -line -nocase {(?:^\.param\s+|\s)(\w+_gap)\s*=\s*(\S+)} $deckText] {
         dict set gaps $name [spice_value $value]
@@ -269,7 +279,9 @@ proc run::one_flip {dir header includes vstore code startTime settleTime width} 
     if {![regexp -line {^tran\s+(\S+)\s+(\S+)(.*)$} $deck line tranStep tranStop tranRest]} {
         error "benches/flip_one.sp has no tran line"
     }
-    if {1.05 * $width > $settleTime} { set settleTime [expr {$settleTime + 1.05 * $width}] }
+    variable width_tolerance
+    set longest [expr {(1 + $width_tolerance) * $width}]
+    if {$longest > $settleTime} { set settleTime [expr {$settleTime + $longest}] }
     set stop [expr {$startTime + $settleTime + 1e-6}]
     if {$stop > [spice_value $tranStop] * (1 + 1e-9)} {
         set deck [string map [list $line [format "tran %s %.6g%s" $tranStep $stop $tranRest]] $deck]
@@ -299,7 +311,7 @@ proc run::one_flip {dir header includes vstore code startTime settleTime width} 
     if {[llength $pulses] != 1} { error "code $code: [llength $pulses] pulses where one was started" }
     lassign [lindex $pulses 0] rise fall
     set measured [expr {$fall - $rise}]
-    if {abs($measured - $width) > 0.05 * $width} {
+    if {abs($measured - $width) > $width_tolerance * $width} {
         error [format "code %d: a pulse of %.3f us where the pulse generator gives %.3f us" $code \
             [expr {$measured * 1e6}] [expr {$width * 1e6}]]
     }

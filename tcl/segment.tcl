@@ -343,13 +343,17 @@ proc segment::run {dir deckText options} {
     set groupTries 0
 
     set schedule [expr {[dict exists $options schedule] ? [dict get $options schedule] : {}}]
-    while {$t < $tstop * (1 - 1e-9)} {
+    # A segment that a watch ends a few ns short of the run's end or of a scheduled time would leave a
+    # segment of those few ns, and in the whole IP such a segment stopped (3.4 ns at the end of the draw
+    # split at fast). A remainder under this is taken as reached.
+    set sliver 10e-9
+    while {$t < $tstop - $sliver} {
         # a scheduled phase takes over at its time, and a segment ends at the next scheduled time
         set seam $tstop
         foreach item $schedule {
             lassign $item at scheduled
-            if {abs($t - $at) <= 1e-12 + 1e-9 * $at} { set phase $scheduled }
-            if {$at > $t + 1e-12 && $at < $seam} { set seam $at }
+            if {abs($t - $at) <= $sliver} { set phase $scheduled }
+            if {$at > $t + $sliver && $at < $seam} { set seam $at }
         }
         if {![dict exists $phases $phase]} { error "segment: no phase '$phase'" }
         set settings [dict get $phases $phase]

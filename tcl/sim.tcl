@@ -30,7 +30,7 @@ file delete -force $dir
 set text [run::compose $deck $header $includes $params]
 set ip [wholeip::instance $text]
 if {$ip eq ""} {
-    if {[catch {run::ngspice_dense $dir $text $bench {5 20}} result]} { run::fail sim $result }
+    if {[catch {run::ngspice_dense $dir $text $bench} result]} { run::fail sim $result }
     set log [lindex $result 0]
 } else {
     if {[catch {

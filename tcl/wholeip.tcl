@@ -139,7 +139,7 @@ proc wholeip::check_pulse {ip width record} {
     if {[llength $pulses] != 1} { return "[llength $pulses] pulses" }
     lassign [lindex $pulses 0] rise fall
     set measured [expr {$fall - $rise}]
-    if {abs($measured - $width) > 0.05 * $width} {
+    if {abs($measured - $width) > $::run::width_tolerance * $width} {
         return [format "a pulse of %.3f us where the pulse generator gives %.3f us" [expr {$measured * 1e6}] [expr {$width * 1e6}]]
     }
     set rest [expr {[lindex [measure::column $record v($ip.xsshi.a)] end] - [lindex [measure::column $record v($ip.xsshi.cs)] end]}]
@@ -147,9 +147,10 @@ proc wholeip::check_pulse {ip width record} {
     return ""
 }
 
-# The circuit did its job over a record: MODE2_VS after LINKOFF_VS, one pulse in each half period of the
-# transducer current after mode 2 begins (up to until, or the record's end), each within 5 % of width,
-# and the switch latch at rest after each. Returns a dict of figures and a list of faults.
+# The circuit did its job over a record: MODE2_VS after LINKOFF_VS, one pulse for each zero crossing of the
+# transducer current after mode 2 begins (in the half period centred on that zero, up to until or the
+# record's end), none between MODE2_VS and the first of those, each within 5 % of width, and the switch
+# latch at rest after each. Returns a dict of figures and a list of faults.
 proc wholeip::sequence {record ip freq width {until ""}} {
     set times [measure::column $record time]
     set faults {}
@@ -170,18 +171,21 @@ proc wholeip::sequence {record ip freq width {until ""}} {
     set starts [lmap pulse $pulses {lindex $pulse 0}]
     set half [expr {0.5 / $freq}]
     if {$until eq ""} { set until [lindex $times end] }
-    set counts [measure::per_half_period $starts $half $tMode $until]
-    dict set figures pulses_per_half_period $counts
+    lassign [measure::per_zero $starts $half $tMode $until] lead counts
+    dict set figures pulses_per_zero $counts
+    dict set figures pulse_from_zero_us [lmap x [measure::from_zero $starts $half] { format %.1f [expr {$x * 1e6}] }]
+    # the edge that sets MODE2 starts no pulse, so none may come before the next zero's window
+    if {$lead != 0} { lappend faults "$lead pulses between MODE2_VS and the window of the next zero" }
     set index 0
     foreach n $counts {
-        if {$n != 1} { lappend faults "$n pulses in half period $index after mode 2 began" }
+        if {$n != 1} { lappend faults "$n pulses in the window of zero $index after mode 2 began" }
         incr index
     }
     set widths {}
     foreach pulse $pulses {
         lassign $pulse rise fall
         lappend widths [format %.3f [expr {($fall - $rise) * 1e6}]]
-        if {abs(($fall - $rise) - $width) > 0.05 * $width} {
+        if {abs(($fall - $rise) - $width) > $::run::width_tolerance * $width} {
             lappend faults [format "the pulse at %.6f s lasts %.3f us, the pulse generator gives %.3f us" \
                 $rise [expr {($fall - $rise) * 1e6}] [expr {$width * 1e6}]]
         }

@@ -128,13 +128,21 @@ test extremes-both-orders "the lowest and highest are found whichever comes firs
         [measure::extremes {0 1 2 3 4} {1.20 1.30 1.10 1.20 1.20} 0 4]
 } -result {{1.1 1.3} {1.1 1.3}}
 
-test half-periods-count "one pulse per half period reads as ones, a doubled and a missing one as 2 and 0" -body {
-    list [measure::per_half_period {2.6e-3 5.1e-3 7.6e-3} 2.5e-3 2.5e-3 10e-3] \
-        [measure::per_half_period {2.6e-3 2.9e-3 7.6e-3} 2.5e-3 2.5e-3 10e-3]
-} -result {{1 1 1} {2 0 1}}
+test zero-windows-count "one pulse at each zero reads as ones, early or late; a doubled and a missing one as 2 and 0" -body {
+    list [measure::per_zero {5.01e-3 7.42e-3 10.05e-3} 2.5e-3 3.0e-3 11.5e-3] \
+        [measure::per_zero {5.01e-3 5.90e-3 10.05e-3} 2.5e-3 3.0e-3 11.5e-3]
+} -result {{0 {1 1 1}} {0 {2 0 1}}}
 
-test half-periods-whole "only whole half periods after the start are counted" -body {
-    measure::per_half_period {2.6e-3 5.1e-3} 2.5e-3 1.0e-3 6.0e-3
-} -result {1}
+test zero-windows-whole "only whole windows after the start are counted, and a start before the first is the lead" -body {
+    measure::per_zero {3.2e-3 5.1e-3} 2.5e-3 3.0e-3 6.5e-3
+} -result {1 1}
+
+test zero-windows-edges "a flip 7 us before its zero and one 190 us after the last fall in their own windows" -body {
+    measure::per_zero {9.9933e-3 12.69e-3} 2.5e-3 8.0e-3 14.0e-3
+} -result {0 {1 1}}
+
+test zero-offsets "each start's time from its nearest zero, negative before it" -body {
+    lmap x [measure::from_zero {240.19e-3 242.419e-3} 2.5e-3] { format %.1f [expr {$x * 1e6}] }
+} -result {190.0 -81.0}
 
 cleanupTests

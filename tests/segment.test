@@ -88,6 +88,13 @@ test still-stops "a segment that stops in every try fails and names the time" -b
     list $run $message
 } -match glob -result {1 {segment 001_long (long from 0 s, ceiling 1e-06 s) still stops after 3 tries, at 2e-06 s: timestep too small*xip.xldo.xmyn}}
 
+# a remainder of a few ns at the run's end is taken as the end, not run as a segment of its own
+test sliver-end "a run whose segments end 3.4 ns short of its stop takes that as its end" -body {
+    set deck "sliver\nv1 in 0 pulse(0 1 0 1u 1u 1 2)\nr1 in a 1k\nc1 a 0 1n\n.control\nsave v(a)\ntran 1u 10.0034u\n.endc\n.end"
+    set run [segment::run [file join $::work sliver] $deck {phases {long {ceiling 1e-6 length 5e-6}}}]
+    list [dict get $run segments] [format %.4g [lindex [dict get $run end] 0]]
+} -result {2 1e-05}
+
 # the seam itself: a quiet millisecond of the whole IP straight through and with a seam in the middle
 proc value_at {times values t} {
     set index [measure::index_at $times [expr {$t * (1 - 1e-12)}]]
