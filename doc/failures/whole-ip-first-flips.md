@@ -1,5 +1,7 @@
 # Whole IP: the first flips after mode 2 begins
 
+**Since then.** Most of the failure below was the sequence check's: its half periods had their edges at the current's zeros, where the flips belong. With windows centred on the zeros the cold starts at every corner and the cycle at fast pass their checks (failure note on the sequence check's windows). The early trips on the clamp remain. In those runs every window after MODE2 held its pulse, so no edge after MODE2 went without a START, and MODE2_VS stayed above half of VS from its rise to the end in every segment's raw file at tt, slow and fast (a hand read of those files).
+
 **Failed.** With the detector's two paths and RDY's settling timer in, the whole-IP benches of the sign-off run of commit c01df3c reach mode 2 at every corner and flip, but their sequence checks fail in three ways. The runs are on the schematic with the extracted bridge, SSHI switch and level shifters. Times are absolute.
 
 | run | what happened |

@@ -8,4 +8,14 @@
 
 **Result.** `signoff sim signoff/gustharvest.toml coldstart --corner tt` (hand run, schematic with the extracted bridge, SSHI switch and level shifters, working tree on commit a9c1246 with this change): one pulse for each of the six zeros after mode 2, at 185.4, -80.8, -9.9, -84.3, -11.6 and -86.7 us from their zeros, pulse widths 20.929 to 20.936 us against 20.921 us; t_rdy_s 0.233423, vdd_err_pct 1.044, mode2_rise_v 0.6072 V, 164 segments, 7 retries, 103983 steps, 1259.5 s of CPU.
 
-**What is left.** The detector's conduction path still trips at a fixed clamp current of about 13.5 uA. At V_OC = 1.2 V one pin's flips come 81 to 87 us before the current's zero and the other's 10 to 12 us before it (the run above). Before the zero the current still flows the way it did, so after a flip 87 us early it moves about I omega t^2 / 2 = 0.3 nC (I = 60 uA) back across C_P, against the roughly 100 nC (40 nF at about 2.4 V) that the flip turns round. That estimate is by hand; no run has compared an early flip with one at the zero. A trip level that follows the current's amplitude has not been tried.
+The same hand run at slow and fast (each in a clone of commit 1f3c1f4 with its own run folder) and of the flip command at fast gave one pulse for each zero after mode 2 too:
+
+| run | pulse starts from their zeros (us) | t_rdy_s | vdd_err_pct | mode2_rise_v | CPU |
+|---|---|---|---|---|---|
+| coldstart, slow | 195.6, -13.8, 46.0, -14.8, 45.2, -21.3 | 0.288091 | 0.992 | 0.3858 V | 1381.4 s |
+| coldstart, fast | 186.2, -102.7, -199.4, -105.9, -203.3, -109.1, -206.1 (the last after the last whole window) | 0.202373 | 1.545 | 0.7563 V | 1330.7 s |
+| steady-state cycle, fast, code 5 | 144.5, -6.7, -65.8, -6.7, -65.2, -6.8, -65.6 | | | | 1118.8 s |
+
+The cycle at fast gave 79.967 % and 134.76 uW, as in the CI run of commit 04f717d where its check failed.
+
+**What is left.** The detector's conduction path still trips at a fixed clamp current of about 13.5 uA, so the flips on the clamp come early, and by more the smaller the current: at V_OC = 1.2 V by 10 to 87 us at tt and by 103 to 206 us at fast, at V_OC = 2 V by 7 to 66 us at fast (one side is always earlier than the other). At slow one side flips 14 to 21 us early and the other 45 us late. Before the zero the current still flows the way it did, so after a flip 206 us early it moves about I omega t^2 / 2 = 1.6 nC (I = 60 uA) back across C_P, against the roughly 100 nC (40 nF at about 2.4 V) that the flip turns round. That estimate is by hand; no run has compared an early flip with one at the zero. A trip level that follows the current's amplitude has not been tried.
