@@ -265,13 +265,13 @@ The numbers in this section are those of the review that found the faults (findi
      - fatal
      - Checkpointed segments (tcl/segment.tcl) with a decision table of the IP (tcl/wholeip.tcl): each decision is led by a slow node, short steps from the first try, and a stopped segment replayed from its own start state with 10, 5 and 2.5 ns steps over the stop. The Rdy comparator regenerates in about 2 us, and RDY follows RDYVS through a settling timer. The pending list says what was seen.
      - every whole-IP bench in ``signoff run``; tests/segment.test
-     - Every whole-IP bench ran to its end at every corner in the CI run of commit c01df3c, with 0 to 7 replayed segments each (coldstart 148, 138 and 162 segments at tt, slow and fast; the steady-state cycle 125, 143 and 139 at tt, slow and fast; quiescent 58). The cold starts, the fast cycle and the quiescent run fail their sequence checks (pending, whole-ip-first-flips).
+     - Every whole-IP bench ran to its end at every corner and passed its sequence check in the CI run of commit 06afcf3, with 0 to 9 replayed segments each (coldstart 163, 187 and 189 segments at tt, slow and fast; the steady-state cycle 144, 156 and 166; quiescent 80). Until commit a9c1246 the cold starts and the cycle at fast failed that check, because its half periods had their edges on the current's zeros, where the flips belong (doc/failures/whole-ip-zero-windows.md); it now counts one pulse in a half period centred on each zero.
    * - 28
      - No bench runs the plain full bridge that must fail to start at 1.2 V.
      - serious
      - benches/plain_bridge.sp: D1 to D4 at their own sizes into 470 nF from the same transducer for 1.2 s, run first by the coldstart command.
      - row plain_bridge_no_start
-     - 0.780, 0.620 and 0.980 V at tt, slow and fast in that run, printed by the coldstart command, which fails its sequence check, so the row is pending.
+     - 0.780, 0.620 and 0.980 V at tt, slow and fast in the CI run of commit 06afcf3 (met).
    * - 29
      - A missing or solver-cut pulse reads as a weak code in the trim search.
      - serious
@@ -289,7 +289,7 @@ The numbers in this section are those of the review that found the faults (findi
      - fatal
      - Windows sized to each decision, folded fingers in the extracted netlist, 50 us steps in mode 1, the steady-state cycle started near its steady state with six flips, the quiescent run still two periods after Rdy, the stretch cold start ended at Rdy, and the model's core flip only at 2.5 V.
      - CPU time printed by .ci/run and by each whole-IP bench
-     - Not met: about 7.6 CPU hours for the whole-IP benches in that run, far over the 2 hours of the budget (README, What it costs).
+     - Not met: 9405 s (2.6 CPU hours) for the whole-IP benches and 13266 s for all of .ci/run in the CI run of commit 06afcf3, over the 2 and 3 hours of the budget (README, What it costs; pending row ci_cpu_time).
    * - 32
      - Absolute-time stimuli replay at every seam.
      - serious
@@ -301,7 +301,7 @@ The numbers in this section are those of the review that found the faults (findi
      - serious
      - 2 ns over each detector edge and each pulse end, 0.5 ns over the controller's response, a sequence check per decision group rerun at half the step when it fails, and one window per bench and corner rerun at half its step.
      - the whole-IP benches' sequence checks
-     - The half-step rerun of one window per bench and corner gave the same crossings in every run, and the sequence checks caught the flips on the clamp 80 us before the current's zero at V_OC = 1.2 V, a missing flip after MODE2 in the quiescent run, and a pulse cut to 12.29 us at slow.
+     - The half-step rerun of one window per bench and corner gave the same crossings in every run. The sequence checks caught a missing flip after MODE2 in the quiescent run and a pulse cut to 12.29 us at slow in earlier runs. They also failed the cold starts on flips that came 10 to 100 us before the current's zero, which was the check's window placement, not a fault of the IP (mended, see row 26).
 
 Crossed corners
 ---------------

@@ -49,24 +49,24 @@ The transducer is modelled as a 200 Hz current source with C_P = 40 nF. The indu
 
 ## Results
 
-The figures below are from the CI run on a clean clone of commit 0f18a26 (`bash .ci/run` with an empty HOME, 2026-12-22, on 8 cores, 3377 s of wall time and 18566 s of CPU time, with other simulations sharing the cores for part of it), read from build/signoff/*/report.json and the run folders. The three drawn blocks (bridge, SSHI switch, level shifter) are simulated from their extracted layouts in every bench that uses them, and every other block from its schematic. Verdicts: `SIGNOFF PASS` for gh_bridge, gh_sshi and gh_levelshift, and `SIGNOFF OPEN` for gustharvest, with 30 of its 38 rows passed and every item that failed on the pending list. Since that run the Rdy decision deck (a hand bench outside the sign-off), the failure notes, the crossed-corner record, this README and the datasheet have changed, and review mends that leave every figure as it was: one reader for the configurations' tables, the one-flip window taken from the deck's own stop, and the datasheet's captions of the model's plots. The datasheet (doc/datasheet/datasheet.md, made by `make datasheet` from that run) has the whole table and its plots.
+The figures below are from the CI run on a clean clone of commit 06afcf3 (`bash .ci/run` with an empty HOME, 2026-12-22, on 8 cores with nothing else running, 1984 s of wall time and 13266 s of CPU time), read from build/signoff/*/report.json and the run folders. The three drawn blocks (bridge, SSHI switch, level shifter) are simulated from their extracted layouts in every bench that uses them, and every other block from its schematic. Verdicts: `SIGNOFF PASS` for gh_bridge, gh_sshi and gh_levelshift. For gustharvest that run ended `SIGNOFF FAIL`, 37 of its 39 spec items passed, 3 of 3 faults caught: below_rdy_draw failed at fast, as the pending list says, and the pending row of the stretch row flip_efficiency_fixed_code was refused because nothing failed under it (the sign-off prints a stretch row's miss as a note). That row has since been replaced by a row of the project's own, with no other change to the sign-off's inputs. Since that run, this README, the datasheet, the review table and the pending list have changed. The datasheet (doc/datasheet/datasheet.md, made by `make datasheet` from that run) has the whole table and its plots.
 
-Every whole-IP bench runs to its end at every corner. The steady-state cycle flips once in each half period at tt and slow. The cold starts and the cycle at fast still fail their own sequence checks, because at V_OC = 1.2 V, and at fast also at 2 V, a flip on one pin's clamp comes before the current's zero and lands two pulses in one half period (doc/failures/whole-ip-first-flips.md). A bench that fails its check gives no figure to the sign-off, so the values it printed are shown in brackets.
+Every whole-IP bench runs to its end at every corner and passes its own sequence check: one pulse for each zero of the transducer current after mode 2 begins, counted in a half period centred on that zero, each pulse within 5 % of the one-shot's width, MODE2_VS after LINKOFF_VS and the switch's latch at rest after each pulse. Up to commit a9c1246 the check counted half periods whose edges lay on the zeros, so a flip a few microseconds before its zero counted in the half period before, and the cold starts and the cycle at fast failed it (doc/failures/whole-ip-zero-windows.md). The flips on the clamp still come early where the clamp current is small: 10 to 87 us before the zero at tt and 103 to 206 us at fast at V_OC = 1.2 V.
 
 | row | limit | tt | slow | fast | view |
 |---|---|---|---|---|---|
-| cold_start_time | at most 1 s | (0.2334 s) | (0.2881 s) | (0.2024 s) | schematic and extracted core |
-| cold_start_vdd | at most 5 % | (1.044 %) | (0.992 %) | (1.545 %) | schematic and extracted core |
-| function_tt, function | at least 0.3 V | (0.607 V) | (0.386 V) | (0.756 V) | schematic and extracted core |
+| cold_start_time | at most 1 s | 0.2334 s | 0.2881 s | 0.2024 s | schematic and extracted core |
+| cold_start_vdd | at most 5 % | 1.044 % | 0.992 % | 1.545 % | schematic and extracted core |
+| function_tt, function | at least 0.3 V | 0.607 V | 0.386 V | 0.756 V | schematic and extracted core |
 | cold_start_1v0 (stretch) | at most 1 s | 0.3629 s | | | schematic and extracted core |
-| plain_bridge_no_start | at most 1.6 V | (0.780 V) | (0.620 V) | (0.980 V) | schematic |
+| plain_bridge_no_start | at most 1.6 V | 0.780 V | 0.620 V | 0.980 V | schematic |
 | vdd_regulation | at most 5 % | 1.318 % | 1.413 % | 1.44 % (worst, 1.4 V, 10 uA) | schematic |
 | vdd_regulation_mismatch | at most 5 % | 3.17 % over 20 samples | | | schematic |
 | ldo_stability | at least 45 deg | 67.6 deg | 62.4 deg (worst, 3.0 V, 10 uA) | 70.6 deg | schematic |
 | reference_startup | at most 1.4 V | 1.141 V | 1.281 V | 0.946 V | schematic |
-| flip_efficiency | at least 70 % | 80.551 % (code 3) | 79.406 % (code 2) | (79.967 %, code 5) | extracted core |
-| harvested_power | at least 60 uW | 134.5 uW | 132.8 uW | (134.8 uW) | extracted core |
-| flip_efficiency_fixed_code (stretch) | at least 70 % | 76.8 % | 33.5 % | (75.3 %) | extracted core |
+| flip_efficiency | at least 70 % | 80.551 % (code 3) | 79.406 % (code 2) | 79.967 % (code 5) | extracted core |
+| harvested_power | at least 60 uW | 134.5 uW | 132.8 uW | 134.8 uW | extracted core |
+| flip_efficiency_fixed_code (stretch) | at least 70 % | 76.8 % | 33.5 % (missed) | 75.3 % | extracted core |
 | quiescent_power | at most 3.5 uW | 0.513 uW | | | schematic and extracted core |
 | power_gain | at least 3x | 12.11x | 7.08x | 9.23x | model |
 | model_agreement | at most 3 pp | 2.01 pp | 1.59 pp | 0.67 pp | model against the extracted core |
@@ -74,7 +74,7 @@ Every whole-IP bench runs to its end at every corner. The steady-state cycle fli
 | logic_slack_slow, logic_slack_fast | at least 0 ns | 0.385 and 0.094 ns | | | routed layout |
 | logic_route | 0 | 0 | | | routed layout |
 
-The LDO's phase margin is measured with the loop opened at the gate of the pair's feedback input (XMNF), so the feedback divider is inside the loop. The sign-off reads flip_efficiency and harvested_power as not measured because the fast run fails, and gives no figure for the tt and slow runs that went through. At slow and fast the model's figures come from block decks that the sign-off reran with denser steps where a decision stopped them. The LDO, reference, Rdy-ramp and detector decks are run the same way: a run that a decision stops is taken again with its breakpoint gaps and its largest step divided by 5, then by 20. In that run detector samples 8 and 12 went through on their second rerun, and every other detector run on its first pass. The whole-IP benches' counts are in the table under "What it costs" below.
+The LDO's phase margin is measured with the loop opened at the gate of the pair's feedback input (XMNF), so the feedback divider is inside the loop. At slow and fast the model's figures come from block decks that the sign-off reran with denser steps where a decision stopped them. The LDO, reference, Rdy-ramp and detector decks are run the same way: a run that a decision stops is taken again with its breakpoint gaps and its largest step divided by 5, then by 20. In that run detector samples 8 and 12 went through on their second rerun, and every other detector run on its first pass. The whole-IP benches' counts are in the table under "What it costs" below.
 
 The project adds rows of its own on the repaired blocks, judged in the same run.
 
@@ -121,25 +121,26 @@ tcl/wholeip.tcl says where the IP decides and how short the steps must be there.
 | detector release | the idle node back above 0.35 V | 10 ns for 10 us |
 | detector output fall (clocks the controller) | the level node under 1.05 V | 2 ns for 2 us |
 
-A segment that stops is replayed from its own start state up to shortly before the stop and then taken in 10, 5 and 2.5 ns steps, three times at most. A decision group (a detector edge to the end of its pulse) whose pulse is missing or off by more than 5 % from the one-shot's width at that code is rerun at half the step, and once per bench and corner one decision window is rerun at half its step and must give the same crossings. Figures come only from segments that ran to their end. Each bench prints its segments, retries, short-step windows, accepted steps and CPU time, and the cold start and the cycle print the pulses in each half period after mode 2 begins and the width of each pulse.
+A segment that stops is replayed from its own start state up to shortly before the stop and then taken in 10, 5 and 2.5 ns steps, three times at most. A decision group (a detector edge to the end of its pulse) whose pulse is missing or off by more than 5 % from the one-shot's width at that code is rerun at half the step, and once per bench and corner one decision window is rerun at half its step and must give the same crossings. Figures come only from segments that ran to their end. Each bench prints its segments, retries, short-step windows, accepted steps and CPU time, and the cold start, the cycle and the quiescent run print the pulses for each zero of the transducer current after mode 2 begins, each pulse's time from its zero and its width. The check counts the pulses in a half period centred on each zero, where the flip belongs, and none may come between MODE2_VS and the first of those windows (doc/failures/whole-ip-zero-windows.md).
 
 ### What it costs
 
-In the CI run of commit 0f18a26 the whole-IP benches took these counts (ngspice CPU time of their segments, on 8 cores with a load average near 9):
+In the CI run of commit 06afcf3 the whole-IP benches took these counts (ngspice CPU time of their segments, on 8 cores with nothing else running):
 
 | bench | corner | segments | retries | short-step windows | steps | CPU |
 |---|---|---|---|---|---|---|
-| coldstart | tt | 164 | 7 | 67 | 103983 | 1836 s |
-| coldstart | slow | 187 | 7 | 82 | 117817 | 2075 s |
-| coldstart | fast | 189 | 9 | 73 | 108384 | 2018 s |
-| coldstart, V_OC = 1.0 V | tt | 35 | 0 | 3 | 24192 | 420 s |
-| flip, steady-state cycle | tt | 144 | 7 | 64 | 91874 | 1615 s |
-| flip, steady-state cycle | slow | 157 | 6 | 81 | 110055 | 1820 s |
-| flip, steady-state cycle | fast | 166 | 4 | 71 | 93021 | 1697 s |
-| quiescent | tt | 80 | 1 | 37 | 52957 | 938 s |
-| below_rdy | tt, slow, fast | 15, 17, 17 | 0, 1, 1 | 2, 3, 3 | 7015, 12507, 7067 | 120, 209 and 132 s |
+| coldstart | tt | 163 | 7 | 67 | 103967 | 1312 s |
+| coldstart | slow | 187 | 7 | 82 | 117817 | 1461 s |
+| coldstart | fast | 189 | 9 | 73 | 108384 | 1404 s |
+| coldstart, V_OC = 1.0 V | tt | 35 | 0 | 3 | 24192 | 318 s |
+| flip, steady-state cycle | tt | 144 | 7 | 64 | 91874 | 1115 s |
+| flip, steady-state cycle | slow | 156 | 6 | 81 | 110039 | 1265 s |
+| flip, steady-state cycle | fast | 166 | 4 | 71 | 93021 | 1181 s |
+| flip, eight one-flip runs each | tt, slow, fast | 7 each | 0 | 3 each | 2197 to 3586 each | 377 s in all |
+| quiescent | tt | 80 | 1 | 37 | 52957 | 632 s |
+| below_rdy | tt, slow, fast | 15, 17, 17 | 0, 1, 1 | 2, 3, 3 | 7015, 12507, 7067 | 86, 154 and 101 s |
 
-That is about 3.6 CPU hours for the whole-IP benches alone, and .ci/run took 18566 s of CPU in all, against the 3 hours that would land CI within 120 minutes on two cores. The budget is not met. The step counts are the same as in the run of commit 04f717d, so the difference in CPU time is the machine's load. The same benches took 7.6 CPU hours in the run of commit c01df3c with fewer steps, with up to 13 runs at a time on the same 8 cores, so the CPU time moves with the machine's load as much as with the step count.
+That is 9405 s, about 2.6 CPU hours, for the whole-IP benches, and .ci/run took 13266 s of CPU in all, against the 3 hours that would land CI within 120 minutes on two cores. The budget is not met (pending row ci_cpu_time). The step counts are within 0.1 % of those of the run of commit 0f18a26, which took 18566 s of CPU with other simulations sharing the cores, and 15571 s for commit a9c1246: the CPU time of a step moves with the machine's load as much as the step count does. A hand run of the cold start at tt with two runs on the machine took 1259.5 s for the same steps.
 
 The command benches fold the extracted netlist's identical fingers into one instance with m (1119 MOS instances become 311), which gives the same flip to 0.0003 percentage points in a third of the CPU time. The cold start steps at most 50 us in mode 1, which moved the Rdy decision at tt by 34 us (0.015 %) against 20 us, and its stretch run at V_OC = 1.0 V ends 1 ms after Rdy, since its row is the time to Rdy. The model runs the core's flip only at the agreement row's 2.5 V.
 
@@ -159,7 +160,7 @@ make test
 | target | what it does |
 |---|---|
 | `make netlist` | exports the xschem leaf cells to build/netlist, checks that the committed controller netlist is what the RTL synthesises to, and assembles build/gustharvest.spice |
-| `make coldstart CORNER=slow VOC=1.2` | whole IP from zero charge in segments, and the plain full bridge of the same diodes; prints t_rdy_s, vdd_err_pct, mode2_rise_v, plain_bridge_vs_v, the pulses in each half period after mode 2 begins and the bench's segments and CPU time (at any V_OC other than 1.2 V the run ends 1 ms after Rdy) |
+| `make coldstart CORNER=slow VOC=1.2` | whole IP from zero charge in segments, and the plain full bridge of the same diodes; prints t_rdy_s, vdd_err_pct, mode2_rise_v, plain_bridge_vs_v, the pulses for each zero of the current after mode 2 begins with their times from their zeros, and the bench's segments and CPU time (at any V_OC other than 1.2 V the run ends 1 ms after Rdy) |
 | `make flip CORNER=fast VOC=2 CODE=4` | one flip from rest (all eight codes when CODE is left out), then six flips of the whole IP in segments at the best code into VS held at 2.5 V |
 | `make quiescent CORNER=tt` | the whole IP taken into mode 2 by two periods of vibration, then still; prints p_q_uw |
 | `make sim BENCH=ldo CORNER=tt` | any bench deck under benches/ at one corner; a deck that instantiates the top runs in segments, and one that instantiates gh_ldo_open gets a copy of the LDO with its loop opened at the gate of XMNF |
