@@ -7,7 +7,7 @@ BENCH ?= coldstart
 
 export TMPDIR ?= /tmp
 
-.PHONY: all netlist ctrl ctrl-check logic coldstart flip quiescent sim crossed stress test tcltest signoff layout flow model datasheet clean
+.PHONY: all netlist ctrl ctrl-check logic coldstart flip quiescent resume sim crossed stress test tcltest signoff layout flow model datasheet clean
 
 all: netlist
 
@@ -39,6 +39,10 @@ flip: netlist
 
 quiescent: netlist
 	tclsh tcl/quiescent.tcl $(CORNER)
+
+# harvesting resumes after the transducer has stood still and discharged; a hand run outside the sign-off
+resume: netlist
+	tclsh tcl/resume.tcl $(CORNER)
 
 sim: netlist
 	tclsh tcl/sim.tcl $(BENCH) $(CORNER)

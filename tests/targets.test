@@ -29,6 +29,10 @@ test flip-code-negative "a negative CODE is refused" -body {
     run_script [file join $root tcl flip.tcl] tt 2 -1
 } -match glob -result {1 {flip: CODE must be a whole number from 0 to 7, not '-1'*}}
 
+test resume-corner "an unknown corner is refused by the resume run" -body {
+    run_script [file join $root tcl resume.tcl] nokit
+} -match glob -result {1 {resume: unknown corner 'nokit'*}}
+
 test sim-corner "an unknown corner is refused by the bench runner" -body {
     run_script [file join $root tcl sim.tcl] coldstart nokit voc=1.2
 } -match glob -result {1 {sim: unknown corner 'nokit'*}}

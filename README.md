@@ -100,6 +100,8 @@ The drawn blocks pass DRC (the kit's KLayout deck) and LVS (netgen). Each also m
 
 Four planted faults are listed as [[fault]] entries: a miswired half of M2 in the level shifter's layout (caught by LVS), the controller's trigger reset without DONE (logic_bench), the LDO's RDY hold drawn on RDYB (rdy_waits_for_vdd), and the one-shot's base timing capacitor at three times its size, which moves the model's gain (power_gain). In that run all four were caught. With the LDO fault in, RDY rose with VDD at 0.570 V at every corner, against 1.197 V without it. With the capacitor fault in, power_gain fell under 3x at tt and fast (1.18x at fast) and stayed at 8.33x at slow.
 
+Harvesting resumes after the transducer has stood still and discharged (`make resume`, a hand run at tt on the schematic, outside the sign-off): with the IP in mode 2 at a held 2.5 V and C_P discharged to -15 mV, vibration returning from zero amplitude over one period gave no pulse while still, one pulse for each zero from the second zero of the ramp on (the first 562 us after its zero, off the clamp), and 133.4 uW into the storage over the last period, in 1126 s of CPU. It has not been run at slow or fast.
+
 The power path alone at VS = 3.0 V (`make stress`, schematic, with sources in place of the controller, the one-shot and the LDO) shows 29 MOS devices over the 3.3 V rating at tt, up to 6.83 V gate to drain in the S_P gate pull-up, which the pending list carries as overstress.
 
 ## Whole-IP benches
@@ -163,6 +165,7 @@ make test
 | `make coldstart CORNER=slow VOC=1.2` | whole IP from zero charge in segments, and the plain full bridge of the same diodes; prints t_rdy_s, vdd_err_pct, mode2_rise_v, plain_bridge_vs_v, the pulses for each zero of the current after mode 2 begins with their times from their zeros, and the bench's segments and CPU time (at any V_OC other than 1.2 V the run ends 1 ms after Rdy) |
 | `make flip CORNER=fast VOC=2 CODE=4` | one flip from rest (all eight codes when CODE is left out), then six flips of the whole IP in segments at the best code into VS held at 2.5 V |
 | `make quiescent CORNER=tt` | the whole IP taken into mode 2 by two periods of vibration, then still; prints p_q_uw |
+| `make resume CORNER=tt` | the whole IP at a held 2.5 V taken into mode 2, still for 200 ms while a bench 1 MOhm discharges C_P, then vibrating again from zero amplitude; checks one pulse for each zero once the amplitude is back and none while still, and prints p_resume_uw over the last period (hand run, outside the sign-off) |
 | `make sim BENCH=ldo CORNER=tt` | any bench deck under benches/ at one corner; a deck that instantiates the top runs in segments, and one that instantiates gh_ldo_open gets a copy of the LDO with its loop opened at the gate of XMNF |
 | `make crossed JOBS=4` | each block's shortest bench at six crossings of process, temperature, supply and passives inside the specification's ranges (tcl/corner.tcl), outside CI; writes doc/crossed.md |
 | `make stress CORNER=fast` | the power path (bridge, SSHI switch, both shifters) in mode 2 and flipping at VS = 3.0 V; prints the largest voltage between any two terminals of every MOS and lists each device over 3.3 V |
