@@ -69,8 +69,7 @@ if {[catch {
     run::fail coldstart [format "no Rdy within %.2f s, VS reached %.3f V" [lindex $times end] $last]
 }
 if {!$full} {
-    foreach key {segments tries windows steps} { puts "$key = [dict get $result $key]" }
-    puts [format "cpu_s = %.1f" [dict get $result cpu]]
+    wholeip::counts $result
     puts [format "t_rdy_s = %.6f" $tRdy]
     exit 0
 }
@@ -102,12 +101,7 @@ foreach t $times vs [measure::column $record v(vs)] vdd [measure::column $record
 }
 close $handle
 
-puts "segments = [dict get $result segments]"
-puts "tries = [dict get $result tries]"
-puts "windows = [dict get $result windows]"
-puts "steps = [dict get $result steps]"
-puts [format "cpu_s = %.1f" [dict get $result cpu]]
-puts "verified: [dict get $result verified]"
+wholeip::counts $result
 puts "pulses per zero of the current after mode 2: [dict get $sequence pulses_per_zero]"
 puts "pulse starts from their zero of the current (us): [dict get $sequence pulse_from_zero_us]"
 puts "pulse widths (us): [dict get $sequence pulse_widths_us]"

@@ -91,12 +91,7 @@ foreach pair {{vp vn} {lx vn} {vs vp} {vs vn} {lx 0}} {
     foreach x $first y $second { set across [expr {max($across, abs($x - $y))}] }
 }
 
-puts "segments = [dict get $result segments]"
-puts "tries = [dict get $result tries]"
-puts "windows = [dict get $result windows]"
-puts "steps = [dict get $result steps]"
-puts [format "cpu_s = %.1f" [dict get $result cpu]]
-puts "verified: [dict get $result verified]"
+wholeip::counts $result
 puts "pulses per zero of the current after mode 2: [dict get $sequence pulses_per_zero]"
 puts "pulse starts from their zero of the current (us): [dict get $sequence pulse_from_zero_us]"
 puts "pulse widths (us): [dict get $sequence pulse_widths_us]"

@@ -14,16 +14,8 @@ set settle 5e-3
 set averaged 10e-3
 set rdyLevel 0.6
 
-if {![info exists ::env(SIGNOFF_DIR)] && [llength $argv] != 1} { run::fail quiescent "usage: tclsh tcl/quiescent.tcl CORNER" }
-set setting [run::setting quiescent [lindex $argv 0] [file join $root build quiescent [lindex $argv 0]]]
+set setting [wholeip::held_setting quiescent $argv $code]
 dict with setting {}
-if {![dict exists $params vstore]} { run::fail quiescent "no storage level (vstore)" }
-dict set params code $code
-file mkdir $dir
-
-if {[catch {run::pulse_width [file join $dir width] $header $includes [dict get $params vstore] $code} width]} {
-    run::fail quiescent "pulse generator: $width"
-}
 
 # still from the first zero of the transducer current two periods after Rdy
 proc still_after_rdy {freq periods settle averaged level state t} {
@@ -53,12 +45,7 @@ if {[catch {
 } message]} { run::fail quiescent $message }
 if {$modeLow < 0.5 * $vs} { lappend faults [format "the IP left mode 2 while still (MODE2_VS down to %.2f V)" $modeLow] }
 
-puts "segments = [dict get $result segments]"
-puts "tries = [dict get $result tries]"
-puts "windows = [dict get $result windows]"
-puts "steps = [dict get $result steps]"
-puts [format "cpu_s = %.1f" [dict get $result cpu]]
-puts "verified: [dict get $result verified]"
+wholeip::counts $result
 puts "pulses per zero of the current after mode 2: [dict get $sequence pulses_per_zero]"
 puts "pulse starts from their zero of the current (us): [dict get $sequence pulse_from_zero_us]"
 puts "pulse widths (us): [dict get $sequence pulse_widths_us]"

@@ -21,16 +21,8 @@ set rdyLevel 0.6
 # the harvested power row's limit, which the IP must reach again
 set least_uw 60.0
 
-if {![info exists ::env(SIGNOFF_DIR)] && [llength $argv] != 1} { run::fail resume "usage: tclsh tcl/resume.tcl CORNER" }
-set setting [run::setting resume [lindex $argv 0] [file join $root build resume [lindex $argv 0]]]
+set setting [wholeip::held_setting resume $argv $code]
 dict with setting {}
-if {![dict exists $params vstore]} { run::fail resume "no storage level (vstore)" }
-dict set params code $code
-file mkdir $dir
-
-if {[catch {run::pulse_width [file join $dir width] $header $includes [dict get $params vstore] $code} width]} {
-    run::fail resume "pulse generator: $width"
-}
 
 # still from the first zero of the transducer current two periods after Rdy, vibrating again from the
 # first zero after the discharge
@@ -93,12 +85,7 @@ if {[catch {
 } message]} { run::fail resume $message }
 if {$modeLow < 0.5 * $vs} { lappend faults [format "the IP left mode 2 after the stop (MODE2_VS down to %.2f V)" $modeLow] }
 
-puts "segments = [dict get $result segments]"
-puts "tries = [dict get $result tries]"
-puts "windows = [dict get $result windows]"
-puts "steps = [dict get $result steps]"
-puts [format "cpu_s = %.1f" [dict get $result cpu]]
-puts "verified: [dict get $result verified]"
+wholeip::counts $result
 puts [format "t_still_s = %.6f" $::tStill]
 puts [format "t_resume_s = %.6f" $::tResume]
 puts [format "vpn_before_resume_v = %.4f to %.4f" $lowStill $highStill]

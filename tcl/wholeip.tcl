@@ -199,3 +199,29 @@ proc wholeip::sequence {record ip freq width {until ""}} {
     dict set figures pulse_widths_us $widths
     return [list $figures $faults]
 }
+
+# The setting of a whole-IP run at a held storage level (quiescent, resume), with the trim code in its
+# parameters and the pulse generator's width at that code in width; a missing level or width fails the run
+proc wholeip::held_setting {who argv code} {
+    if {![info exists ::env(SIGNOFF_DIR)] && [llength $argv] != 1} { run::fail $who "usage: tclsh tcl/$who.tcl CORNER" }
+    set setting [run::setting $who [lindex $argv 0] [file join $::run::root build $who [lindex $argv 0]]]
+    set params [dict get $setting params]
+    if {![dict exists $params vstore]} { run::fail $who "no storage level (vstore)" }
+    dict set params code $code
+    dict set setting params $params
+    set dir [dict get $setting dir]
+    file mkdir $dir
+    if {[catch {run::pulse_width [file join $dir width] [dict get $setting header] [dict get $setting includes] \
+            [dict get $params vstore] $code} width]} {
+        run::fail $who "pulse generator: $width"
+    }
+    dict set setting width $width
+    return $setting
+}
+
+# The stepper's counts of a whole-IP run, printed the same way by every whole-IP command
+proc wholeip::counts {result} {
+    foreach key {segments tries windows steps} { puts "$key = [dict get $result $key]" }
+    puts [format "cpu_s = %.1f" [dict get $result cpu]]
+    puts "verified: [dict get $result verified]"
+}
