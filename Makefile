@@ -2,6 +2,7 @@
 
 CORNER ?= tt
 VOC ?= 1.2
+VSTORE ?= 2.5
 CODE ?=
 BENCH ?= coldstart
 
@@ -42,7 +43,7 @@ quiescent: netlist
 
 # harvesting resumes after the transducer has stood still and discharged; a hand run outside the sign-off
 resume: netlist
-	tclsh tcl/resume.tcl $(CORNER)
+	tclsh tcl/resume.tcl $(CORNER) $(VSTORE)
 
 sim: netlist
 	tclsh tcl/sim.tcl $(BENCH) $(CORNER)

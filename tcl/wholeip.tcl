@@ -201,11 +201,17 @@ proc wholeip::sequence {record ip freq width {until ""}} {
 }
 
 # The setting of a whole-IP run at a held storage level (quiescent, resume), with the trim code in its
-# parameters and the pulse generator's width at that code in width; a missing level or width fails the run
+# parameters and the pulse generator's width at that code in width; a missing level or width fails the run.
+# A hand run holds the corner's own level unless VSTORE is given.
 proc wholeip::held_setting {who argv code} {
-    if {![info exists ::env(SIGNOFF_DIR)] && [llength $argv] != 1} { run::fail $who "usage: tclsh tcl/$who.tcl CORNER" }
-    set setting [run::setting $who [lindex $argv 0] [file join $::run::root build $who [lindex $argv 0]]]
+    if {![info exists ::env(SIGNOFF_DIR)] && ([llength $argv] < 1 || [llength $argv] > 2)} {
+        run::fail $who "usage: tclsh tcl/$who.tcl CORNER ?VSTORE?"
+    }
+    lassign $argv cornerName vstore
+    if {$vstore ne ""} { run::check_number $who VSTORE $vstore }
+    set setting [run::setting $who $cornerName [file join $::run::root build $who [join [concat $cornerName $vstore] _]]]
     set params [dict get $setting params]
+    if {$vstore ne ""} { dict set params vstore $vstore }
     if {![dict exists $params vstore]} { run::fail $who "no storage level (vstore)" }
     dict set params code $code
     dict set setting params $params

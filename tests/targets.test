@@ -33,6 +33,10 @@ test resume-corner "an unknown corner is refused by the resume run" -body {
     run_script [file join $root tcl resume.tcl] nokit
 } -match glob -result {1 {resume: unknown corner 'nokit'*}}
 
+test resume-vstore "a storage level that is not a number is refused by the resume run" -body {
+    run_script [file join $root tcl resume.tcl] tt high
+} -match glob -result {1 {resume: VSTORE must be a number, not 'high'*}}
+
 test sim-corner "an unknown corner is refused by the bench runner" -body {
     run_script [file join $root tcl sim.tcl] coldstart nokit voc=1.2
 } -match glob -result {1 {sim: unknown corner 'nokit'*}}

@@ -165,7 +165,7 @@ make test
 | `make coldstart CORNER=slow VOC=1.2` | whole IP from zero charge in segments, and the plain full bridge of the same diodes; prints t_rdy_s, vdd_err_pct, mode2_rise_v, plain_bridge_vs_v, the pulses for each zero of the current after mode 2 begins with their times from their zeros, and the bench's segments and CPU time (at any V_OC other than 1.2 V the run ends 1 ms after Rdy) |
 | `make flip CORNER=fast VOC=2 CODE=4` | one flip from rest (all eight codes when CODE is left out), then six flips of the whole IP in segments at the best code into VS held at 2.5 V |
 | `make quiescent CORNER=tt` | the whole IP taken into mode 2 by two periods of vibration, then still; prints p_q_uw |
-| `make resume CORNER=tt` | the whole IP at a held 2.5 V taken into mode 2, still for 200 ms while a bench 1 MOhm discharges C_P, then vibrating again from zero amplitude; checks one pulse for each zero once the amplitude is back and none while still, and prints p_resume_uw over the last period (hand run, outside the sign-off) |
+| `make resume CORNER=tt VSTORE=2.5` | the whole IP at a held storage level (2.5 V unless VSTORE says otherwise) taken into mode 2, still for 200 ms while a bench 1 MOhm discharges C_P, then vibrating again from zero amplitude; checks one pulse for each zero once the amplitude is back and none while still, and prints p_resume_uw over the last period (hand run, outside the sign-off) |
 | `make sim BENCH=ldo CORNER=tt` | any bench deck under benches/ at one corner; a deck that instantiates the top runs in segments, and one that instantiates gh_ldo_open gets a copy of the LDO with its loop opened at the gate of XMNF |
 | `make crossed JOBS=4` | each block's shortest bench at six crossings of process, temperature, supply and passives inside the specification's ranges (tcl/corner.tcl), outside CI; writes doc/crossed.md |
 | `make stress CORNER=fast` | the power path (bridge, SSHI switch, both shifters) in mode 2 and flipping at VS = 3.0 V; prints the largest voltage between any two terminals of every MOS and lists each device over 3.3 V |
