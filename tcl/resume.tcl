@@ -31,7 +31,8 @@ proc resume_after_rdy {freq periods discharge ramp after level state t} {
         set half [expr {0.5 / $freq}]
         set ::tStill [expr {ceil(($t + $periods / $freq) / $half) * $half}]
         set ::tResume [expr {ceil(($::tStill + $discharge) / $half) * $half}]
-        return [dict create tstop [expr {$::tResume + $ramp + $after}] \
+        # the run ends a quarter period after a zero, so that a flip at that zero is whole in the record
+        return [dict create tstop [expr {$::tResume + $ramp + $after + 0.5 * $half}] \
             params [dict create tstill $::tStill tresume $::tResume tramp $ramp]]
     }
     return {}
