@@ -119,7 +119,7 @@ Second round
      - fatal
      - The zero-crossing detector trips on the peak of each pin, whether the bridge conducts or not.
      - ``coldstart`` (function_tt) for the case at Rdy; ``make resume`` (tcl/resume.tcl, a hand run outside the sign-off) for the case at VS = 2.5 V
-     - At Rdy: function_tt met at every corner in the CI run of commit 06afcf3 (0.607 V at tt). Resumption, hand run at tt on the schematic of the bench as committed in 0da1605: mode 2, still from 12.5 ms, C_P discharged to -15 mV through a bench 1 MOhm, vibration back from zero amplitude over one period from 215 ms; no pulse while still, one pulse for each zero of the ramp (the first 562 us late, off the clamp) and at full amplitude, and 133.4 uW into 2.5 V over the last period. Not run at slow or fast, and not in the sign-off (pending, resume_run).
+     - At Rdy: function_tt met at every corner in the CI run of commit 06afcf3 (0.607 V at tt). Resumption, hand runs of commit 8e28f21 at tt, slow and fast on the schematic: mode 2 at a held 2.5 V, still for 200 ms while a bench 1 MOhm discharges C_P to within 16 mV, vibration back from zero amplitude over one period; no pulse while still, one pulse for each zero of the ramp (the first 515 to 647 us late, off the clamp) and at full amplitude, and 133.4, 96.9 and 132.7 uW into the storage over the last period. Not in the sign-off (pending, resume_run).
    * - R2
      - If DONE is only an end-of-pulse strobe, MODE2 waits forever when Rdy falls without vibration, the links stay open, and the multiplier cannot restart the chip.
      - serious

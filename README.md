@@ -100,7 +100,13 @@ The drawn blocks pass DRC (the kit's KLayout deck) and LVS (netgen). Each also m
 
 Four planted faults are listed as [[fault]] entries: a miswired half of M2 in the level shifter's layout (caught by LVS), the controller's trigger reset without DONE (logic_bench), the LDO's RDY hold drawn on RDYB (rdy_waits_for_vdd), and the one-shot's base timing capacitor at three times its size, which moves the model's gain (power_gain). In that run all four were caught. With the LDO fault in, RDY rose with VDD at 0.570 V at every corner, against 1.197 V without it. With the capacitor fault in, power_gain fell under 3x at tt and fast (1.18x at fast) and stayed at 8.33x at slow.
 
-Harvesting resumes after the transducer has stood still and discharged (`make resume`, a hand run at tt on the schematic, outside the sign-off): with the IP in mode 2 at a held 2.5 V and C_P discharged to -15 mV, vibration returning from zero amplitude over one period gave no pulse while still, one pulse for each zero from the second zero of the ramp on (the first 562 us after its zero, off the clamp), and 133.4 uW into the storage over the last period, in 1126 s of CPU. It has not been run at slow or fast.
+Harvesting resumes after the transducer has stood still and discharged (`make resume`, hand runs of commit 8e28f21 on the schematic, outside the sign-off). The IP is taken into mode 2 at a held 2.5 V, left still for 200 ms while a bench 1 MOhm discharges C_P, and then the vibration returns from zero amplitude over one period:
+
+| corner | VP - VN before the return | pulses while still | pulses per zero, ramp and full amplitude | first pulse after its zero | power over the last period | steps | CPU |
+|---|---|---|---|---|---|---|---|
+| tt | -15 mV | 0 | 1 1, then 1 1 1 1 1 | 562 us | 133.4 uW | 138548 | 1265 s |
+| slow | 7 mV | 0 | 1 1, then 1 1 1 1 1 | 515 us | 96.9 uW | 172120 | 1510 s |
+| fast | -12 mV | 0 | 1 1, then 1 1 1 1 1 | 647 us | 132.7 uW | 136867 | 1291 s |
 
 The power path alone at VS = 3.0 V (`make stress`, schematic, with sources in place of the controller, the one-shot and the LDO) shows 29 MOS devices over the 3.3 V rating at tt, up to 6.83 V gate to drain in the S_P gate pull-up, which the pending list carries as overstress.
 
