@@ -49,7 +49,7 @@ The transducer is modelled as a 200 Hz current source with C_P = 40 nF. The indu
 
 ## Results
 
-The figures below are from the CI run on a clean clone of commit 06afcf3 (`bash .ci/run` with an empty HOME, 2026-12-22, on 8 cores with nothing else running, 1984 s of wall time and 13266 s of CPU time), read from build/signoff/*/report.json and the run folders. The three drawn blocks (bridge, SSHI switch, level shifter) are simulated from their extracted layouts in every bench that uses them, and every other block from its schematic. Verdicts: `SIGNOFF PASS` for gh_bridge, gh_sshi and gh_levelshift. For gustharvest that run ended `SIGNOFF FAIL`, 37 of its 39 spec items passed, 3 of 3 faults caught: below_rdy_draw failed at fast, as the pending list says, and the pending row of the stretch row flip_efficiency_fixed_code was refused because nothing failed under it (the sign-off prints a stretch row's miss as a note). That row has since been replaced by a row of the project's own, with no other change to the sign-off's inputs. Since that run, this README, the datasheet, the review table and the pending list have changed. The datasheet (doc/datasheet/datasheet.md, made by `make datasheet` from that run) has the whole table and its plots.
+The figures below are from the CI run on a clean clone of commit 06afcf3 (`bash .ci/run` with an empty HOME, 2026-12-22, on 8 cores with nothing else running, 1984 s of wall time and 13266 s of CPU time), read from build/signoff/*/report.json and the run folders. The three drawn blocks (bridge, SSHI switch, level shifter) are simulated from their extracted layouts in every bench that uses them, and every other block from its schematic. Verdicts: `SIGNOFF PASS` for gh_bridge, gh_sshi and gh_levelshift. For gustharvest that run ended `SIGNOFF FAIL`, 37 of its 39 spec items passed, 3 of 3 faults caught: below_rdy_draw failed at fast, as the pending list says, and the pending row of the stretch row flip_efficiency_fixed_code was refused because nothing failed under it (the sign-off prints a stretch row's miss as a note). That row has since been replaced by a row of the project's own. Since that run, this README, the datasheet, the review table, the failure notes and the pending list have changed, the resume run was added as a hand run outside the sign-off, the whole-IP commands print their stepper counts through one procedure and the quiescent run takes its set-up from one shared with the resume run; no circuit and no bench deck of the sign-off changed. The datasheet (doc/datasheet/datasheet.md, made by `make datasheet` from that run) has the whole table and its plots.
 
 Every whole-IP bench runs to its end at every corner and passes its own sequence check: one pulse for each zero of the transducer current after mode 2 begins, counted in a half period centred on that zero, each pulse within 5 % of the one-shot's width, MODE2_VS after LINKOFF_VS and the switch's latch at rest after each pulse. Up to commit a9c1246 the check counted half periods whose edges lay on the zeros, so a flip a few microseconds before its zero counted in the half period before, and the cold starts and the cycle at fast failed it (doc/failures/whole-ip-zero-windows.md). The flips on the clamp still come early where the clamp current is small: 10 to 87 us before the zero at tt and 103 to 206 us at fast at V_OC = 1.2 V.
 
