@@ -148,7 +148,7 @@ In the CI run of commit 06afcf3 the whole-IP benches took these counts (ngspice 
 | quiescent | tt | 80 | 1 | 37 | 52957 | 632 s |
 | below_rdy | tt, slow, fast | 15, 17, 17 | 0, 1, 1 | 2, 3, 3 | 7015, 12507, 7067 | 86, 154 and 101 s |
 
-That is 9405 s, about 2.6 CPU hours, for the whole-IP benches, and .ci/run took 13266 s of CPU in all, against the 3 hours that would land CI within 120 minutes on two cores. The budget is not met (pending row ci_cpu_time). The step counts are within 0.1 % of those of the run of commit 0f18a26, which took 18566 s of CPU with other simulations sharing the cores, and 15571 s for commit a9c1246: the CPU time of a step moves with the machine's load as much as the step count does. A hand run of the cold start at tt with two runs on the machine took 1259.5 s for the same steps.
+That is 9405 s, about 2.6 CPU hours, for the whole-IP benches, and .ci/run took 13266 s of CPU in all, against the 3 hours that would land CI within 120 minutes on two cores. The budget is not met (pending row ci_cpu_time). A clean clone of commit 3e5b74b run with .ci/run held to two of this machine's cores by taskset (while another CI run used the other six) took 6880 s, 114.7 minutes, of wall time and 13402 s of CPU, with the same values.csv: it landed within 120 minutes, but with under 5 minutes to spare, and the CPU time of a step did not fall with fewer runs at a time. The step counts are within 0.1 % of those of the run of commit 0f18a26, which took 18566 s of CPU with other simulations sharing the cores, and 15571 s for commit a9c1246: the CPU time of a step moves with the machine's load as much as the step count does. A hand run of the cold start at tt with two runs on the machine took 1259.5 s for the same steps.
 
 The command benches fold the extracted netlist's identical fingers into one instance with m (1119 MOS instances become 311), which gives the same flip to 0.0003 percentage points in a third of the CPU time. The cold start steps at most 50 us in mode 1, which moved the Rdy decision at tt by 34 us (0.015 %) against 20 us, and its stretch run at V_OC = 1.0 V ends 1 ms after Rdy, since its row is the time to Rdy. The model runs the core's flip only at the agreement row's 2.5 V.
 
