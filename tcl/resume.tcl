@@ -74,7 +74,8 @@ foreach n $fullCounts {
     if {$n != 1} { lappend faults "$n pulses in the window of zero $index at full amplitude" }
     incr index
 }
-set resumed [lmap start $starts { expr {$start >= $::tResume - 0.5 * $half ? [format %.1f [expr {($start - round($start / $half) * $half) * 1e6}]] : [continue]} }]
+set resumed [lmap start $starts { expr {$start >= $::tResume - 0.5 * $half ? $start : [continue]} }]
+set resumed [lmap x [measure::from_zero $resumed $half] { format %.1f [expr {$x * 1e6}] }]
 
 if {[catch {
     lassign [measure::extremes $times [measure::column $record v(xip.mode2_vs)] $::tStill $end] modeLow modeHigh
